@@ -1,0 +1,16 @@
+hairlineladder levels of every code
+.include ../blocks/hairlineladder.sp
+.include hll_load.sp
+.include hll_fixture.sp
+.include ../build/stimulus/levels.sp
+
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib)
+.tran 10p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata levels.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib)
+.endc
+.end

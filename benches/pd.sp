@@ -1,0 +1,32 @@
+hairlineladder power-down current
+.include ../blocks/hairlineladder.sp
+.include hll_load.sp
+.include hll_fixture.sp
+.include ../build/stimulus/pd.sp
+
+.save v(outp) v(outn) v(vmid) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvrefl) i(vvmid)
+.tran 20p {tstop}
+
+.control
+run
+let from = v(window_from)[0]
+let to = v(window_to)[0]
+meas tran ivdda avg i(vvdda) from=$&from to=$&to
+meas tran ivddd avg i(vvddd) from=$&from to=$&to
+meas tran ivrefh avg i(vvrefh) from=$&from to=$&to
+meas tran ivrefl avg i(vvrefl) from=$&from to=$&to
+meas tran ivmid avg i(vvmid) from=$&from to=$&to
+meas tran clampp find v(outp,vmid) at=$&from
+meas tran clampn find v(outn,vmid) at=$&from
+
+* both outputs must sit on vmid before the current counts
+if abs(clampp) < 5e-3 & abs(clampn) < 5e-3
+  let i_na = (abs(ivdda) + abs(ivrefh) + abs(ivrefl) + abs(ivmid))*1e9
+  let ireg_na = abs(ivddd)*1e9
+  echo "i_na = $&i_na"
+  echo "ireg_na = $&ireg_na"
+else
+  echo "outputs not clamped to vmid"
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+hairlineladder wake-up after power-down
+.include ../blocks/hairlineladder.sp
+.include hll_load.sp
+.include hll_fixture.sp
+.include ../build/stimulus/wake.sp
+
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(pd) v(ready)
+.tran 10p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(pd) v(ready)
+.endc
+.end

@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""Read the DAC output at the sampling instant of the next stage.
+
+Usage: sampling.py BENCH [SCHEDULE]
+
+BENCH is settle, levels, random, wake or noise. The waveform (BENCH.dat) and the
+noise files are read from $SIGNOFF_DIR, or the current folder. SCHEDULE is the
+code list of settle, levels and random (default $SIGNOFF_DIR/BENCH.codes).
+Figures go to stdout as "name = number". When the measurement can't be made, the
+reason goes to stderr, no figure is printed and the exit status is 1.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+READ_DELAY = 4.0e-9
+STRETCH_DELAY = 3.0e-9
+GATE_TOLERANCE = 0.02
+SETTLED_LIMIT = 0.02e-3
+READY_LIMIT = 40e-9
+STEP_RANGE = (0.100, 0.130)
+RAIL_LIMIT = 0.05
+BALANCE_LIMIT = 1e-3
+LEVELS_HOLD = 2
+SETTLE_HOLD = 3
+RANDOM_SKIP = 2
+
+
+class MeasurementError(Exception):
+    pass
+
+
+class Waveform:
+    def __init__(self, path):
+        try:
+            lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        except (OSError, UnicodeDecodeError) as error:
+            raise MeasurementError(f"can't read {path}: {error}") from None
+        if not lines or lines[0][0] != "time":
+            raise MeasurementError(f"{path}: the first line must name the vectors, time first")
+        names, rows = lines[0], lines[1:]
+        if len(rows) < 2:
+            raise MeasurementError(f"{path}: fewer than two time points")
+        for number, row in enumerate(rows, start=2):
+            if len(row) != len(names):
+                raise MeasurementError(f"{path} line {number}: {len(row)} fields for {len(names)} vectors")
+        try:
+            data = np.array(rows, dtype=float)
+        except ValueError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        if not np.all(np.isfinite(data)):
+            raise MeasurementError(f"{path}: a value is NaN or infinite")
+        if np.any(np.diff(data[:, 0]) <= 0):
+            raise MeasurementError(f"{path}: time does not increase")
+
+        self.path = path
+        self.time = data[:, 0]
+        self.columns = dict(zip(names[1:], data[:, 1:].T))
+
+    def trace(self, name):
+        if name not in self.columns:
+            raise MeasurementError(f"{self.path}: no column {name}")
+        return self.columns[name]
+
+    def at(self, name, instants):
+        instants = np.asarray(instants, dtype=float)
+        if instants.size and instants.max() > self.time[-1]:
+            raise MeasurementError(
+                f"waveform ends at {self.time[-1] * 1e9:.3f} ns, "
+                f"before the read instant at {instants.max() * 1e9:.3f} ns")
+        return np.interp(instants, self.time, self.trace(name))
+
+
+def crossings(time, values, level, rising=True):
+    if not rising:
+        values, level = -values, -level
+    below = values < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_rails(wave):
+    clock = wave.trace("v(clk)")
+    low, high = clock.min(), clock.max()
+    if high - low < 0.5:
+        raise MeasurementError(f"v(clk) swings {high - low:.3f} V, so it never switches")
+    return (low + high) / 2, high - low
+
+
+def updating_edges(wave):
+    threshold, _ = clock_rails(wave)
+    return crossings(wave.time, wave.trace("v(clk)"), threshold)
+
+
+def check_load_gates(wave, instants):
+    _, swing = clock_rails(wave)
+    phi, phib = wave.trace("v(phi)"), wave.trace("v(phib)")
+    phi_moved = wave.at("v(phi)", instants) < phi.max() - GATE_TOLERANCE * swing
+    phib_moved = wave.at("v(phib)", instants) > phib.min() + GATE_TOLERANCE * swing
+    moved = np.asarray(instants)[phi_moved | phib_moved]
+    if moved.size:
+        raise MeasurementError(
+            f"load gate has moved at the read instant {moved[0] * 1e9:.3f} ns, so the switch is no longer fully on")
+
+
+def readings(wave, instants):
+    """Differential output at each instant, pins in column 0 and sampling nodes in column 1."""
+    instants = np.asarray(instants, dtype=float)
+    check_load_gates(wave, instants)
+    pins = wave.at("v(outp)", instants) - wave.at("v(outn)", instants)
+    nodes = wave.at("v(sp)", instants) - wave.at("v(sn)", instants)
+    return np.stack([pins, nodes], axis=-1)
+
+
+def read_schedule(path):
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+    key, _, value = lines[0].partition("=")
+    try:
+        if key.strip() != "start_ns":
+            raise ValueError
+        start = float(value) * 1e-9
+        codes = [int(line) for line in lines[1:]]
+    except ValueError:
+        raise MeasurementError(f"{path}: expected a start_ns line, then one code a line") from None
+    if not codes or not all(0 <= code <= 15 for code in codes):
+        raise MeasurementError(f"{path}: expected codes 0 to 15, at least one")
+    return start, codes
+
+
+def scheduled_edges(wave, start, steps, hold):
+    """Updating edges of each step, one row a step, from the first edge after start."""
+    edges = updating_edges(wave)
+    edges = edges[edges > start]
+    if len(edges) < steps * hold:
+        raise MeasurementError(f"waveform holds {len(edges)} updating edges after the start, {steps * hold} needed")
+    return edges[:steps * hold].reshape(steps, hold)
+
+
+def mv(volts):
+    return float(volts) * 1e3
+
+
+# settle
+
+def step_errors(wave, edges, delay):
+    levels = readings(wave, edges + delay)
+    unsettled = np.abs(levels[:, 1] - levels[:, 2]).max(axis=-1) > SETTLED_LIMIT
+    if unsettled.any():
+        step = int(np.argmax(unsettled))
+        raise MeasurementError(
+            f"step {step} not settled in {SETTLE_HOLD} periods at {delay * 1e9:.1f} ns: "
+            f"2nd and 3rd held periods differ by more than {SETTLED_LIMIT * 1e3:.2f} mV")
+    return levels[:, 0] - levels[:, 2], levels[:, 2]
+
+
+def settle_figures(wave, start, codes):
+    edges = scheduled_edges(wave, start, len(codes), SETTLE_HOLD)
+    errors, finals = step_errors(wave, edges, READ_DELAY)
+    errors3, _ = step_errors(wave, edges, STRETCH_DELAY)
+    figures = {"err_mv": mv(np.abs(errors).max()), "err3_mv": mv(np.abs(errors3).max())}
+
+    # single-ended, pins only
+    for name, column in (("errp_mv", "v(outp)"), ("errn_mv", "v(outn)")):
+        pin = wave.at(column, edges + READ_DELAY)
+        figures[name] = mv(np.abs(pin[:, 0] - pin[:, 2]).max())
+
+    # direction of each step from the level before it
+    earlier = updating_edges(wave)
+    earlier = earlier[earlier < edges[0, 0]]
+    if earlier.size:
+        previous = np.vstack([readings(wave, earlier[-1:] + READ_DELAY), finals[:-1]])
+    else:
+        previous = np.vstack([np.full((1, 2), np.nan), finals[:-1]])
+    for name, moves in (("up_mv", finals > previous), ("down_mv", finals < previous)):
+        if moves.any():
+            figures[name] = mv(np.abs(errors[moves]).max())
+    return figures
+
+
+# levels
+
+def levels_figures(wave, start, codes):
+    if codes != list(range(16)):
+        raise MeasurementError("levels needs codes 0 to 15 in order")
+    edges = scheduled_edges(wave, start, 16, LEVELS_HOLD)
+    levels = readings(wave, edges[:, -1] + READ_DELAY)
+
+    step = (levels[15] - levels[0]) / 15
+    if np.any(step < STEP_RANGE[0]) or np.any(step > STEP_RANGE[1]):
+        raise MeasurementError(
+            f"mean step {mv(step.min()):.2f} to {mv(step.max()):.2f} mV a code, outside "
+            f"{mv(STEP_RANGE[0]):.0f} to {mv(STEP_RANGE[1]):.0f} mV: polarity or gain is wrong")
+
+    line = levels[0] + np.arange(16)[:, None] * step
+    inl = np.abs(levels - line).max()
+    dnl = (np.abs(np.diff(levels, axis=0) - step) / step).max()
+    return {"inl_mv": mv(inl), "dnl_lsb": float(dnl)}
+
+
+# random
+
+def random_figures(wave, start, codes):
+    edges = scheduled_edges(wave, start, len(codes), 1)[:, 0]
+    levels = readings(wave, edges[RANDOM_SKIP:] + READ_DELAY)
+    codes = np.array(codes[RANDOM_SKIP:])
+
+    spreads = [np.ptp(levels[codes == code], axis=0).max()
+               for code in set(codes.tolist()) if np.count_nonzero(codes == code) > 1]
+    if not spreads:
+        raise MeasurementError("no code occurs twice after the first edges, so there is no spread to read")
+    return {"spread_mv": mv(max(spreads))}
+
+
+# wake
+
+def wake_figures(wave):
+    threshold, _ = clock_rails(wave)
+    pd, ready = wave.trace("v(pd)"), wave.trace("v(ready)")
+    releases = crossings(wave.time, pd, threshold, rising=False)
+    entries = crossings(wave.time, pd, threshold)
+    rises = crossings(wave.time, ready, threshold)
+    edges = updating_edges(wave)
+    if not releases.size:
+        raise MeasurementError("pd is never released")
+
+    errors, ready_times, late = [], [], False
+    for release in releases:
+        following = entries[entries > release]
+        end = following[0] if following.size else wave.time[-1]
+
+        ready_rise = rises[(rises > release) & (rises < end)]
+        if not ready_rise.size:
+            print(f"ready did not rise between the release at {release * 1e9:.3f} ns and "
+                  f"{end * 1e9:.3f} ns, so t_ready_ns is a lower bound", file=sys.stderr)
+            ready_times.append(end - release)
+            late = True
+            continue
+        ready_times.append(ready_rise[0] - release)
+        if ready_times[-1] > READY_LIMIT:
+            print(f"ready rose {ready_times[-1] * 1e9:.3f} ns after the release at {release * 1e9:.3f} ns, "
+                  f"later than {READY_LIMIT * 1e9:.0f} ns", file=sys.stderr)
+            late = True
+            continue
+
+        # settled level from the last edge whose read instant comes before pd is asserted again
+        settled_edges = edges[edges + READ_DELAY < end]
+        if not settled_edges.size or settled_edges[-1] + READ_DELAY <= release + READY_LIMIT:
+            raise MeasurementError(f"no updating edge after the release at {release * 1e9:.3f} ns "
+                                   f"gives a settled level later than {READY_LIMIT * 1e9:.0f} ns")
+        settled = readings(wave, settled_edges[-1:] + READ_DELAY)
+        errors.append(np.abs(readings(wave, [ready_rise[0], release + READY_LIMIT]) - settled).max())
+
+    figures = {"t_ready_ns": max(ready_times) * 1e9}
+    if late:
+        print("err_mv is not measured because ready was late or missing", file=sys.stderr)
+    else:
+        figures["err_mv"] = mv(max(errors))
+    return figures
+
+
+# noise
+
+def read_numbers(path, pairs):
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+    try:
+        if pairs:
+            values = {}
+            for name, value in lines:
+                if name in values:
+                    raise ValueError
+                values[name] = float(value)
+        else:
+            [[value]] = lines
+            values = float(value)
+    except ValueError:
+        form = "one 'name value' pair a line, each name once" if pairs else "one number"
+        raise MeasurementError(f"{path}: expected {form}") from None
+    if not np.all(np.isfinite(list(values.values()) if pairs else values)):
+        raise MeasurementError(f"{path}: a value is NaN or infinite")
+    return values
+
+
+def check_operating_point(point):
+    missing = {"vdd", "outp", "outn"} - point.keys()
+    if missing:
+        raise MeasurementError(f"operating point lacks {', '.join(sorted(missing))}")
+    vdd, outp, outn = point.pop("vdd"), point.pop("outp"), point.pop("outn")
+    if not point:
+        raise MeasurementError("operating point lists no gate node")
+
+    for name, value in point.items():
+        if name.endswith("_hi"):
+            rail = vdd
+        elif name.endswith("_lo"):
+            rail = 0.0
+        else:
+            raise MeasurementError(f"gate node {name} is marked neither _hi nor _lo")
+        if abs(value - rail) > RAIL_LIMIT:
+            raise MeasurementError(f"gate node {name} sits {mv(value - rail):.1f} mV from its rail")
+
+    if abs(outp - outn) >= BALANCE_LIMIT:
+        raise MeasurementError(f"outp - outn is {mv(outp - outn):.3f} mV at code 8")
+
+
+def noise_figures(folder):
+    check_operating_point(read_numbers(folder / "noise.op", pairs=True))
+    total = read_numbers(folder / "noise.total", pairs=False)
+    if total <= 0:
+        raise MeasurementError("integrated noise is not positive")
+    return {"vn_uv": total * 1e6}
+
+
+def measure(bench, folder, schedule=None):
+    if bench == "noise":
+        return noise_figures(folder)
+    wave = Waveform(folder / f"{bench}.dat")
+    if bench == "wake":
+        return wake_figures(wave)
+    start, codes = read_schedule(schedule or folder / f"{bench}.codes")
+    return {"settle": settle_figures, "levels": levels_figures, "random": random_figures}[bench](wave, start, codes)
+
+
+def main(argv):
+    benches = ("settle", "levels", "random", "wake", "noise")
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: sampling.py {{{','.join(benches)}}} [SCHEDULE]", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    schedule = Path(argv[2]) if len(argv) == 3 else None
+    try:
+        figures = measure(argv[1], folder, schedule)
+    except MeasurementError as error:
+        print(f"sampling {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
