@@ -234,7 +234,10 @@ def wake_figures(wave):
     errors, ready_times, late = [], [], False
     for release in releases:
         following = entries[entries > release]
-        end = following[0] if following.size else wave.time[-1]
+        if not following.size:
+            raise MeasurementError(f"waveform ends before pd is asserted again after the release at "
+                                   f"{release * 1e9:.3f} ns")
+        end = following[0]
 
         ready_rise = rises[(rises > release) & (rises < end)]
         if not ready_rise.size:
@@ -255,7 +258,14 @@ def wake_figures(wave):
         if not settled_edges.size or settled_edges[-1] + READ_DELAY <= release + READY_LIMIT:
             raise MeasurementError(f"no updating edge after the release at {release * 1e9:.3f} ns "
                                    f"gives a settled level later than {READY_LIMIT * 1e9:.0f} ns")
-        settled = readings(wave, settled_edges[-1:] + READ_DELAY)
+        if settled_edges.size < 2:
+            raise MeasurementError(f"fewer than two updating edges after the release at {release * 1e9:.3f} ns")
+        last_two = readings(wave, settled_edges[-2:] + READ_DELAY)
+        if np.abs(last_two[1] - last_two[0]).max() > SETTLED_LIMIT:
+            raise MeasurementError(
+                f"output still moving before pd is asserted again after the release at {release * 1e9:.3f} ns: "
+                f"the last two held periods differ by more than {SETTLED_LIMIT * 1e3:.2f} mV")
+        settled = last_two[1:]
         errors.append(np.abs(readings(wave, [ready_rise[0], release + READY_LIMIT]) - settled).max())
 
     figures = {"t_ready_ns": max(ready_times) * 1e9}

@@ -1,0 +1,728 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+sys.path.insert(0, str(TOOLS))
+
+import sampling  # noqa: E402
+from sampling import MeasurementError  # noqa: E402
+
+PERIOD = 5e-9
+EDGE = 0.1e-9
+FIRST_EDGE = 5e-9
+GRID = 10e-12
+VDD = 1.8
+MID = 0.9
+LSB = 0.125
+FULL_SCALE = 15 * LSB
+READ = 4.0e-9
+STRETCH = 3.0e-9
+GATE_DELAY = 0.7e-9
+TAU = 0.4e-9
+RELEASE = 2.5e-9
+SWITCH_ON = 1.45e-9
+COLUMNS = ("v(clk)", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "v(phi)", "v(phib)")
+WAKE_COLUMNS = COLUMNS + ("v(pd)", "v(ready)")
+
+
+def level(code):
+    return (code - 8) * LSB
+
+
+def ramps(time, starts):
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    return np.clip((time[:, None] - starts[None, :]) / EDGE, 0.0, 1.0).sum(axis=1)
+
+
+def response(time, changes, initial=0.0):
+    """Single-pole settling toward each (start, target, tau) in turn."""
+    trace = np.full(time.shape, float(initial))
+    previous = initial
+    for start, target, tau in changes:
+        trace += (target - previous) * -np.expm1(-np.maximum(time - start, 0.0) / tau)
+        previous = target
+    return trace
+
+
+def changes(starts, levels, tau):
+    """Level changes of a per-edge list, tau being one value or an (up, down) pair."""
+    up, down = tau if isinstance(tau, tuple) else (tau, tau)
+    result, previous = [], levels[0]
+    for start, target in zip(starts, levels):
+        if target != previous:
+            result.append((start, target, up if target > previous else down))
+            previous = target
+    return result
+
+
+class Bench:
+    """Waveform clocked like the stimulus, on a 10 ps grid so that every edge and read instant is a sample."""
+
+    def __init__(self, edges, tail=1e-9):
+        self.rises = FIRST_EDGE + PERIOD * np.arange(edges)
+        self.updates = self.rises + EDGE / 2
+        stop = self.rises[-1] + PERIOD + tail
+        self.time = np.arange(round(stop / GRID) + 1) * GRID
+        self.columns = {
+            "v(clk)": VDD * (ramps(self.time, self.rises) - ramps(self.time, self.rises + PERIOD / 2))}
+        self.gates()
+        self.drive(np.zeros(edges))
+
+    def gates(self, phi=GATE_DELAY, phib=GATE_DELAY):
+        """Load switch opens this long after each read instant and closes at the next clk edge."""
+        opens = self.updates + READ
+        closes = self.rises + PERIOD
+        self.columns["v(phi)"] = VDD * (1 - ramps(self.time, opens + phi) + ramps(self.time, closes))
+        self.columns["v(phib)"] = VDD * (ramps(self.time, opens + phib) - ramps(self.time, closes))
+
+    def drive(self, levels, node_levels=None, delay=0.0, outp=TAU, outn=TAU, sp=TAU, sn=TAU):
+        """Differential level per edge on the pins and the sampling nodes, moving `delay` after the edge."""
+        starts = self.updates + delay
+        half = np.asarray(levels, dtype=float) / 2
+        node_half = half if node_levels is None else np.asarray(node_levels, dtype=float) / 2
+        for name, values, sign, tau in (("v(outp)", half, 1, outp), ("v(outn)", half, -1, outn),
+                                        ("v(sp)", node_half, 1, sp), ("v(sn)", node_half, -1, sn)):
+            self.columns[name] = MID + sign * response(self.time, changes(starts, values, tau), values[0])
+
+    def write(self, path, until=None, columns=COLUMNS):
+        keep = self.time <= (self.time[-1] if until is None else until)
+        data = np.column_stack([self.time] + [self.columns[name] for name in columns])[keep]
+        np.savetxt(path, data, fmt="% .12e", header=" ".join(("time",) + tuple(columns)), comments="")
+        return path
+
+
+def write_codes(path, start, codes):
+    path.write_text(f"start_ns = {start * 1e9:.3f}\n" + "".join(f"{code}\n" for code in codes))
+    return path
+
+
+def per_edge(codes, hold, lead, lead_code):
+    return [lead_code] * lead + [code for code in codes for _ in range(hold)] + [codes[-1]]
+
+
+def settle_case(folder, codes=(0, 15, 0), lead_code=0, **settling):
+    """settle.dat and settle.codes with 3 periods a code after two lead periods."""
+    edges = per_edge(codes, 3, 2, lead_code)
+    bench = Bench(len(edges))
+    bench.drive([level(code) for code in edges], **settling)
+    bench.write(folder / "settle.dat")
+    write_codes(folder / "settle.codes", bench.rises[2] - 1e-9, codes)
+    return bench
+
+
+def last_read(bench, needed):
+    return bench.updates[2 + needed - 1] + READ
+
+
+def step_error_mv(tau, delay=READ, step=FULL_SCALE):
+    return step * math.exp(-delay / tau) * 1e3
+
+
+# settle
+
+def test_settle_rc_step_gives_known_error(tmp_path):
+    settle_case(tmp_path)
+    figures = sampling.measure("settle", tmp_path)
+
+    # tau 0.4 ns leaves 85 uV at 4.0 ns and 1.04 mV at 3.0 ns. A factor of 2 in tau or a read
+    # 40 ps off moves the figure well outside 1 %, and a read from the falling clk edge finds the load open.
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+    assert figures["err3_mv"] == pytest.approx(step_error_mv(TAU, STRETCH), rel=0.01)
+    assert figures["errp_mv"] == pytest.approx(step_error_mv(TAU) / 2, rel=0.01)
+    assert figures["errn_mv"] == pytest.approx(step_error_mv(TAU) / 2, rel=0.01)
+    assert figures["up_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+    assert figures["down_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+def test_settle_with_switch_on_delay(tmp_path):
+    settle_case(tmp_path, delay=SWITCH_ON)
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU, READ - SWITCH_ON), rel=0.01)
+    assert figures["err3_mv"] == pytest.approx(step_error_mv(TAU, STRETCH - SWITCH_ON), rel=0.01)
+
+
+@pytest.mark.parametrize("codes, lead_code", [((0, 15, 0), 0), ((15, 0, 15), 15)], ids=["up-first", "down-first"])
+@pytest.mark.parametrize("up, down", [(0.5e-9, 0.4e-9), (0.4e-9, 0.5e-9)], ids=["up-worse", "down-worse"])
+def test_settle_worse_direction(tmp_path, codes, lead_code, up, down):
+    settle_case(tmp_path, codes, lead_code, outp=(up, down), outn=(up, down), sp=(up, down), sn=(up, down))
+    figures = sampling.measure("settle", tmp_path)
+
+    assert figures["up_mv"] == pytest.approx(step_error_mv(up), rel=0.01)
+    assert figures["down_mv"] == pytest.approx(step_error_mv(down), rel=0.01)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(max(up, down)), rel=0.01)
+    assert figures["err3_mv"] == pytest.approx(step_error_mv(max(up, down), STRETCH), rel=0.01)
+
+
+@pytest.mark.parametrize("pins, nodes", [(0.5e-9, 0.4e-9), (0.4e-9, 0.5e-9)], ids=["pins-worse", "nodes-worse"])
+def test_settle_worse_of_pins_and_nodes(tmp_path, pins, nodes):
+    settle_case(tmp_path, outp=pins, outn=pins, sp=nodes, sn=nodes)
+    figures = sampling.measure("settle", tmp_path)
+
+    assert figures["err_mv"] == pytest.approx(step_error_mv(max(pins, nodes)), rel=0.01)
+    assert figures["err3_mv"] == pytest.approx(step_error_mv(max(pins, nodes), STRETCH), rel=0.01)
+    assert figures["errp_mv"] == pytest.approx(step_error_mv(pins) / 2, rel=0.01)
+    assert figures["errn_mv"] == pytest.approx(step_error_mv(pins) / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("outp, outn", [(0.5e-9, 0.4e-9), (0.4e-9, 0.5e-9)], ids=["outp-worse", "outn-worse"])
+def test_settle_outputs_apart(tmp_path, outp, outn):
+    settle_case(tmp_path, outp=outp, outn=outn, sp=TAU, sn=TAU)
+    figures = sampling.measure("settle", tmp_path)
+
+    assert figures["errp_mv"] == pytest.approx(step_error_mv(outp) / 2, rel=0.01)
+    assert figures["errn_mv"] == pytest.approx(step_error_mv(outn) / 2, rel=0.01)
+    assert figures["err_mv"] == pytest.approx((step_error_mv(outp) + step_error_mv(outn)) / 2, rel=0.01)
+
+
+def test_settle_unsettled_final_fails(tmp_path):
+    settle_case(tmp_path, outp=3e-9, outn=3e-9, sp=3e-9, sn=3e-9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        sampling.measure("settle", tmp_path)
+
+
+# load gates
+
+@pytest.mark.parametrize("gate", ["phi", "phib"])
+def test_load_gate_early_fails(tmp_path, gate):
+    bench = settle_case(tmp_path)
+    bench.gates(**{gate: -50e-12})
+    bench.write(tmp_path / "settle.dat")
+    with pytest.raises(MeasurementError, match="load gate"):
+        sampling.measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("gate", ["phi", "phib"])
+def test_load_gate_early_in_one_period_fails(tmp_path, gate):
+    bench = settle_case(tmp_path)
+    shifts = np.full(bench.rises.size, GATE_DELAY)
+    shifts[6] = -50e-12
+    bench.gates(**{gate: shifts})
+    bench.write(tmp_path / "settle.dat")
+    with pytest.raises(MeasurementError, match="load gate"):
+        sampling.measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("gate", ["phi", "phib"])
+def test_load_gate_late_passes(tmp_path, gate):
+    bench = settle_case(tmp_path)
+    bench.gates(**{gate: 50e-12})
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+# cut and garbled input
+
+def test_settle_cut_before_last_read_fails(tmp_path):
+    bench = settle_case(tmp_path)
+    bench.write(tmp_path / "settle.dat", until=last_read(bench, 9) - 0.5e-9)
+    with pytest.raises(MeasurementError, match="ends"):
+        sampling.measure("settle", tmp_path)
+
+
+def test_settle_cut_before_last_edge_fails(tmp_path):
+    bench = settle_case(tmp_path)
+    bench.write(tmp_path / "settle.dat", until=last_read(bench, 9) - PERIOD)
+    with pytest.raises(MeasurementError, match="updating edges"):
+        sampling.measure("settle", tmp_path)
+
+
+def replace_field(lines, row, column, text):
+    fields = lines[row].split()
+    fields[column] = text
+    return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+
+
+def swap_times(lines, row):
+    first, second = lines[row].split(), lines[row + 1].split()
+    first[0], second[0] = second[0], first[0]
+    return lines[:row] + [" ".join(first), " ".join(second)] + lines[row + 2:]
+
+
+GARBLED = {
+    "text-in-number": lambda lines: replace_field(lines, 500, 2, "0.9V?"),
+    "nan": lambda lines: replace_field(lines, 500, 2, "nan"),
+    "infinite": lambda lines: replace_field(lines, 500, 4, "-inf"),
+    "short-row": lambda lines: lines[:500] + [" ".join(lines[500].split()[:-1])] + lines[501:],
+    "long-row": lambda lines: lines[:500] + [lines[500] + " 0.0"] + lines[501:],
+    "no-header": lambda lines: lines[1:],
+    "header-only": lambda lines: lines[:1],
+    "repeated-time": lambda lines: replace_field(lines, 501, 0, lines[500].split()[0]),
+    "time-backwards": lambda lines: swap_times(lines, 500),
+    "no-sampling-node": lambda lines: [" ".join(line.split()[:4] + line.split()[5:]) for line in lines],
+    "empty": lambda lines: [],
+}
+
+
+@pytest.mark.parametrize("garble", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_waveform_fails(tmp_path, garble):
+    settle_case(tmp_path)
+    path = tmp_path / "settle.dat"
+    text = "\n".join(garble(path.read_text().splitlines()))
+    path.write_text(text + "\n" if text else "")
+    with pytest.raises(MeasurementError):
+        sampling.measure("settle", tmp_path)
+
+
+def test_binary_waveform_fails(tmp_path):
+    settle_case(tmp_path)
+    (tmp_path / "settle.dat").write_bytes(b"\xff\xfe\x00time\x80\x81\n")
+    with pytest.raises(MeasurementError):
+        sampling.measure("settle", tmp_path)
+
+
+def test_missing_waveform_fails(tmp_path):
+    settle_case(tmp_path)
+    (tmp_path / "settle.dat").unlink()
+    with pytest.raises(MeasurementError, match="can't read"):
+        sampling.measure("settle", tmp_path)
+
+
+SCHEDULES = {
+    "empty": "",
+    "no-start": "0\n15\n0\n",
+    "start-not-number": "start_ns = soon\n0\n15\n0\n",
+    "start-misnamed": "begin_ns = 14.000\n0\n15\n0\n",
+    "code-not-number": "start_ns = 14.000\n0\nfifteen\n0\n",
+    "code-fraction": "start_ns = 14.000\n0\n7.5\n0\n",
+    "code-above-range": "start_ns = 14.000\n0\n16\n0\n",
+    "code-below-range": "start_ns = 14.000\n0\n-1\n0\n",
+    "no-codes": "start_ns = 14.000\n",
+    "more-steps-than-edges": "start_ns = 14.000\n0\n15\n0\n15\n",
+}
+
+
+@pytest.mark.parametrize("text", SCHEDULES.values(), ids=SCHEDULES.keys())
+def test_garbled_schedule_fails(tmp_path, text):
+    settle_case(tmp_path)
+    (tmp_path / "settle.codes").write_text(text)
+    with pytest.raises(MeasurementError):
+        sampling.measure("settle", tmp_path)
+
+
+def test_missing_schedule_fails(tmp_path):
+    settle_case(tmp_path)
+    (tmp_path / "settle.codes").unlink()
+    with pytest.raises(MeasurementError, match="can't read"):
+        sampling.measure("settle", tmp_path)
+
+
+def test_clock_that_never_switches_fails(tmp_path):
+    bench = settle_case(tmp_path)
+    bench.columns["v(clk)"] = np.full(bench.time.shape, VDD)
+    bench.write(tmp_path / "settle.dat")
+    with pytest.raises(MeasurementError, match="never switches"):
+        sampling.measure("settle", tmp_path)
+
+
+# levels
+
+def levels_case(folder, offsets=None, gain=1.0, swapped=False, codes=range(16)):
+    """Codes 0 to 15 with two periods each; offsets maps a code to an error in volts."""
+    offsets = offsets or {}
+    edges = per_edge(list(range(16)), 2, 2, 0)
+    levels = np.array([gain * level(code) + offsets.get(code, 0.0) for code in edges])
+    bench = Bench(len(edges))
+    bench.drive(-levels if swapped else levels, outp=0.2e-9, outn=0.2e-9, sp=0.2e-9, sn=0.2e-9)
+    bench.write(folder / "levels.dat")
+    write_codes(folder / "levels.codes", bench.rises[2] - 1e-9, codes)
+    return bench
+
+
+def test_levels_ideal_staircase(tmp_path):
+    levels_case(tmp_path)
+    figures = sampling.measure("levels", tmp_path)
+    assert figures["inl_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("offsets", [{5: 20e-3, 10: -10e-3}, {5: -10e-3, 10: 20e-3}],
+                         ids=["code5-worse", "code10-worse"])
+def test_levels_known_step_errors(tmp_path, offsets):
+    levels_case(tmp_path, offsets)
+    figures = sampling.measure("levels", tmp_path)
+    assert figures["inl_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["dnl_lsb"] == pytest.approx(20 / 125, abs=1e-4)
+
+
+def test_levels_end_error_moves_the_line(tmp_path):
+    # code 15 high by 15 mV makes the mean step 126 mV, so code 14 sits 14 mV under the line
+    levels_case(tmp_path, {15: 15e-3})
+    figures = sampling.measure("levels", tmp_path)
+    assert figures["inl_mv"] == pytest.approx(14.0, abs=0.01)
+    assert figures["dnl_lsb"] == pytest.approx(14 / 126, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", [{"swapped": True}, {"gain": 2.0}, {"gain": 0.5}],
+                         ids=["reversed", "double-gain", "half-gain"])
+def test_levels_wrong_polarity_or_gain_fails(tmp_path, case):
+    levels_case(tmp_path, **case)
+    with pytest.raises(MeasurementError, match="polarity or gain"):
+        sampling.measure("levels", tmp_path)
+
+
+def test_levels_reversed_on_nodes_alone_fails(tmp_path):
+    bench = levels_case(tmp_path)
+    bench.columns["v(sp)"], bench.columns["v(sn)"] = bench.columns["v(sn)"], bench.columns["v(sp)"]
+    bench.write(tmp_path / "levels.dat")
+    with pytest.raises(MeasurementError, match="polarity or gain"):
+        sampling.measure("levels", tmp_path)
+
+
+def test_levels_cut_before_last_read_fails(tmp_path):
+    bench = levels_case(tmp_path)
+    bench.write(tmp_path / "levels.dat", until=last_read(bench, 32) - 0.5e-9)
+    with pytest.raises(MeasurementError, match="ends"):
+        sampling.measure("levels", tmp_path)
+
+
+def test_levels_out_of_order_schedule_fails(tmp_path):
+    levels_case(tmp_path, codes=range(15, -1, -1))
+    with pytest.raises(MeasurementError, match="codes 0 to 15"):
+        sampling.measure("levels", tmp_path)
+
+
+# random
+
+def random_case(folder, codes, offsets=None, node_offsets=None):
+    """One code a period after two lead periods; offsets maps a step index to an error in volts."""
+    offsets, node_offsets = offsets or {}, node_offsets or {}
+    edges = per_edge(list(codes), 1, 2, 8)
+    shift = {index + 2: value for index, value in offsets.items()}
+    node_shift = {index + 2: value for index, value in node_offsets.items()}
+    levels = [level(code) + shift.get(index, 0.0) for index, code in enumerate(edges)]
+    nodes = [level(code) + node_shift.get(index, 0.0) for index, code in enumerate(edges)]
+    bench = Bench(len(edges))
+    bench.drive(levels, nodes, outp=0.1e-9, outn=0.1e-9, sp=0.1e-9, sn=0.1e-9)
+    bench.write(folder / "random.dat")
+    write_codes(folder / "random.codes", bench.rises[2] - 1e-9, codes)
+    return bench
+
+
+RANDOM_CODES = (5, 7, 5, 7, 5, 12, 7, 3)
+
+
+@pytest.mark.parametrize("offsets", [{4: 0.8e-3, 6: 0.3e-3}, {4: 0.3e-3, 6: 0.8e-3}],
+                         ids=["code5-worse", "code7-worse"])
+def test_random_spread_is_known_difference(tmp_path, offsets):
+    random_case(tmp_path, RANDOM_CODES, offsets)
+    figures = sampling.measure("random", tmp_path)
+    assert figures["spread_mv"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_random_spread_on_sampling_nodes(tmp_path):
+    random_case(tmp_path, RANDOM_CODES, node_offsets={6: -0.6e-3})
+    figures = sampling.measure("random", tmp_path)
+    assert figures["spread_mv"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_random_skips_first_edges(tmp_path):
+    random_case(tmp_path, RANDOM_CODES, {0: 5e-3, 1: 5e-3, 4: 0.2e-3})
+    figures = sampling.measure("random", tmp_path)
+    assert figures["spread_mv"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_random_cut_before_last_read_fails(tmp_path):
+    bench = random_case(tmp_path, RANDOM_CODES)
+    bench.write(tmp_path / "random.dat", until=last_read(bench, len(RANDOM_CODES)) - 0.5e-9)
+    with pytest.raises(MeasurementError, match="ends"):
+        sampling.measure("random", tmp_path)
+
+
+def test_random_without_repeated_code_fails(tmp_path):
+    random_case(tmp_path, (5, 5, 1, 2, 3, 4))
+    with pytest.raises(MeasurementError, match="twice"):
+        sampling.measure("random", tmp_path)
+
+
+# wake
+
+def wake_case(folder, taus=(3e-9,), ready_after=38.6e-9, bump=0.0, until=None):
+    """One release a window of 16 periods, code 15 reached from the 3rd edge after release.
+
+    ready_after is one delay or one a window, None for a window where ready never rises. A bump
+    (volts, differential) is centred 40 ns after the first release. Returns the expected err_mv.
+    """
+    windows = len(taus)
+    delays = list(ready_after) if isinstance(ready_after, (list, tuple)) else [ready_after] * windows
+    bench = Bench(16 * windows)
+    time = bench.time
+    first = 16 * np.arange(windows)
+    releases = bench.rises[first + 1] + RELEASE + EDGE / 2
+    entries = bench.rises[first + 15] + PERIOD / 2 + EDGE / 2
+    readies = np.array([release + delay for release, delay in zip(releases, delays) if delay is not None])
+    bench.columns["v(pd)"] = VDD * (1 - ramps(time, releases - EDGE / 2) + ramps(time, entries - EDGE / 2))
+    bench.columns["v(ready)"] = VDD * (ramps(time, readies - EDGE / 2) - ramps(time, entries + 0.5e-9))
+
+    switch_on = bench.updates[first + 4] + SWITCH_ON
+    forty = releases[0] + 40e-9
+
+    def differential(instant, window=None):
+        bumps = bump * np.exp(-0.5 * ((instant - forty) / 0.2e-9) ** 2)
+        if window is None:
+            return bumps
+        return bumps + level(15) * -np.expm1(-(instant - switch_on[window]) / taus[window])
+
+    steps = []
+    for start, entry, tau in zip(switch_on, entries, taus):
+        steps += [(start, level(15) / 2, tau), (entry + 0.3e-9, 0.0, 0.2e-9)]
+    half = response(time, steps) + differential(time) / 2
+    for name, sign in (("v(outp)", 1), ("v(outn)", -1), ("v(sp)", 1), ("v(sn)", -1)):
+        bench.columns[name] = MID + sign * half
+    bench.write(folder / "wake.dat", until, WAKE_COLUMNS)
+
+    errors = []
+    for window, delay in enumerate(delays):
+        final = differential(bench.updates[first[window] + 14] + READ, window)
+        errors.append(abs(differential(releases[window] + 40e-9, window) - final))
+        if delay is not None:
+            errors.append(abs(differential(releases[window] + delay, window) - final))
+    return max(errors) * 1e3
+
+
+def test_wake_known_error_at_ready(tmp_path):
+    wake_case(tmp_path)
+    figures = sampling.measure("wake", tmp_path)
+
+    # code 15 starts 24.65 ns before ready with tau 3 ns
+    assert figures["err_mv"] == pytest.approx(level(15) * math.exp(-24.65 / 3) * 1e3, rel=0.01)
+    assert figures["t_ready_ns"] == pytest.approx(38.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(3e-9, 2e-9, 2e-9), (2e-9, 2e-9, 3e-9)], ids=["first-worse", "last-worse"])
+def test_wake_worst_release(tmp_path, taus):
+    expected = wake_case(tmp_path, taus)
+    figures = sampling.measure("wake", tmp_path)
+    assert expected == pytest.approx(level(15) * math.exp(-24.65 / 3) * 1e3, rel=1e-3)
+    assert figures["err_mv"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("bump", [0.0, -1e-3], ids=["ready-worse", "forty-ns-worse"])
+def test_wake_worse_of_ready_and_forty_ns(tmp_path, bump):
+    expected = wake_case(tmp_path, bump=bump)
+    figures = sampling.measure("wake", tmp_path)
+    assert expected == pytest.approx(1.148 if bump else 0.2366, abs=2e-3)
+    assert figures["err_mv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_wake_late_ready_gives_no_error(tmp_path, capsys):
+    wake_case(tmp_path, ready_after=43.6e-9)
+    figures = sampling.measure("wake", tmp_path)
+    assert "err_mv" not in figures
+    assert figures["t_ready_ns"] == pytest.approx(43.6, abs=1e-6)
+    assert "later than 40 ns" in capsys.readouterr().err
+
+
+def test_wake_late_in_one_release_gives_no_error(tmp_path):
+    wake_case(tmp_path, (3e-9, 3e-9, 3e-9), (38.6e-9, 41.0e-9, 38.6e-9))
+    figures = sampling.measure("wake", tmp_path)
+    assert "err_mv" not in figures
+    assert figures["t_ready_ns"] == pytest.approx(41.0, abs=1e-6)
+
+
+def test_wake_missing_ready_gives_no_error(tmp_path, capsys):
+    wake_case(tmp_path, (3e-9, 3e-9), (38.6e-9, None))
+    figures = sampling.measure("wake", tmp_path)
+    assert "err_mv" not in figures
+    assert figures["t_ready_ns"] == pytest.approx(70.0, abs=1e-6)
+    assert "lower bound" in capsys.readouterr().err
+
+
+def test_wake_without_release_fails(tmp_path):
+    bench = Bench(20)
+    bench.columns["v(pd)"] = np.full(bench.time.shape, VDD)
+    bench.columns["v(ready)"] = np.zeros(bench.time.shape)
+    bench.write(tmp_path / "wake.dat", columns=WAKE_COLUMNS)
+    with pytest.raises(MeasurementError, match="never released"):
+        sampling.measure("wake", tmp_path)
+
+
+def test_wake_without_ready_column_fails(tmp_path):
+    wake_case(tmp_path)
+    path = tmp_path / "wake.dat"
+    path.write_text("".join(" ".join(line.split()[:-1]) + "\n" for line in path.read_text().splitlines()))
+    with pytest.raises(MeasurementError, match="no column v.ready."):
+        sampling.measure("wake", tmp_path)
+
+
+def test_wake_cut_before_settled_read_fails(tmp_path):
+    wake_case(tmp_path, until=FIRST_EDGE + PERIOD + RELEASE + 39.5e-9)
+    with pytest.raises(MeasurementError, match="waveform ends"):
+        sampling.measure("wake", tmp_path)
+
+
+def test_wake_output_still_moving_fails(tmp_path):
+    wake_case(tmp_path, taus=(15e-9,))
+    with pytest.raises(MeasurementError, match="still moving"):
+        sampling.measure("wake", tmp_path)
+
+
+def test_wake_cut_before_ready_fails(tmp_path):
+    wake_case(tmp_path, until=FIRST_EDGE + PERIOD + RELEASE + 30e-9)
+    with pytest.raises(MeasurementError):
+        sampling.measure("wake", tmp_path)
+
+
+def test_wake_cut_before_power_down_fails(tmp_path):
+    wake_case(tmp_path, until=FIRST_EDGE + PERIOD + RELEASE + 45e-9)
+    with pytest.raises(MeasurementError):
+        sampling.measure("wake", tmp_path)
+
+
+# noise
+
+def operating_point(vdd=1.8):
+    point = {"cen_lo": 0.0, "cenb_hi": vdd}
+    for code in range(16):
+        for bank in ("pen", "nen"):
+            if code == 8:
+                point[f"{bank}{code}_hi"], point[f"{bank}b{code}_lo"] = vdd, 0.0
+            else:
+                point[f"{bank}{code}_lo"], point[f"{bank}b{code}_hi"] = 0.0, vdd
+    point.update(vdd=vdd, outp=0.9, outn=0.9)
+    return point
+
+
+def noise_case(folder, point=None, total="1.500000e-04"):
+    point = operating_point() if point is None else point
+    (folder / "noise.op").write_text("".join(f"{name} {value:.6e}\n" for name, value in point.items()))
+    (folder / "noise.total").write_text(f"{total}\n")
+
+
+def test_noise_good_point(tmp_path):
+    noise_case(tmp_path)
+    assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("penb3_hi", 1.74), ("pen3_lo", 0.06), ("nen8_hi", 1.74), ("nenb8_lo", -0.06)])
+def test_noise_gate_off_its_rail_fails(tmp_path, name, value):
+    point = operating_point()
+    point[name] = value
+    noise_case(tmp_path, point)
+    with pytest.raises(MeasurementError, match=name):
+        sampling.measure("noise", tmp_path)
+
+
+@pytest.mark.parametrize("name, value", [("penb3_hi", 1.76), ("nen8_hi", 1.76), ("pen3_lo", 0.04)])
+def test_noise_gate_near_its_rail_passes(tmp_path, name, value):
+    point = operating_point()
+    point[name] = value
+    noise_case(tmp_path, point)
+    assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0)
+
+
+def test_noise_all_select_low_fails(tmp_path):
+    point = operating_point()
+    for bank in ("pen", "nen"):
+        point[f"{bank}8_hi"], point[f"{bank}b8_lo"] = 0.0, 1.8
+    noise_case(tmp_path, point)
+    with pytest.raises(MeasurementError, match="from its rail"):
+        sampling.measure("noise", tmp_path)
+
+
+@pytest.mark.parametrize("outp, outn", [(0.901, 0.899), (0.899, 0.901)], ids=["plus-2mV", "minus-2mV"])
+def test_noise_unbalanced_outputs_fail(tmp_path, outp, outn):
+    point = operating_point()
+    point.update(outp=outp, outn=outn)
+    noise_case(tmp_path, point)
+    with pytest.raises(MeasurementError, match="outp - outn"):
+        sampling.measure("noise", tmp_path)
+
+
+def test_noise_small_imbalance_passes(tmp_path):
+    point = operating_point()
+    point.update(outp=0.90025, outn=0.89975)
+    noise_case(tmp_path, point)
+    assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0)
+
+
+NOISE_TOTALS = {"zero": "0", "negative": "-1.5e-04", "nan": "nan", "text": "1.5e-04V?", "two-values": "1e-4 2e-4",
+                "empty": ""}
+
+
+@pytest.mark.parametrize("total", NOISE_TOTALS.values(), ids=NOISE_TOTALS.keys())
+def test_noise_bad_total_fails(tmp_path, total):
+    noise_case(tmp_path, total=total)
+    with pytest.raises(MeasurementError):
+        sampling.measure("noise", tmp_path)
+
+
+def garble_point(change):
+    def garbled(folder):
+        noise_case(folder)
+        path = folder / "noise.op"
+        path.write_text(change(path.read_text()))
+    return garbled
+
+
+NOISE_POINTS = {
+    "missing-file": lambda folder: (noise_case(folder), (folder / "noise.op").unlink()),
+    "empty": garble_point(lambda text: ""),
+    "no-vdd": garble_point(lambda text: "".join(line + "\n" for line in text.splitlines()
+                                                if not line.startswith("vdd "))),
+    "no-gates": garble_point(lambda text: "vdd 1.8\noutp 0.9\noutn 0.9\n"),
+    "unmarked-gate": garble_point(lambda text: text + "pen16 0.0\n"),
+    "repeated-name": garble_point(lambda text: text + "pen3_lo 0.0\n"),
+    "text-value": garble_point(lambda text: text.replace("cen_lo 0.000000e+00", "cen_lo low")),
+    "three-fields": garble_point(lambda text: text.replace("cen_lo 0.000000e+00", "cen_lo 0.0 V")),
+    "nan": garble_point(lambda text: text.replace("cen_lo 0.000000e+00", "cen_lo nan")),
+}
+
+
+@pytest.mark.parametrize("prepare", NOISE_POINTS.values(), ids=NOISE_POINTS.keys())
+def test_noise_bad_operating_point_fails(tmp_path, prepare):
+    prepare(tmp_path)
+    with pytest.raises(MeasurementError):
+        sampling.measure("noise", tmp_path)
+
+
+# command line
+
+def run_tool(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(TOOLS / "sampling.py"), *arguments], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_command_prints_figures(tmp_path):
+    settle_case(tmp_path, outp=0.5e-9, outn=0.5e-9, sp=0.5e-9, sn=0.5e-9)
+    result = run_tool(tmp_path, "settle")
+    assert result.returncode == 0, result.stderr
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.split()
+        assert equals == "="
+        figures[name] = float(value)
+    assert set(figures) == {"err_mv", "err3_mv", "errp_mv", "errn_mv", "up_mv", "down_mv"}
+    assert figures["err_mv"] == pytest.approx(step_error_mv(0.5e-9), abs=2e-4)
+
+
+def test_command_reads_given_schedule(tmp_path):
+    settle_case(tmp_path)
+    schedule = (tmp_path / "settle.codes").rename(tmp_path / "steps.txt")
+    result = run_tool(tmp_path, "settle", str(schedule))
+    assert result.returncode == 0, result.stderr
+    assert "err_mv = " in result.stdout
+
+
+def test_command_fails_on_cut_waveform(tmp_path):
+    bench = settle_case(tmp_path)
+    bench.write(tmp_path / "settle.dat", until=last_read(bench, 9) - 0.5e-9)
+    result = run_tool(tmp_path, "settle")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("sampling settle: waveform ends")
+
+
+def test_command_rejects_unknown_bench(tmp_path):
+    result = run_tool(tmp_path, "pd")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "usage" in result.stderr
