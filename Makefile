@@ -1,12 +1,35 @@
-.PHONY: all logic test clean
+.PHONY: all logic stimulus logic-test test tt clean
 
-all: logic
+BENCHES = settle levels random wake pd noise ron bbm
+
+all: logic stimulus
 
 # logic: synthesised control logic as a SPICE netlist of kit cells
-logic:
+logic: build/logic/hll_ctrl.sp
 
-test:
+build/logic/hll_ctrl.json: rtl/hll_ctrl.sv flow/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+build/logic/hll_ctrl.sp: build/logic/hll_ctrl.json tools/netlist_spice.py
+	python3 tools/netlist_spice.py build/logic/hll_ctrl.json $@
+
+# bench stimulus and code lists
+stimulus: build/stimulus/settle.sp
+
+build/stimulus/settle.sp: tools/stimulus.py
+	python3 tools/stimulus.py build/stimulus
+
+# Icarus benches on the RTL and on the synthesised netlist
+logic-test: logic
+	tests/logic/run.sh
+
+test: logic-test
 	python3 -m pytest -q tests
+
+# every bench once at the typical corner
+tt: all
+	for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt || exit 1; done
 
 clean:
 	rm -rf build

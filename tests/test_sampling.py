@@ -186,6 +186,14 @@ def test_settle_unsettled_final_fails(tmp_path):
         sampling.measure("settle", tmp_path)
 
 
+def test_settle_stretch_unsettled_leaves_err3_out(tmp_path, capsys):
+    settle_case(tmp_path, outp=0.75e-9, outn=0.75e-9, sp=0.75e-9, sn=0.75e-9)
+    figures = sampling.measure("settle", tmp_path)
+    assert "err3_mv" not in figures
+    assert figures["err_mv"] == pytest.approx(step_error_mv(0.75e-9), rel=0.01)
+    assert "err3_mv is not measured" in capsys.readouterr().err
+
+
 # load gates
 
 @pytest.mark.parametrize("gate", ["phi", "phib"])
@@ -212,6 +220,17 @@ def test_load_gate_early_in_one_period_fails(tmp_path, gate):
 def test_load_gate_late_passes(tmp_path, gate):
     bench = settle_case(tmp_path)
     bench.gates(**{gate: 50e-12})
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+@pytest.mark.parametrize("kick", [0.08, -0.08])
+def test_load_gate_overshoot_passes(tmp_path, kick):
+    bench = settle_case(tmp_path)
+    spikes = sum(np.exp(-0.5 * ((bench.time - rise) / 30e-12) ** 2) for rise in bench.rises)
+    bench.columns["v(phi)"] = bench.columns["v(phi)"] + kick * spikes
+    bench.columns["v(phib)"] = bench.columns["v(phib)"] - kick * spikes
     bench.write(tmp_path / "settle.dat")
     figures = sampling.measure("settle", tmp_path)
     assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)

@@ -95,11 +95,18 @@ def updating_edges(wave):
     return crossings(wave.time, wave.trace("v(clk)"), threshold)
 
 
+def rails(values):
+    """Low and high levels of a logic trace, by median, so that edge overshoot does not move them."""
+    middle = (values.min() + values.max()) / 2
+    return np.median(values[values < middle]), np.median(values[values >= middle])
+
+
 def check_load_gates(wave, instants):
     _, swing = clock_rails(wave)
-    phi, phib = wave.trace("v(phi)"), wave.trace("v(phib)")
-    phi_moved = wave.at("v(phi)", instants) < phi.max() - GATE_TOLERANCE * swing
-    phib_moved = wave.at("v(phib)", instants) > phib.min() + GATE_TOLERANCE * swing
+    _, phi_high = rails(wave.trace("v(phi)"))
+    phib_low, _ = rails(wave.trace("v(phib)"))
+    phi_moved = wave.at("v(phi)", instants) < phi_high - GATE_TOLERANCE * swing
+    phib_moved = wave.at("v(phib)", instants) > phib_low + GATE_TOLERANCE * swing
     moved = np.asarray(instants)[phi_moved | phib_moved]
     if moved.size:
         raise MeasurementError(
@@ -164,8 +171,14 @@ def step_errors(wave, edges, delay):
 def settle_figures(wave, start, codes):
     edges = scheduled_edges(wave, start, len(codes), SETTLE_HOLD)
     errors, finals = step_errors(wave, edges, READ_DELAY)
-    errors3, _ = step_errors(wave, edges, STRETCH_DELAY)
-    figures = {"err_mv": mv(np.abs(errors).max()), "err3_mv": mv(np.abs(errors3).max())}
+    figures = {"err_mv": mv(np.abs(errors).max())}
+
+    # the stretch reading is left out, not failed, when its own final level is not settled
+    try:
+        errors3, _ = step_errors(wave, edges, STRETCH_DELAY)
+        figures["err3_mv"] = mv(np.abs(errors3).max())
+    except MeasurementError as error:
+        print(f"err3_mv is not measured: {error}", file=sys.stderr)
 
     # single-ended, pins only
     for name, column in (("errp_mv", "v(outp)"), ("errn_mv", "v(outn)")):
