@@ -1,4 +1,4 @@
-.PHONY: all logic stimulus logic-test test tt clean
+.PHONY: all logic stimulus logic-test test tt review clean
 
 BENCHES = settle levels random wake pd noise ron bbm
 
@@ -33,3 +33,19 @@ tt: all
 
 clean:
 	rm -rf build
+
+# design-review runs, recorded in doc/design_review.rst
+REVIEW = signoff sim tests/cases/review/review.toml
+
+build/review/noise_all_low.sp: benches/noise.sp
+	mkdir -p build/review
+	sed -e 's/^vsel8 sel8 0 {vdd}$$/vsel8 sel8 0 0/' -e 's|^\.include \.\./blocks/|.include ../../blocks/|' \
+	    -e 's|^\.include hll_load.sp|.include ../../benches/hll_load.sp|' $< > $@
+	grep -q '^vsel8 sel8 0 0$$' $@
+
+review: all build/review/noise_all_low.sp
+	! $(REVIEW) noise_all_low --corner tt > build/review/noise_all_low.txt 2>&1
+	grep -q 'gate node .* sits' build/review/noise_all_low.txt
+	$(REVIEW) runt --corner tt
+	$(REVIEW) pd_shift --corner tt
+	$(REVIEW) pd_shift --corner ff_hot

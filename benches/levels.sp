@@ -5,7 +5,7 @@ hairlineladder levels of every code
 .include ../build/stimulus/levels.sp
 
 .save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib)
-.tran 10p {tstop}
+.tran 10p {tstop} 0 100p
 
 .control
 run

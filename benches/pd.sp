@@ -5,7 +5,7 @@ hairlineladder power-down current
 .include ../build/stimulus/pd.sp
 
 .save v(outp) v(outn) v(vmid) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvrefl) i(vvmid)
-.tran 20p {tstop}
+.tran 20p {tstop} 0 100p
 
 .control
 run
@@ -16,8 +16,11 @@ meas tran ivddd avg i(vvddd) from=$&from to=$&to
 meas tran ivrefh avg i(vvrefh) from=$&from to=$&to
 meas tran ivrefl avg i(vvrefl) from=$&from to=$&to
 meas tran ivmid avg i(vvmid) from=$&from to=$&to
-meas tran clampp find v(outp,vmid) at=$&from
-meas tran clampn find v(outn,vmid) at=$&from
+meas tran outp_at find v(outp) at=$&from
+meas tran outn_at find v(outn) at=$&from
+meas tran vmid_at find v(vmid) at=$&from
+let clampp = outp_at - vmid_at
+let clampn = outn_at - vmid_at
 
 * both outputs must sit on vmid before the current counts
 if abs(clampp) < 5e-3 & abs(clampn) < 5e-3

@@ -5,7 +5,7 @@ hairlineladder random codes
 .include ../build/stimulus/random.sp
 
 .save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(vdda_src) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvmid)
-.tran 10p {tstop}
+.tran 10p {tstop} 0 100p
 
 .control
 run

@@ -5,7 +5,7 @@ hairlineladder wake-up after power-down
 .include ../build/stimulus/wake.sp
 
 .save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(pd) v(ready)
-.tran 10p {tstop}
+.tran 10p {tstop} 0 100p
 
 .control
 run

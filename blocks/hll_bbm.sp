@@ -1,0 +1,25 @@
+.subckt hll_bbm in en enb vdda vss
+
+* input inverter
+xn0 inb in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; small, since sel fans out to two drivers
+xp0 inb in vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; turn-off edge into the slow-node pull-down
+
+* slow node, rises through the poly resistor and falls at once
+* the rising node is sensed by nfets near their threshold, which tracks the rc across corners far better than a pfet would
+xps pullup inb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5.2 l=0.15 ad=1.51 as=1.51 pd=10.98 ps=10.98 ; on-resistance well below the poly resistor
+xr1 pullup s sky130_fd_pr__res_generic_po w=0.35 l=30 ; about 5 kohm into the gate load of s, dead time 110 ps at ff_hot
+xns s inb vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=5.98 ps=5.98 ; discharges about 30 fF of gate load on turn-off
+
+* en predriver
+xna sb s vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; low threshold on the rising slow node
+xpa sb s vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fast turn-off of the en pull-up
+
+* en driver, nfet switch gate
+xn6 en sb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; turn-off edge into a 60 fF gate line
+xp6 en sb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; turn-on edge near 0.1 ns at ss_cold
+
+* enb driver, pfet switch gate
+xn8 enb s vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38 ps=7.38 ; turn-on edge near 0.1 ns at ss_cold
+xp8 enb s vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; turn-off, kept small to hold the slow-node load down
+
+.ends hll_bbm
