@@ -43,9 +43,21 @@ build/review/noise_all_low.sp: benches/noise.sp
 	    -e 's|^\.include hll_load.sp|.include ../../benches/hll_load.sp|' $< > $@
 	grep -q '^vsel8 sel8 0 0$$' $@
 
-review: all build/review/noise_all_low.sp
+# the clamp driver's input tied low in a copy of the macro
+build/review/pd_clamp_dead.sp: benches/pd.sp blocks/hairlineladder.sp
+	mkdir -p build/review
+	sed -e 's/^xdriveclamp clamp /xdriveclamp vss /' -e 's|^\.include hll_|.include ../../blocks/hll_|' \
+	    -e 's|^\.include \.\./build/|.include ../|' blocks/hairlineladder.sp > build/review/hairlineladder_clamp_dead.sp
+	grep -q '^xdriveclamp vss ' build/review/hairlineladder_clamp_dead.sp
+	sed -e 's|^\.include \.\./blocks/hairlineladder.sp|.include hairlineladder_clamp_dead.sp|' \
+	    -e 's|^\.include hll_|.include ../../benches/hll_|' -e 's|^\.include \.\./build/|.include ../|' $< > $@
+	grep -q '^.include hairlineladder_clamp_dead.sp' $@
+
+review: all build/review/noise_all_low.sp build/review/pd_clamp_dead.sp
 	! $(REVIEW) noise_all_low --corner tt > build/review/noise_all_low.txt 2>&1
 	grep -q 'gate node .* sits' build/review/noise_all_low.txt
+	! $(REVIEW) pd_clamp_dead --corner tt > build/review/pd_clamp_dead.txt 2>&1
+	grep -q 'outputs not clamped to vmid' build/signoff/review.sim.pd_clamp_dead/spec/pd_clamp_dead/tt/run.log
 	$(REVIEW) runt --corner tt
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot

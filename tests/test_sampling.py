@@ -480,7 +480,11 @@ def wake_case(folder, taus=(3e-9,), ready_after=38.6e-9, bump=0.0, until=None):
     bench.columns["v(ready)"] = VDD * (ramps(time, readies - EDGE / 2) - ramps(time, entries + 0.5e-9))
 
     switch_on = bench.updates[first + 4] + SWITCH_ON
-    forty = releases[0] + 40e-9
+
+    def read_of(event):
+        return bench.updates[np.searchsorted(bench.updates, event, side="right") - 1] + READ
+
+    forty = read_of(releases[0] + 40e-9)
 
     def differential(instant, window=None):
         bumps = bump * np.exp(-0.5 * ((instant - forty) / 0.2e-9) ** 2)
@@ -499,9 +503,9 @@ def wake_case(folder, taus=(3e-9,), ready_after=38.6e-9, bump=0.0, until=None):
     errors = []
     for window, delay in enumerate(delays):
         final = differential(bench.updates[first[window] + 14] + READ, window)
-        errors.append(abs(differential(releases[window] + 40e-9, window) - final))
+        errors.append(abs(differential(read_of(releases[window] + 40e-9), window) - final))
         if delay is not None:
-            errors.append(abs(differential(releases[window] + delay, window) - final))
+            errors.append(abs(differential(read_of(releases[window] + delay), window) - final))
     return max(errors) * 1e3
 
 
@@ -509,8 +513,8 @@ def test_wake_known_error_at_ready(tmp_path):
     wake_case(tmp_path)
     figures = sampling.measure("wake", tmp_path)
 
-    # code 15 starts 24.65 ns before ready with tau 3 ns
-    assert figures["err_mv"] == pytest.approx(level(15) * math.exp(-24.65 / 3) * 1e3, rel=0.01)
+    # ready at 38.6 ns is read 4.0 ns after its own edge, 27.55 ns after code 15 starts with tau 3 ns
+    assert figures["err_mv"] == pytest.approx(level(15) * math.exp(-27.55 / 3) * 1e3, rel=0.01)
     assert figures["t_ready_ns"] == pytest.approx(38.6, abs=1e-6)
 
 
@@ -518,16 +522,24 @@ def test_wake_known_error_at_ready(tmp_path):
 def test_wake_worst_release(tmp_path, taus):
     expected = wake_case(tmp_path, taus)
     figures = sampling.measure("wake", tmp_path)
-    assert expected == pytest.approx(level(15) * math.exp(-24.65 / 3) * 1e3, rel=1e-3)
+    assert expected == pytest.approx(level(15) * math.exp(-27.55 / 3) * 1e3, rel=1e-3)
     assert figures["err_mv"] == pytest.approx(expected, rel=0.01)
 
 
-@pytest.mark.parametrize("bump", [0.0, -1e-3], ids=["ready-worse", "forty-ns-worse"])
+@pytest.mark.parametrize("bump", [0.0, -5e-3], ids=["ready-worse", "forty-ns-worse"])
 def test_wake_worse_of_ready_and_forty_ns(tmp_path, bump):
-    expected = wake_case(tmp_path, bump=bump)
+    # ready at 34 ns falls one period before release + 40 ns
+    expected = wake_case(tmp_path, ready_after=34e-9, bump=bump)
     figures = sampling.measure("wake", tmp_path)
-    assert expected == pytest.approx(1.148 if bump else 0.2366, abs=2e-3)
+    assert expected == pytest.approx(5.09 if bump else level(15) * math.exp(-22.55 / 3) * 1e3, rel=0.01)
     assert figures["err_mv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_wake_reads_at_read_instants(tmp_path):
+    # ready rises halfway up the load gate's closing edge, which must not matter
+    wake_case(tmp_path, ready_after=37.5e-9)
+    figures = sampling.measure("wake", tmp_path)
+    assert figures["err_mv"] == pytest.approx(level(15) * math.exp(-27.55 / 3) * 1e3, rel=0.01)
 
 
 def test_wake_late_ready_gives_no_error(tmp_path, capsys):

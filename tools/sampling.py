@@ -279,7 +279,11 @@ def wake_figures(wave):
                 f"output still moving before pd is asserted again after the release at {release * 1e9:.3f} ns: "
                 f"the last two held periods differ by more than {SETTLED_LIMIT * 1e3:.2f} mV")
         settled = last_two[1:]
-        errors.append(np.abs(readings(wave, [ready_rise[0], release + READY_LIMIT]) - settled).max())
+
+        # the next stage samples only at read instants, so each event is read at the one of its own period
+        events = np.array([ready_rise[0], release + READY_LIMIT])
+        starts = edges[np.searchsorted(edges, events, side="right") - 1]
+        errors.append(np.abs(readings(wave, starts + READ_DELAY) - settled).max())
 
     figures = {"t_ready_ns": max(ready_times) * 1e9}
     if late:
@@ -367,7 +371,7 @@ def main(argv):
         print(f"sampling {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

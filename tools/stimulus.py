@@ -157,7 +157,7 @@ def main():
     pd_changes = release + [(runt, 1), (runt + 0.4, 0)]
     edges = first + 20
     write(outdir, "runt", bench_sources(edges, pd_changes, {first: 15}), edge(edges),
-          window=(runt + 5, runt + 20), params={"t_runt": runt})
+          window=(runt + 5, runt + 10), params={"t_runt": runt})
 
 
 if __name__ == "__main__":

@@ -54,6 +54,16 @@ name = "noise_all_low"
 deck = "build/review/noise_all_low.sp"
 post = "python3 tools/sampling.py noise"
 
+[[bench]]
+name = "pd_clamp_dead"
+deck = "build/review/pd_clamp_dead.sp"
+
+[[spec]]
+name = "pd_clamp_dead"
+figure = "pd_clamp_dead.i_na"
+stretch = true
+unit = "nA"
+
 [[spec]]
 name = "runt_vmid"
 figure = "runt.ivmid_ua"

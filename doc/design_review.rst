@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case by hand from the kit's model cards and Liberty, and the plan was fixed before the first circuit. A second reading of the plan added the cases R1 to R3. The last column names the run or test that covers each case and what it gave. Figures are from the schematic, with estimated wire loads, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - One bank cell sized for taps 0 to 15 and reused for the N side puts each N switch on the mirror tap. Code 0 then reaches 1.4 V through a switch sized for 0.46 V and settles with a time constant near 1.9 ns.
+     - breaks settling at every corner
+     - Two bank cells, hll_bank_p on taps 0 to 15 and hll_bank_n on taps 1 to 16, each switch sized for the tap it touches.
+     - The ron bench prints the selected switch's on-resistance at all 16 codes for both banks (rows ron_end and ron_mid). At tt the end codes give at most 111 ohm and the others at most 220 ohm. settle prints outp and outn errors apart (errp_mv, errn_mv) and both directions (up_mv, down_mv). At ss_cold the mid-rail switches miss 250 ohm by far, which stays open (see the note on mid-rail switches).
+   * - DR2
+     - Reading the pins at the 50 % crossing of the load's gate catches the switch part-way off, and a sampling clock placed by the PWL drifts against the clk pin by 0.15 to 0.5 ns.
+     - mis-measures settling, linearity, the model and the main function
+     - The updating edge is the clk pin's 50 % crossing and the read instant 4.0 ns later, while the load switch is fully on. Each figure is the worse of the pins and the sampling nodes. The measurement fails if a load gate has moved before the read.
+     - The measurement's tests move a load gate 50 ps before the read (must fail) and 50 ps after it (must pass), in every period and in one period alone.
+   * - DR3
+     - From the slow Liberty the clock-to-switch path takes 1.40 to 1.55 ns against 1.3 ns, and a Yosys netlist without a clock tree would hide the root buffer.
+     - breaks settling at ss_cold
+     - A budget of 1.45 ns, a settling time constant of at most 0.24 ns at ss_cold, and a clkbuf_8 clock root in the transistor netlist of the logic.
+     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns). The settle run at ss, 1.62 V, 85 C is not made yet.
+   * - DR4
+     - .noise solves a DC point with the clock still, so the flops may leave every sel low. Both outputs then float and the integral holds almost no kT/C noise, a false pass.
+     - false pass of the noise row
+     - The noise deck holds hll_core, the 33 drivers and both loads, with the drivers' inputs tied as the registered code-8 word. vn_uv is printed only after every gate is within 50 mV of its rail and outp - outn within 1 mV.
+     - The review run noise_all_low, a copy of the deck with sel8 tied low, fails its operating-point check at tt (pen8 sits 1800 mV from its rail). Its integral would have read 65.5 uV against 120.4 uV for the real deck.
+   * - DR5
+     - pd released 0.1 ns after an edge puts ready at 40.9 ns at ss_cold, and the wake figure still passes.
+     - breaks and mis-measures wake-up
+     - pd is released 2.0 to 4.0 ns after a rising edge. wake releases at 2.0, 2.5 and 4.0 ns, prints t_ready_ns and gives no err_mv if ready comes later than 40 ns.
+     - The wake bench (three release phases). The Icarus sequence testbench checks ready at the 8th edge for each of those phases, on the RTL and on the synthesised netlist.
+   * - DR6
+     - An undriven pd raises ready through the usual reset code, and a 0.40 ns pd pulse can close the clamp on a selected tap.
+     - risk, mis-measures the reset test
+     - The clamp's driver input is the clamp flop AND no sel high. The first synchroniser flop loads the inverse of pd, so an undriven pd leaves the outputs unknown. The datasheet states the pd pulse width.
+     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd at tt with code 15 selected.
+   * - DR7
+     - With clk and the sampling clock running, the register's clock power is read as leakage, and a window that cuts a period adds about 100 nA of switch charge.
+     - mis-measures power-down current
+     - The pd bench stops both clocks once the macro is down and averages each source's current by magnitude from 100 ns after the last edge.
+     - The review run pd_shift repeats the pd bench with its window half a period later.
+   * - DR8
+     - About 51 transistor runs of about 1,700 devices and 12 us of transient put CI past 30 minutes.
+     - risk to CI time
+     - The final level is taken after 3 held periods, and every bench is kept short.
+     - The run time of each bench at tt and of the whole CI are recorded in the README.
+   * - R1
+     - Settling is judged only at the end codes, where the switches are strongest, so a slow step into a mid code would pass.
+     - mis-measures settling
+     - settle steps from code 0 to every code 8 to 14 and from code 15 to every code 1 to 7 besides the two full-scale steps, and err_mv is the worst of all of them.
+     - The settle bench, at every corner.
+   * - R2
+     - With both clamp switches stuck open, the outputs float near their last levels in power-down (about 1.3 V and 0.5 V after code 15). No current rises, and the wake-up settles from any start, so every row passes with a dead clamp.
+     - a clamp fault goes unseen
+     - The pd bench enters power-down from code 15 and prints i_na only if outp and outn are within 5 mV of vmid when the averaging window starts.
+     - The pd bench, at every corner. The review run pd_clamp_dead, with the clamp driver's input tied low in a copy of the macro, must give no i_na.
+   * - R3
+     - With outp and outn crossed inside the core, INL from the line through the measured end levels and DNL against the measured mean step stay near zero, and every other figure compares the output with itself. The ADC would subtract with the wrong sign.
+     - a polarity fault goes unseen
+     - levels prints inl_mv and dnl_lsb only if the mean step of outp - outn is +100 to +130 mV a code.
+     - The measurement's tests: a reversed staircase and gains of 2 and 0.5 must fail.
