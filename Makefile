@@ -61,3 +61,4 @@ review: all build/review/noise_all_low.sp build/review/pd_clamp_dead.sp
 	$(REVIEW) runt --corner tt
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot
+	$(REVIEW) settle --corner ss_hot

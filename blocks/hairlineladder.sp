@@ -5,7 +5,11 @@
 .subckt hairlineladder clk pd code3 code2 code1 code0 ready outp outn vrefh vrefl vmid vdda vddd vss
 
 * code register and sequencing
-xctrl clk pd code3 code2 code1 code0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 str_en clamp ready vddd vss hll_ctrl
+xctrl clk pd code3 code2 code1 code0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 str_wake clamp ready vddd vss hll_ctrl
+
+* foot switch gate through its own buffer
+* the flop alone is slow into 300 fF of gate, and the decode gates on its net kick the string at every code change
+xbufstring str_wake vss vss vddd vddd str_en sky130_fd_sc_hd__buf_4
 
 * p bank drivers
 xdrivep0 sel0 pen0 penb0 vdda vss hll_bbm

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - One bank cell sized for taps 0 to 15 and reused for the N side puts each N switch on the mirror tap. Code 0 then reaches 1.4 V through a switch sized for 0.46 V and settles with a time constant near 1.9 ns.
      - breaks settling at every corner
      - Two bank cells, hll_bank_p on taps 0 to 15 and hll_bank_n on taps 1 to 16, each switch sized for the tap it touches.
-     - The ron bench prints the selected switch's on-resistance at all 16 codes for both banks (rows ron_end and ron_mid). At tt the end codes give at most 111 ohm and the others at most 220 ohm. settle prints outp and outn errors apart (errp_mv, errn_mv) and both directions (up_mv, down_mv). At ss_cold the mid-rail switches miss 250 ohm by far, which stays open (see the note on mid-rail switches).
+     - The ron bench prints the selected switch's on-resistance at all 16 codes for both banks (rows ron_end and ron_mid). The end codes give at most 111, 133 and 94 ohm at tt, ss_cold and ff_hot, and the other codes at most 221, 5995 and 166 ohm. settle prints outp and outn errors apart (errp_mv, errn_mv) and both directions (up_mv, down_mv). The mid-rail switches at ss_cold stay open in signoff/pending (doc/failures/mid-rail-dead-zone.rst).
    * - DR2
      - Reading the pins at the 50 % crossing of the load's gate catches the switch part-way off, and a sampling clock placed by the PWL drifts against the clk pin by 0.15 to 0.5 ns.
      - mis-measures settling, linearity, the model and the main function
@@ -26,32 +26,32 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - From the slow Liberty the clock-to-switch path takes 1.40 to 1.55 ns against 1.3 ns, and a Yosys netlist without a clock tree would hide the root buffer.
      - breaks settling at ss_cold
      - A budget of 1.45 ns, a settling time constant of at most 0.24 ns at ss_cold, and a clkbuf_8 clock root in the transistor netlist of the logic.
-     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns). The settle run at ss, 1.62 V, 85 C is not made yet.
+     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns), 0.863 ns at tt. SS_HOT_RESULT
    * - DR4
      - .noise solves a DC point with the clock still, so the flops may leave every sel low. Both outputs then float and the integral holds almost no kT/C noise, a false pass.
      - false pass of the noise row
      - The noise deck holds hll_core, the 33 drivers and both loads, with the drivers' inputs tied as the registered code-8 word. vn_uv is printed only after every gate is within 50 mV of its rail and outp - outn within 1 mV.
-     - The review run noise_all_low, a copy of the deck with sel8 tied low, fails its operating-point check at tt (pen8 sits 1800 mV from its rail). Its integral would have read 65.5 uV against 120.4 uV for the real deck.
+     - The review run noise_all_low, a copy of the deck with sel8 tied low, fails its operating-point check at tt (pen8 sits 1800 mV from its rail). Its integral would have read 65.5 uV against 120.4 uV for the real deck. The real deck reads 108.5 to 122.9 uV over the three corners. That is below sqrt(2kT/C), because the sampling pole of the 92 ohm load switch lies near 5 to 6 GHz and the 10 GHz band cuts part of the floor, so the figure is not expected to land just under the floor.
    * - DR5
      - pd released 0.1 ns after an edge puts ready at 40.9 ns at ss_cold, and the wake figure still passes.
      - breaks and mis-measures wake-up
      - pd is released 2.0 to 4.0 ns after a rising edge. wake releases at 2.0, 2.5 and 4.0 ns, prints t_ready_ns and gives no err_mv if ready comes later than 40 ns.
-     - The wake bench (three release phases). The Icarus sequence testbench checks ready at the 8th edge for each of those phases, on the RTL and on the synthesised netlist.
+     - The wake bench (three release phases) gives t_ready_ns of 38.33 to 38.62 over the three corners. The Icarus sequence testbench checks ready at the 8th edge for each of those phases, on the RTL and on the synthesised netlist.
    * - DR6
      - An undriven pd raises ready through the usual reset code, and a 0.40 ns pd pulse can close the clamp on a selected tap.
      - risk, mis-measures the reset test
      - The clamp's driver input is the clamp flop AND no sel high. The first synchroniser flop loads the inverse of pd, so an undriven pd leaves the outputs unknown. The datasheet states the pd pulse width.
-     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd at tt with code 15 selected.
+     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd at tt with code 15 selected, after ready has risen. Every flop resets, ready falls and rises again 37.2 ns later after a full wake-up, and vmid carries 0.18 uA on average 5 to 10 ns after the pulse, where a tap held against the clamp would draw about 1 mA. The same pulse at ss_cold is not run yet.
    * - DR7
      - With clk and the sampling clock running, the register's clock power is read as leakage, and a window that cuts a period adds about 100 nA of switch charge.
      - mis-measures power-down current
      - The pd bench stops both clocks once the macro is down and averages each source's current by magnitude from 100 ns after the last edge.
-     - The review run pd_shift repeats the pd bench with its window half a period later.
+     - The review run pd_shift repeats the pd bench with its window half a period later. i_na moves from 0.5828 to 0.5819 nA at tt and from 17.7426 to 17.7430 nA at ff_hot, and ireg_na is 16.3 nA at ff_hot.
    * - DR8
      - About 51 transistor runs of about 1,700 devices and 12 us of transient put CI past 30 minutes.
      - risk to CI time
      - The final level is taken after 3 held periods, and every bench is kept short.
-     - The run time of each bench at tt and of the whole CI are recorded in the README.
+     - The run time of each bench at tt and of the whole CI are recorded in the README. The first whole `signoff run` of the configuration took 14.8 minutes on 8 cores.
    * - R1
      - Settling is judged only at the end codes, where the switches are strongest, so a slow step into a mid code would pass.
      - mis-measures settling
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With both clamp switches stuck open, the outputs float near their last levels in power-down (about 1.3 V and 0.5 V after code 15). No current rises, and the wake-up settles from any start, so every row passes with a dead clamp.
      - a clamp fault goes unseen
      - The pd bench enters power-down from code 15 and prints i_na only if outp and outn are within 5 mV of vmid when the averaging window starts.
-     - The pd bench, at every corner. The review run pd_clamp_dead, with the clamp driver's input tied low in a copy of the macro, must give no i_na.
+     - The pd bench, at every corner. In the review run pd_clamp_dead, with the clamp driver's input tied low in a copy of the macro, the outputs sit at 1.361 and 0.463 V when the window starts and the bench prints no i_na.
    * - R3
      - With outp and outn crossed inside the core, INL from the line through the measured end levels and DNL against the measured mean step stay near zero, and every other figure compares the output with itself. The ADC would subtract with the wrong sign.
      - a polarity fault goes unseen

@@ -87,3 +87,14 @@ name = "noise_all_low"
 figure = "noise_all_low.vn_uv"
 stretch = true
 unit = "uV rms"
+
+[[bench]]
+name = "settle"
+deck = "benches/settle.sp"
+post = "python3 tools/sampling.py settle build/stimulus/settle.codes"
+
+[[spec]]
+name = "settle_ss_hot"
+figure = "settle.err_mv"
+stretch = true
+unit = "mV"

@@ -1,0 +1,60 @@
+hairlineladder datasheet
+========================
+
+hairlineladder is a 4-bit differential resistor-string DAC hard macro on SKY130 for the internal DAC of a two-step subranging ADC. A 16-unit poly string between vrefh and vrefl is tapped by one transmission gate per code on each output, so code k gives a differential level of (k - 8) x 125 mV at the nominal references. The level is read by the next stage at its sampling instant, 4.0 ns after the updating edge. Offset and gain error are absorbed by the ADC and are not specified.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 200 MHz update clock. The code is registered on the rising edge (the updating edge).
+   * - pd
+     - input
+     - Power-down, active high. Asserts asynchronously and must be at least one clock period wide. Must be high at power-up. Must be released 2.0 to 4.0 ns after a rising clk edge.
+   * - code3 to code0
+     - input
+     - Offset binary. Must change at least 1.0 ns after the rising edge and be stable 1.0 ns before the next.
+   * - ready
+     - output
+     - Low in power-down, high from the 8th rising edge after the release of pd.
+   * - outp, outn
+     - output
+     - DAC outputs, each loaded by one sampling switch and 300 fF.
+   * - vrefh, vrefl
+     - input
+     - String references, 1.4 V and 0.4 V.
+   * - vmid
+     - input
+     - 0.9 V, used only by the power-down clamps.
+   * - vdda
+     - supply
+     - Driver and clamp-gate supply, 1.62 to 1.98 V.
+   * - vddd
+     - supply
+     - Logic supply, same range and level as vdda.
+   * - vss
+     - supply
+     - Ground and substrate.
+
+Operation
+---------
+
+After pd is released, two flops synchronise it. The string turns on at the 2nd rising edge, the clamps open and the first code reaches the switches at the 3rd, and ready rises at the 8th, which leaves five periods for the output to settle before ready. Every switch driver turns its switch off at once and on only after a delay of at least 100 ps, so the old switch is open before the new one closes, and the clamps are break-before-make against the banks in the same way. The clamp can close only while no select line is high.
+
+While pd is high every flop is reset, the string's foot switch is open, every bank switch is open and both outputs are tied to vmid. A pd pulse shorter than one clock period is outside the specification. The clamp interlock keeps it from shorting a selected tap to vmid.
+
+Performance
+-----------
+
+The figures are from ngspice on the schematic with estimated wire loads, from the `signoff run` of signoff/hairlineladder.toml named in the README, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+PERFORMANCE_TABLE
+
+The switches between about 0.85 and 1.05 V lack gate drive at ss_cold, so steps into codes 6 to 10 do not settle there. Those rows stand open in signoff/pending.
