@@ -29,7 +29,7 @@ test: logic-test
 
 # every bench once at the typical corner
 tt: all
-	for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt || exit 1; done
+	for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt --samples 0 || exit 1; done
 
 clean:
 	rm -rf build
