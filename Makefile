@@ -29,7 +29,7 @@ test: logic-test
 
 # every bench once at the typical corner
 tt: all
-	for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt --samples 0 || exit 1; done
+	status=0; for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt --samples 0 || status=1; done; exit $$status
 
 clean:
 	rm -rf build

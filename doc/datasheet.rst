@@ -53,8 +53,15 @@ While pd is high every flop is reset, the string's foot switch is open, every ba
 Performance
 -----------
 
-The figures are from ngspice on the schematic with estimated wire loads, from the `signoff run` of signoff/hairlineladder.toml named in the README, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice on the schematic with estimated wire loads. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
-PERFORMANCE_TABLE
+At tt and ff_hot every transistor row that is built is met. At ss_cold the switches on taps between about 0.85 and 1.05 V lack gate drive, so steps into codes 6 to 10 do not settle within a period and the levels of those codes are still moving at the sampling instant. Those rows stand open in signoff/pending.
 
-The switches between about 0.85 and 1.05 V lack gate drive at ss_cold, so steps into codes 6 to 10 do not settle there. Those rows stand open in signoff/pending.
+Plots
+-----
+
+.. image:: plots/taper.png
+
+.. image:: plots/settle.png
+
+.. image:: plots/levels.png

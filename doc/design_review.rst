@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - From the slow Liberty the clock-to-switch path takes 1.40 to 1.55 ns against 1.3 ns, and a Yosys netlist without a clock tree would hide the root buffer.
      - breaks settling at ss_cold
      - A budget of 1.45 ns, a settling time constant of at most 0.24 ns at ss_cold, and a clkbuf_8 clock root in the transistor netlist of the logic.
-     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns), 0.863 ns at tt. SS_HOT_RESULT
+     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns), 0.863 ns at tt and 1.312 ns at ss_cold. The review run of settle at ss, 1.62 V, 85 C with res and cap high gives 1.259 ns and full-scale steps within 0.011 mV at 4.0 ns, but steps into mid codes are far off (0 to 9 by 117 mV, 15 to 1 by 1.5 mV), so that corner stays open with the settle row. t_on_ns is not yet compared with OpenSTA, since the flow does not exist yet.
    * - DR4
      - .noise solves a DC point with the clock still, so the flops may leave every sel low. Both outputs then float and the integral holds almost no kT/C noise, a false pass.
      - false pass of the noise row

@@ -23,7 +23,29 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice on the schematic (kit transistors with junction areas and estimated wire loads, no layout yet), from the `signoff run` of signoff/hairlineladder.toml. RESULTS_TABLE
+Figures of the whole circuit in ngspice on the schematic (kit transistors with junction areas and estimated wire loads, no layout yet), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone. The verdict of that run is SIGNOFF OPEN: every row it fails is listed in signoff/pending. The table gives each row's limit and its figure at each corner. A dash is a corner that the row does not cover.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.122 | no figure | 0.0004 | open at ss_cold |
+| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 1.34 | no figure | 0.030 | stretch |
+| 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 120.4 | 108.5 | 122.9 | met |
+| 3. wake-up | wake.err_mv | at most 0.25 mV | 9.4e-7 | 3.4e-6 | 1.3e-7 | met |
+| 4. power-down current | pd.i_na | at most 500 nA | 0.58 | 0.67 | 17.7 | met |
+| register leakage | pd.ireg_na | reported | 3.7 | 4.1 | 16.3 | reported |
+| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.72 worst | - | - | met |
+| 6. active power | random.p_mw | at most 2.6 mW | 1.99 | - | - | met |
+| 7. model against transistors | model.err_mv | at most 0.3 mV | | | | not built |
+| main function | random.spread_mv | at most 0.5 mV | 0.112 | - | - | met |
+| levels in order | levels.dnl_lsb | at most 0.1 LSB | 0.00004 | 0.305 | 0.000003 | open at ss_cold |
+| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.863 | no figure (1.312 printed) | 0.715 | open at ss_cold |
+| end switches | ron.ron_end_ohm | at most 170 ohm | 111 | 133 | 94 | met |
+| mid switches | ron.ron_mid_ohm | at most 250 ohm | 220 | 5995 | 166 | open at ss_cold |
+| dead time | bbm.dead_ps | at least 100 ps | 126 | 154 | 114 | met |
+| driver leakage | bbm.leak33_na | at most 250 nA | 0.56 | 0.30 | 21.1 | met |
+| logic bench, reset test, flow | logic.*, flow.* | | | | | not built |
+
+settle gives no figure at ss_cold because its steps into mid codes do not settle within three periods there (a step from code 0 to code 8 is still 184 mV off at 4.0 ns), so the row's other figures at that corner are void too. The rows from clock to switch to driver leakage are the design's own budgets, judged beside the specification's rows.
 
 The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
@@ -55,15 +77,34 @@ Run the tests (the sampling-instant measurement, the netlist writer and the logi
 | hairlineladder | blocks/hairlineladder.sp | hll_core, 33 hll_bbm and the synthesised hll_ctrl |
 | hll_load | benches/hll_load.sp | the next stage per output: a 92 ohm sampling switch and 300 fF of cap_mim_m3_1 |
 
-Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8, and each is sized for the voltage of the tap it touches rather than copied across the bank. Near vrefl the nfet carries the current and the pfet is kept at minimum width, near vrefh the reverse, and around mid-rail both devices share it. The N bank is sized for its own taps, so code 0 reaches vrefh through a wide pfet and code 15 reaches tap 1 through a wide nfet. The taper keeps the on-resistance between 75 and 221 ohm over all codes at tt while the capacitance on each output stays near 280 fF. The widths and the on-resistance at tt (ron bench) are plotted in doc/plots/taper.png and listed below, in um.
+Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8, and each is sized for the voltage of the tap it touches rather than copied across the bank. Near vrefl the nfet carries the current and the pfet is kept at minimum width, near vrefh the reverse, and around mid-rail both devices share it. The N bank is sized for its own taps, so code 0 reaches vrefh through a wide pfet and code 15 reaches tap 1 through a wide nfet. The taper keeps the on-resistance between 74 and 220 ohm over all codes at tt. The widths (in um, l = 0.15 um) and the on-resistance of the selected switch from the ron bench are listed below and plotted in doc/plots/taper.png.
 
-TAPER_TABLE
+| Code | P tap (V) | P nfet | P pfet | P on-resistance, tt / ss_cold (ohm) | N tap (V) | N nfet | N pfet | N on-resistance, tt / ss_cold (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.4 | 12 | 0.5 | 80 / 88 | 1.4 | 0.5 | 48 | 111 / 133 |
+| 1 | 0.4625 | 6 | 0.5 | 177 / 215 | 1.337 | 0.5 | 30 | 203 / 262 |
+| 2 | 0.525 | 6 | 0.5 | 192 / 255 | 1.275 | 0.5 | 36 | 196 / 280 |
+| 3 | 0.5875 | 8 | 6 | 154 / 228 | 1.212 | 5 | 48 | 178 / 300 |
+| 4 | 0.65 | 8 | 8 | 172 / 310 | 1.15 | 6 | 55 | 197 / 443 |
+| 5 | 0.7125 | 14 | 0.5 | 112 / 245 | 1.087 | 6 | 91 | 161 / 608 |
+| 6 | 0.775 | 14 | 0.5 | 132 / 508 | 1.025 | 24 | 48 | 220 / 3470 |
+| 7 | 0.8375 | 16 | 0.5 | 148 / 1899 | 0.9625 | 16 | 96 | 189 / 5995 |
+| 8 | 0.9 | 36 | 2 | 86 / 3850 | 0.9 | 36 | 2 | 86 / 3850 |
+| 9 | 0.9625 | 16 | 96 | 189 / 5995 | 0.8375 | 16 | 0.5 | 148 / 1899 |
+| 10 | 1.025 | 24 | 48 | 220 / 3470 | 0.775 | 14 | 0.5 | 132 / 508 |
+| 11 | 1.087 | 6 | 91 | 161 / 608 | 0.7125 | 14 | 0.5 | 112 / 245 |
+| 12 | 1.15 | 6 | 55 | 197 / 443 | 0.65 | 8 | 8 | 172 / 310 |
+| 13 | 1.212 | 5 | 48 | 178 / 300 | 0.5875 | 8 | 6 | 154 / 228 |
+| 14 | 1.275 | 0.5 | 36 | 196 / 280 | 0.525 | 6 | 0.5 | 192 / 255 |
+| 15 | 1.337 | 6 | 72 | 84 / 108 | 0.4625 | 14 | 8 | 74 / 90 |
 
-Below 1.62 V and -40 C the taper runs out of gate drive on the taps between about 0.85 and 1.05 V, where neither device of a switch conducts well (doc/failures/mid-rail-dead-zone.rst).
+The capacitance on each output pin, load excluded, came to 276 fF (P) and 291 fF (N) at ss_cold in a core-only scratch run with all switches open, above the 220 fF budget. The full-scale steps keep their margin at every corner in the settle bench.
+
+At 1.62 V and -40 C the taper runs out of gate drive on the taps between about 0.85 and 1.05 V, where neither device of a switch conducts well (doc/failures/mid-rail-dead-zone.rst).
 
 The control logic is synthesised by Yosys to sky130_fd_sc_hd (flow/synth.tcl) and written as a SPICE netlist of kit cells by tools/netlist_spice.py, with a clkbuf_8 as the root of the clock, so every transistor bench runs the real gates. pd resets every flop at once. After its release two flops synchronise it, the string turns on at the 2nd rising edge, the clamps open and the first code reaches the banks at the 3rd, and ready rises at the 8th. The clamp driver's input is the clamp flop AND no sel high, so a short pd pulse can never close a clamp on a selected tap.
 
-Block netlists are SPICE subcircuits written by hand. Their diffusion areas and perimeters come from tools/mos_geometry.py, and the plots in doc/plots/ from tools/plots.py. The datasheet is doc/datasheet.rst.
+Block netlists are SPICE subcircuits written by hand, with their long regular groups of lines (wire loads, driver instances) typed out by short one-off scripts. Their diffusion areas and perimeters come from tools/mos_geometry.py, and the plots in doc/plots/ from tools/plots.py.
 
 ## Verification
 
@@ -71,15 +112,19 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 
 | Bench | Runs | Prints | Run time at tt |
 |---|---|---|---|
-| settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns | RUNTIME_settle |
-| levels | codes 0 to 15 up, 2 periods each | inl_mv, dnl_lsb | RUNTIME_levels |
-| random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv | RUNTIME_random |
-| wake | release at 2.0, 2.5 and 4.0 ns after an edge, code 15 | err_mv, t_ready_ns | RUNTIME_wake |
-| pd | power-down entered from code 15, clocks stopped | i_na, ireg_na | RUNTIME_pd |
-| noise | .noise at code 8 on hll_core, the drivers and the loads, after an operating-point check | vn_uv | RUNTIME_noise |
-| ron | selected switch at every code, both banks | ron_end_ohm, ron_mid_ohm | RUNTIME_ron |
-| bbm | one driver into a bank switch's gate | dead_ps, leak33_na, t_on_ps | RUNTIME_bbm |
+| settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns | 10.1 min |
+| levels | codes 0 to 15 up, 2 periods each | inl_mv, dnl_lsb | 1.7 min |
+| random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv | 4.6 min |
+| wake | release at 2.0, 2.5 and 4.0 ns after an edge, code 15 | err_mv, t_ready_ns | 3.5 min |
+| pd | power-down entered from code 15, clocks stopped | i_na, ireg_na | 1.4 min |
+| noise | .noise at code 8 on hll_core, the drivers and the loads, after an operating-point check | vn_uv | 3 s |
+| ron | selected switch at every code, both banks | ron_end_ohm, ron_mid_ohm | 3 s |
+| bbm | one driver into a bank switch's gate | dead_ps, leak33_na, t_on_ps | 3 s |
 
-The run times are wall-clock times of `signoff sim` at tt with five other simulations sharing the machine. CI_TIME
+The run times are wall-clock times of `signoff sim` at tt, each with up to five other simulations sharing the machine, levels without its mismatch samples. The whole of `.ci/run` in a clean clone took 12.7 minutes on 8 cores, the 30 mismatch samples of levels and the three corners of every bench included.
 
-The long benches run their transient with a 100 ps step ceiling. On the settle bench at tt this moved err_mv from 0.1076 to 0.1140 mV against a 10 ps ceiling, at 7.6 instead of 19 minutes.
+The long benches run their transient with a 100 ps step ceiling. In runs of the settle bench at tt on an earlier netlist (before the foot switch had its own buffer), this moved err_mv from 0.1076 to 0.1140 mV against a 10 ps ceiling, at 7.6 instead of 19 minutes.
+
+## Documents
+
+The datasheet is doc/datasheet.rst. doc/design_review.rst holds the review of the plan, each case with the run or test that covers it, and doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
