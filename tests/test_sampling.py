@@ -102,13 +102,13 @@ def write_codes(path, start, codes):
     return path
 
 
-def per_edge(codes, hold, lead, lead_code):
-    return [lead_code] * lead + [code for code in codes for _ in range(hold)] + [codes[-1]]
+def per_edge(codes, hold, leading, leading_code):
+    return [leading_code] * leading + [code for code in codes for _ in range(hold)] + [codes[-1]]
 
 
-def settle_case(folder, codes=(0, 15, 0), lead_code=0, **settling):
-    """settle.dat and settle.codes with 3 periods a code after two lead periods."""
-    edges = per_edge(codes, 3, 2, lead_code)
+def settle_case(folder, codes=(0, 15, 0), leading_code=0, **settling):
+    """settle.dat and settle.codes with 3 periods a code after two leading periods."""
+    edges = per_edge(codes, 3, 2, leading_code)
     bench = Bench(len(edges))
     bench.drive([level(code) for code in edges], **settling)
     bench.write(folder / "settle.dat")
@@ -147,10 +147,10 @@ def test_settle_with_switch_on_delay(tmp_path):
     assert figures["err3_mv"] == pytest.approx(step_error_mv(TAU, STRETCH - SWITCH_ON), rel=0.01)
 
 
-@pytest.mark.parametrize("codes, lead_code", [((0, 15, 0), 0), ((15, 0, 15), 15)], ids=["up-first", "down-first"])
+@pytest.mark.parametrize("codes, leading_code", [((0, 15, 0), 0), ((15, 0, 15), 15)], ids=["up-first", "down-first"])
 @pytest.mark.parametrize("up, down", [(0.5e-9, 0.4e-9), (0.4e-9, 0.5e-9)], ids=["up-worse", "down-worse"])
-def test_settle_worse_direction(tmp_path, codes, lead_code, up, down):
-    settle_case(tmp_path, codes, lead_code, outp=(up, down), outn=(up, down), sp=(up, down), sn=(up, down))
+def test_settle_worse_direction(tmp_path, codes, leading_code, up, down):
+    settle_case(tmp_path, codes, leading_code, outp=(up, down), outn=(up, down), sp=(up, down), sn=(up, down))
     figures = sampling.measure("settle", tmp_path)
 
     assert figures["up_mv"] == pytest.approx(step_error_mv(up), rel=0.01)
@@ -410,7 +410,7 @@ def test_levels_out_of_order_schedule_fails(tmp_path):
 # random
 
 def random_case(folder, codes, offsets=None, node_offsets=None):
-    """One code a period after two lead periods; offsets maps a step index to an error in volts."""
+    """One code a period after two leading periods; offsets maps a step index to an error in volts."""
     offsets, node_offsets = offsets or {}, node_offsets or {}
     edges = per_edge(list(codes), 1, 2, 8)
     shift = {index + 2: value for index, value in offsets.items()}
