@@ -59,6 +59,7 @@ review: all build/review/noise_all_low.sp build/review/pd_clamp_dead.sp
 	! $(REVIEW) pd_clamp_dead --corner tt > build/review/pd_clamp_dead.txt 2>&1
 	grep -q 'outputs not clamped to vmid' build/signoff/review.sim.pd_clamp_dead/spec/pd_clamp_dead/tt/run.log
 	$(REVIEW) runt --corner tt
+	$(REVIEW) runt --corner ss_cold
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot
 	$(REVIEW) settle --corner ss_hot

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An undriven pd raises ready through the usual reset code, and a 0.40 ns pd pulse can close the clamp on a selected tap.
      - risk, mis-measures the reset test
      - The clamp's driver input is the clamp flop AND no sel high. The first synchroniser flop loads the inverse of pd, so an undriven pd leaves the outputs unknown. The datasheet states the pd pulse width.
-     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd at tt with code 15 selected, after ready has risen. Every flop resets, ready falls and rises again 37.2 ns later after a full wake-up, and vmid carries 0.18 uA on average 5 to 10 ns after the pulse, where a tap held against the clamp would draw about 1 mA. The same pulse at ss_cold is not run yet.
+     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd with code 15 selected, after ready has risen. At tt every flop resets: ready is low 5 and 30 ns after the pulse (an earlier version of the run, before the foot switch buffer, saw it rise again 37.2 ns after the pulse), and vmid carries 0.19 uA on average 5 to 10 ns after the pulse, where a tap held against the clamp would draw about 1 mA. At ss_cold the pulse is too short for some flops: ready stays high while the differential output moves by 18.4 mV within 20 ns, and vmid carries no current, so the interlock holds but the ready rule does not. That case stays open in signoff/pending.
    * - DR7
      - With clk and the sampling clock running, the register's clock power is read as leakage, and a window that cuts a period adds about 100 nA of switch charge.
      - mis-measures power-down current

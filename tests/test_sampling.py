@@ -236,6 +236,25 @@ def test_load_gate_overshoot_passes(tmp_path, kick):
     assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
 
 
+@pytest.mark.parametrize("gate", ["phi", "phib"])
+def test_load_gate_that_never_switches_is_read(tmp_path, gate):
+    bench = settle_case(tmp_path)
+    held = VDD if gate == "phi" else 0.0
+    bench.columns[f"v({gate})"] = np.full(bench.time.size, held)
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+def test_load_gate_held_off_fails(tmp_path):
+    bench = settle_case(tmp_path)
+    bench.columns["v(phib)"] = np.full(bench.time.size, VDD)
+    bench.columns["v(phi)"] = bench.columns["v(phi)"] * 0.5
+    bench.write(tmp_path / "settle.dat")
+    with pytest.raises(MeasurementError, match="load gate"):
+        sampling.measure("settle", tmp_path)
+
+
 # cut and garbled input
 
 def test_settle_cut_before_last_read_fails(tmp_path):

@@ -82,31 +82,32 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def clock_rails(wave):
-    clock = wave.trace("v(clk)")
-    low, high = clock.min(), clock.max()
-    if high - low < 0.5:
-        raise MeasurementError(f"v(clk) swings {high - low:.3f} V, so it never switches")
-    return (low + high) / 2, high - low
-
-
-def updating_edges(wave):
-    threshold, _ = clock_rails(wave)
-    return crossings(wave.time, wave.trace("v(clk)"), threshold)
-
-
 def rails(values):
     """Low and high levels of a logic trace, by median, so that edge overshoot does not move them."""
     middle = (values.min() + values.max()) / 2
-    return np.median(values[values < middle]), np.median(values[values >= middle])
+    return np.median(values[values <= middle]), np.median(values[values >= middle])
+
+
+def clock_rails(wave):
+    clock = wave.trace("v(clk)")
+    if np.ptp(clock) < 0.5:
+        raise MeasurementError(f"v(clk) swings {np.ptp(clock):.3f} V, so it never switches")
+    low, high = rails(clock)
+    return low, high
+
+
+def updating_edges(wave):
+    low, high = clock_rails(wave)
+    threshold = (low + high) / 2
+    return crossings(wave.time, wave.trace("v(clk)"), threshold)
 
 
 def check_load_gates(wave, instants):
-    _, swing = clock_rails(wave)
-    _, phi_high = rails(wave.trace("v(phi)"))
-    phib_low, _ = rails(wave.trace("v(phib)"))
-    phi_moved = wave.at("v(phi)", instants) < phi_high - GATE_TOLERANCE * swing
-    phib_moved = wave.at("v(phib)", instants) > phib_low + GATE_TOLERANCE * swing
+    """The load switch must be fully on at every read instant, its gates on the clock's own rails."""
+    low, high = clock_rails(wave)
+    margin = GATE_TOLERANCE * (high - low)
+    phi_moved = wave.at("v(phi)", instants) < high - margin
+    phib_moved = wave.at("v(phib)", instants) > low + margin
     moved = np.asarray(instants)[phi_moved | phib_moved]
     if moved.size:
         raise MeasurementError(
@@ -235,7 +236,8 @@ def random_figures(wave, start, codes):
 # wake
 
 def wake_figures(wave):
-    threshold, _ = clock_rails(wave)
+    low, high = clock_rails(wave)
+    threshold = (low + high) / 2
     pd, ready = wave.trace("v(pd)"), wave.trace("v(ready)")
     releases = crossings(wave.time, pd, threshold, rising=False)
     entries = crossings(wave.time, pd, threshold)

@@ -71,10 +71,22 @@ stretch = true
 unit = "uA"
 
 [[spec]]
-name = "runt_ready"
-figure = "runt.ready_low_ns"
+name = "runt_ready_after"
+figure = "runt.ready_after_v"
 stretch = true
-unit = "ns"
+unit = "V"
+
+[[spec]]
+name = "runt_ready_restart"
+figure = "runt.ready_restart_v"
+stretch = true
+unit = "V"
+
+[[spec]]
+name = "runt_shift"
+figure = "runt.shift_mv"
+stretch = true
+unit = "mV"
 
 [[spec]]
 name = "pd_shift"

@@ -11,14 +11,26 @@ vrunt runt_at 0 {t_runt}
 
 .control
 run
-
-* ready must fall at the pulse and rise again only after a full wake-up
-let half = v(vbench)[0]/2
 let pulse = v(runt_at)[0]
-meas tran ready_fall when v(ready)=$&half fall=1 td=$&pulse
-meas tran ready_back when v(ready)=$&half rise=1 td=$&pulse
-let ready_low_ns = (ready_back - ready_fall)*1e9
-echo "ready_low_ns = $&ready_low_ns"
+let settled = pulse + 5n
+let restarted = pulse + 30n
+let later = pulse + 20n
+
+* a pulse that resets the flops must take ready low and keep it low for a full wake-up
+meas tran ready_after find v(ready) at=$&settled
+meas tran ready_restart find v(ready) at=$&restarted
+let ready_after_v = ready_after
+let ready_restart_v = ready_restart
+echo "ready_after_v = $&ready_after_v"
+echo "ready_restart_v = $&ready_restart_v"
+
+* shift of the differential output from its level before the pulse
+let differential = v(outp) - v(outn)
+meas tran before find differential at=$&pulse
+meas tran highest max differential from=$&pulse to=$&later
+meas tran lowest min differential from=$&pulse to=$&later
+let shift_mv = max(abs(highest - before), abs(lowest - before))*1e3
+echo "shift_mv = $&shift_mv"
 
 * once the outputs sit on vmid, a tap still selected against the clamp would draw about a milliampere
 let from = v(window_from)[0]

@@ -108,7 +108,7 @@ Block netlists are SPICE subcircuits written by hand, with their long regular gr
 
 ## Verification
 
-The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), with 30 fixed-seed mismatch samples of levels at tt. Signals and clocks reach the macro through sky130_fd_sc_hd__buf_2 cells, the references through 20 ohm (vmid through 200 ohm), and each output drives one hll_load. tools/stimulus.py writes the input waveforms, and tools/sampling.py reads the output at the sampling instant of the next stage as the benches' post script.
+The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), with 30 fixed-seed mismatch samples of levels at tt. Signals and clocks reach the macro through sky130_fd_sc_hd__buf_2 cells, the references through 20 ohm (vmid through 200 ohm), and each output drives one hll_load. tools/stimulus.py writes the input waveforms, and tools/sampling.py reads the output at the sampling instant of the next stage as the benches' post script. The load switch must be fully on at every read, with both of its gates within 2 % of the clock's rails. wake reads the output at the sampling instant of the period in which ready rises and of the period that holds release + 40 ns.
 
 | Bench | Runs | Prints | Run time at tt |
 |---|---|---|---|
