@@ -30,7 +30,7 @@ Figures of the whole circuit in ngspice on the schematic (kit transistors with j
 | 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.122 | no figure | 0.0004 | open at ss_cold |
 | settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 1.34 | no figure | 0.030 | stretch |
 | 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 120.4 | 108.5 | 122.9 | met |
-| 3. wake-up | wake.err_mv | at most 0.25 mV | 9.4e-7 | 3.4e-6 | 1.3e-7 | met |
+| 3. wake-up | wake.err_mv | at most 0.25 mV | 9.3e-7 | 3.3e-6 | 1.2e-7 | met |
 | 4. power-down current | pd.i_na | at most 500 nA | 0.58 | 0.67 | 17.7 | met |
 | register leakage | pd.ireg_na | reported | 3.7 | 4.1 | 16.3 | reported |
 | 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.72 worst | - | - | met |
@@ -121,7 +121,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | ron | selected switch at every code, both banks | ron_end_ohm, ron_mid_ohm | 3 s |
 | bbm | one driver into a bank switch's gate | dead_ps, leak33_na, t_on_ps | 3 s |
 
-The run times are wall-clock times of `signoff sim` at tt, each with up to five other simulations sharing the machine, levels without its mismatch samples. The whole of `.ci/run` in a clean clone took 12.7 minutes on 8 cores, the 30 mismatch samples of levels and the three corners of every bench included.
+The run times are wall-clock times of `signoff sim` at tt, each with up to five other simulations sharing the machine, levels without its mismatch samples. The whole of `.ci/run` in a clean clone took 13.4 minutes on 8 cores, the 30 mismatch samples of levels and the three corners of every bench included.
 
 The long benches run their transient with a 100 ps step ceiling. In runs of the settle bench at tt on an earlier netlist (before the foot switch had its own buffer), this moved err_mv from 0.1076 to 0.1140 mV against a 10 ps ceiling, at 7.6 instead of 19 minutes.
 
