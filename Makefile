@@ -37,11 +37,20 @@ clean:
 # design-review runs, recorded in doc/design_review.rst
 REVIEW = signoff sim tests/cases/review/review.toml
 
+# copies of the benches in build/review, their includes moved two folders down
+REVIEW_PATHS = -e 's|^\.include \.\./blocks/|.include ../../blocks/|' -e 's|^\.include hll_|.include ../../benches/hll_|' \
+	-e 's|^\.include \.\./build/|.include ../|'
+
 build/review/noise_all_low.sp: benches/noise.sp
 	mkdir -p build/review
-	sed -e 's/^vsel8 sel8 0 {vdd}$$/vsel8 sel8 0 0/' -e 's|^\.include \.\./blocks/|.include ../../blocks/|' \
-	    -e 's|^\.include hll_load.sp|.include ../../benches/hll_load.sp|' $< > $@
+	sed -e 's/^vsel8 sel8 0 {vdd}$$/vsel8 sel8 0 0/' $(REVIEW_PATHS) $< > $@
 	grep -q '^vsel8 sel8 0 0$$' $@
+
+# the averaging window half a period later
+build/review/pd_shift.sp: benches/pd.sp
+	mkdir -p build/review
+	sed -e 's|^\.include \.\./build/stimulus/pd.sp|.include ../stimulus/pd_shift.sp|' $(REVIEW_PATHS) $< > $@
+	grep -q '^.include ../stimulus/pd_shift.sp' $@
 
 # the clamp driver's input tied low in a copy of the macro
 build/review/pd_clamp_dead.sp: benches/pd.sp blocks/hairlineladder.sp
@@ -49,11 +58,10 @@ build/review/pd_clamp_dead.sp: benches/pd.sp blocks/hairlineladder.sp
 	sed -e 's/^xdriveclamp clamp /xdriveclamp vss /' -e 's|^\.include hll_|.include ../../blocks/hll_|' \
 	    -e 's|^\.include \.\./build/|.include ../|' blocks/hairlineladder.sp > build/review/hairlineladder_clamp_dead.sp
 	grep -q '^xdriveclamp vss ' build/review/hairlineladder_clamp_dead.sp
-	sed -e 's|^\.include \.\./blocks/hairlineladder.sp|.include hairlineladder_clamp_dead.sp|' \
-	    -e 's|^\.include hll_|.include ../../benches/hll_|' -e 's|^\.include \.\./build/|.include ../|' $< > $@
+	sed -e 's|^\.include \.\./blocks/hairlineladder.sp|.include hairlineladder_clamp_dead.sp|' $(REVIEW_PATHS) $< > $@
 	grep -q '^.include hairlineladder_clamp_dead.sp' $@
 
-review: all build/review/noise_all_low.sp build/review/pd_clamp_dead.sp
+review: all build/review/noise_all_low.sp build/review/pd_shift.sp build/review/pd_clamp_dead.sp
 	! $(REVIEW) noise_all_low --corner tt > build/review/noise_all_low.txt 2>&1
 	grep -q 'gate node .* sits' build/review/noise_all_low.txt
 	! $(REVIEW) pd_clamp_dead --corner tt > build/review/pd_clamp_dead.txt 2>&1

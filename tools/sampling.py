@@ -92,8 +92,7 @@ def clock_rails(wave):
     clock = wave.trace("v(clk)")
     if np.ptp(clock) < 0.5:
         raise MeasurementError(f"v(clk) swings {np.ptp(clock):.3f} V, so it never switches")
-    low, high = rails(clock)
-    return low, high
+    return rails(clock)
 
 
 def updating_edges(wave):

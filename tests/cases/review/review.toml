@@ -47,7 +47,7 @@ deck = "tests/cases/review/runt.sp"
 
 [[bench]]
 name = "pd_shift"
-deck = "tests/cases/review/pd_shift.sp"
+deck = "build/review/pd_shift.sp"
 
 [[bench]]
 name = "noise_all_low"
@@ -72,13 +72,13 @@ unit = "uA"
 
 [[spec]]
 name = "runt_ready_after"
-figure = "runt.ready_after_v"
+figure = "runt.ready_after"
 stretch = true
 unit = "V"
 
 [[spec]]
 name = "runt_ready_restart"
-figure = "runt.ready_restart_v"
+figure = "runt.ready_restart"
 stretch = true
 unit = "V"
 

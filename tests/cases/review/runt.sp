@@ -19,10 +19,6 @@ let later = pulse + 20n
 * a pulse that resets the flops must take ready low and keep it low for a full wake-up
 meas tran ready_after find v(ready) at=$&settled
 meas tran ready_restart find v(ready) at=$&restarted
-let ready_after_v = ready_after
-let ready_restart_v = ready_restart
-echo "ready_after_v = $&ready_after_v"
-echo "ready_restart_v = $&ready_restart_v"
 
 * shift of the differential output from its level before the pulse
 let differential = v(outp) - v(outn)
