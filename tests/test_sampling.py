@@ -27,7 +27,9 @@ GATE_DELAY = 0.7e-9
 TAU = 0.4e-9
 RELEASE = 2.5e-9
 SWITCH_ON = 1.45e-9
-COLUMNS = ("v(clk)", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "v(phi)", "v(phib)")
+DRIVE = 0.9 * VDD
+LOADS = {"p": ("v(xloadp.gate)", "v(outp)"), "n": ("v(xloadn.gate)", "v(outn)")}
+COLUMNS = ("v(clk)", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "v(xloadp.gate)", "v(xloadn.gate)")
 WAKE_COLUMNS = COLUMNS + ("v(pd)", "v(ready)")
 
 
@@ -62,24 +64,39 @@ def changes(starts, levels, tau):
 
 
 class Bench:
-    """Waveform clocked like the stimulus, on a 10 ps grid so that every edge and read instant is a sample."""
+    """Waveform clocked like the stimulus, on a 10 ps grid (and any extra points) so that every edge and read
+    instant is a sample.
 
-    def __init__(self, edges, tail=1e-9):
+    Each load gate is bootstrapped: input + drive while on, 0 while off, with 100 ps edges between. It is
+    built from its input when written, unless a test sets its column itself.
+    """
+
+    def __init__(self, edges, tail=1e-9, extra=()):
         self.rises = FIRST_EDGE + PERIOD * np.arange(edges)
         self.updates = self.rises + EDGE / 2
         stop = self.rises[-1] + PERIOD + tail
-        self.time = np.arange(round(stop / GRID) + 1) * GRID
+        # rounded to 1 fs, so that an extra point on the grid is not written twice
+        self.time = np.union1d(np.round(np.arange(round(stop / GRID) + 1) * GRID, 15), np.round(extra, 15))
         self.columns = {
             "v(clk)": VDD * (ramps(self.time, self.rises) - ramps(self.time, self.rises + PERIOD / 2))}
         self.gates()
         self.drive(np.zeros(edges))
 
-    def gates(self, phi=GATE_DELAY, phib=GATE_DELAY):
+    def gates(self, p=GATE_DELAY, n=GATE_DELAY):
         """Load switch opens this long after each read instant and closes at the next clk edge."""
         opens = self.updates + READ
         closes = self.rises + PERIOD
-        self.columns["v(phi)"] = VDD * (1 - ramps(self.time, opens + phi) + ramps(self.time, closes))
-        self.columns["v(phib)"] = VDD * (ramps(self.time, opens + phib) - ramps(self.time, closes))
+        self.on = {load: 1 - ramps(self.time, opens + delay) + ramps(self.time, closes)
+                   for load, delay in (("p", p), ("n", n))}
+        self.boost = {load: np.full(self.time.shape, DRIVE) for load in LOADS}
+
+    def gate(self, load):
+        return self.on[load] * (self.columns[LOADS[load][1]] + self.boost[load])
+
+    def column(self, name):
+        if name in self.columns:
+            return self.columns[name]
+        return self.gate(next(load for load, (gate, _) in LOADS.items() if gate == name))
 
     def drive(self, levels, node_levels=None, delay=0.0, outp=TAU, outn=TAU, sp=TAU, sn=TAU):
         """Differential level per edge on the pins and the sampling nodes, moving `delay` after the edge."""
@@ -92,7 +109,7 @@ class Bench:
 
     def write(self, path, until=None, columns=COLUMNS):
         keep = self.time <= (self.time[-1] if until is None else until)
-        data = np.column_stack([self.time] + [self.columns[name] for name in columns])[keep]
+        data = np.column_stack([self.time] + [self.column(name) for name in columns])[keep]
         np.savetxt(path, data, fmt="% .12e", header=" ".join(("time",) + tuple(columns)), comments="")
         return path
 
@@ -196,63 +213,199 @@ def test_settle_stretch_unsettled_leaves_err3_out(tmp_path, capsys):
 
 # load gates
 
-@pytest.mark.parametrize("gate", ["phi", "phib"])
-def test_load_gate_early_fails(tmp_path, gate):
+def read_instants(bench):
+    return bench.updates + READ
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_early_fails(tmp_path, load):
     bench = settle_case(tmp_path)
-    bench.gates(**{gate: -50e-12})
+    bench.gates(**{load: -50e-12})
     bench.write(tmp_path / "settle.dat")
-    with pytest.raises(MeasurementError, match="load gate"):
+    with pytest.raises(MeasurementError, match=f"load gate v.xload{load}.gate. has moved"):
         sampling.measure("settle", tmp_path)
 
 
-@pytest.mark.parametrize("gate", ["phi", "phib"])
-def test_load_gate_early_in_one_period_fails(tmp_path, gate):
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_early_in_one_period_fails(tmp_path, load):
     bench = settle_case(tmp_path)
     shifts = np.full(bench.rises.size, GATE_DELAY)
     shifts[6] = -50e-12
-    bench.gates(**{gate: shifts})
+    bench.gates(**{load: shifts})
     bench.write(tmp_path / "settle.dat")
-    with pytest.raises(MeasurementError, match="load gate"):
+    with pytest.raises(MeasurementError, match=f"load gate v.xload{load}.gate. has moved at the read instant "
+                                               f"{read_instants(bench)[6] * 1e9:.3f} ns"):
         sampling.measure("settle", tmp_path)
 
 
-@pytest.mark.parametrize("gate", ["phi", "phib"])
-def test_load_gate_late_passes(tmp_path, gate):
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_late_passes(tmp_path, load):
     bench = settle_case(tmp_path)
-    bench.gates(**{gate: 50e-12})
+    bench.gates(**{load: 50e-12})
     bench.write(tmp_path / "settle.dat")
     figures = sampling.measure("settle", tmp_path)
     assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+@pytest.mark.parametrize("codes, leading_code", [((0, 15, 0), 0), ((15, 0, 15), 15)], ids=["up-first", "down-first"])
+def test_load_gate_tracks_full_scale_step(tmp_path, codes, leading_code):
+    # each output moves 0.94 V 1.45 ns after the edge, while its load switch is on, and the gate follows it
+    # at constant drive: the gate alone moves by 0.94 V between closing and the read instant
+    bench = settle_case(tmp_path, codes, leading_code, delay=SWITCH_ON)
+    closed, read = bench.updates[5] + 0.2e-9, bench.updates[5] + READ
+    assert FULL_SCALE / 2 == pytest.approx(0.94, abs=3e-3)
+    for load, (gate, source) in LOADS.items():
+        moved = np.interp(read, bench.time, bench.gate(load)) - np.interp(closed, bench.time, bench.gate(load))
+        assert abs(moved) == pytest.approx(FULL_SCALE / 2, rel=0.01)
+    figures = sampling.measure("settle", tmp_path)
+    expected = step_error_mv(TAU, READ - SWITCH_ON)
+    assert figures["err_mv"] == pytest.approx(expected, rel=0.01)
+    assert figures["up_mv"] == pytest.approx(expected, rel=0.01)
+    assert figures["down_mv"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("codes, leading_code", [((0, 15, 0), 0), ((15, 0, 15), 15)], ids=["up-first", "down-first"])
+def test_load_gate_charge_sharing_drive_passes(tmp_path, codes, leading_code):
+    # with C_b = 10 C_p the gate follows 10/11 of its input, so the drive of a full-scale step moves by
+    # 85 mV (4.7 % of vdd), above or below the level that most of the trace holds
+    bench = settle_case(tmp_path, codes, leading_code)
+    for load, (gate, source) in LOADS.items():
+        bench.boost[load] = DRIVE - (bench.columns[source] - MID) / 11
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+def sag_before_reads(bench, depth, periods=None):
+    """Drive falling by `depth` over the 1 ns before each read instant (or those of `periods`), held until the gate opens."""
+    reads = read_instants(bench) if periods is None else read_instants(bench)[periods]
+    elapsed = bench.time[:, None] - (reads[None, :] - 1e-9)
+    droop = np.where(elapsed < 1e-9 + GATE_DELAY + EDGE, np.clip(elapsed / 1e-9, 0.0, 1.0), 0.0).sum(axis=1)
+    return DRIVE - depth * droop
+
+
+@pytest.mark.parametrize("periods", [None, [6]], ids=["every-period", "one-period"])
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_sagging_drive_fails(tmp_path, load, periods):
+    # a drive 10 % of vdd low at the read instant; the tolerance is 7 %, and twice it would pass this
+    bench = settle_case(tmp_path)
+    bench.boost[load] = sag_before_reads(bench, 0.10 * VDD, periods)
+    bench.write(tmp_path / "settle.dat")
+    assert np.interp(read_instants(bench)[6], bench.time, bench.gate(load) - bench.columns[LOADS[load][1]]) \
+        == pytest.approx(DRIVE - 0.10 * VDD)
+    with pytest.raises(MeasurementError, match=f"load gate v.xload{load}.gate. has moved"):
+        sampling.measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_small_sag_passes(tmp_path, load):
+    # a drive 5 % of vdd low at every read instant is within 7 %; half the tolerance would fail it
+    bench = settle_case(tmp_path)
+    bench.boost[load] = sag_before_reads(bench, 0.05 * VDD)
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_rising_drive_passes(tmp_path, load):
+    # a drive 10 % of vdd above its on-level at every read only makes the switch more on
+    bench = settle_case(tmp_path)
+    bench.boost[load] = sag_before_reads(bench, -0.10 * VDD)
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+@pytest.mark.parametrize("p_period, n_period", [(6, 8), (8, 6)], ids=["p-first", "n-first"])
+def test_load_gate_earliest_move_is_named(tmp_path, p_period, n_period):
+    bench = settle_case(tmp_path)
+    shifts = {}
+    for load, period in (("p", p_period), ("n", n_period)):
+        shifts[load] = np.full(bench.rises.size, GATE_DELAY)
+        shifts[load][period] = -50e-12
+    bench.gates(**shifts)
+    bench.write(tmp_path / "settle.dat")
+    first = "p" if p_period < n_period else "n"
+    with pytest.raises(MeasurementError, match=f"load gate v.xload{first}.gate. has moved at the read instant "
+                                               f"{read_instants(bench)[6] * 1e9:.3f} ns"):
+        sampling.measure("settle", tmp_path)
 
 
 @pytest.mark.parametrize("kick", [0.08, -0.08])
 def test_load_gate_overshoot_passes(tmp_path, kick):
     bench = settle_case(tmp_path)
     spikes = sum(np.exp(-0.5 * ((bench.time - rise) / 30e-12) ** 2) for rise in bench.rises)
-    bench.columns["v(phi)"] = bench.columns["v(phi)"] + kick * spikes
-    bench.columns["v(phib)"] = bench.columns["v(phib)"] - kick * spikes
+    for load, (gate, _) in LOADS.items():
+        bench.columns[gate] = bench.gate(load) + kick * spikes
     bench.write(tmp_path / "settle.dat")
     figures = sampling.measure("settle", tmp_path)
     assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
 
 
-@pytest.mark.parametrize("gate", ["phi", "phib"])
-def test_load_gate_that_never_switches_is_read(tmp_path, gate):
-    bench = settle_case(tmp_path)
-    held = VDD if gate == "phi" else 0.0
-    bench.columns[f"v({gate})"] = np.full(bench.time.size, held)
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_overshoot_on_dense_steps_passes(tmp_path, load):
+    # the gate overshoots by 10 % of vdd for 100 ps after it closes, where the file holds a point every
+    # 0.1 ps, as a simulator's steps crowd at an edge: a median by samples would put the on-level there
+    closes = FIRST_EDGE + PERIOD * np.arange(1, 12)
+    extra = (closes[:, None] + EDGE + np.arange(1000) * 0.1e-12).ravel()
+    edges = per_edge((0, 15, 0), 3, 2, 0)
+    bench = Bench(len(edges), extra=extra)
+    bench.drive([level(code) for code in edges])
+    write_codes(tmp_path / "settle.codes", bench.rises[2] - 1e-9, (0, 15, 0))
+    bump = sum(((bench.time >= close + EDGE) & (bench.time < close + 2 * EDGE)) for close in closes)
+    bench.boost[load] = DRIVE + 0.10 * VDD * bump
     bench.write(tmp_path / "settle.dat")
     figures = sampling.measure("settle", tmp_path)
     assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
 
 
-def test_load_gate_held_off_fails(tmp_path):
+NEVER_SWITCHES = {
+    "held-on": lambda bench, load: bench.columns[LOADS[load][1]] + DRIVE,
+    "held-off": lambda bench, load: np.zeros(bench.time.shape),
+    "held-at-vdd": lambda bench, load: np.full(bench.time.shape, VDD),
+    "no-boost": lambda bench, load: bench.on[load] * bench.columns[LOADS[load][1]],
+    "half-boost": lambda bench, load: bench.on[load] * (bench.columns[LOADS[load][1]] + 0.4 * VDD),
+}
+
+
+@pytest.mark.parametrize("gate", NEVER_SWITCHES.values(), ids=NEVER_SWITCHES.keys())
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_that_never_switches_fails(tmp_path, load, gate):
     bench = settle_case(tmp_path)
-    bench.columns["v(phib)"] = np.full(bench.time.size, VDD)
-    bench.columns["v(phi)"] = bench.columns["v(phi)"] * 0.5
+    bench.columns[LOADS[load][0]] = gate(bench, load)
     bench.write(tmp_path / "settle.dat")
-    with pytest.raises(MeasurementError, match="load gate"):
+    with pytest.raises(MeasurementError, match=f"load gate v.xload{load}.gate. never switches"):
         sampling.measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_load_gate_at_least_half_boost_is_read(tmp_path, load):
+    # the lower bound of a clear on-level: a drive of 0.6 vdd, constant, still counts as on
+    bench = settle_case(tmp_path)
+    bench.boost[load] = np.full(bench.time.shape, 0.6 * VDD)
+    bench.write(tmp_path / "settle.dat")
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU), rel=0.01)
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_missing_load_gate_column_fails(tmp_path, load):
+    bench = settle_case(tmp_path)
+    bench.write(tmp_path / "settle.dat", columns=tuple(name for name in COLUMNS if name != LOADS[load][0]))
+    with pytest.raises(MeasurementError, match=f"no column v.xload{load}.gate."):
+        sampling.measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_wake_missing_load_gate_column_fails(tmp_path, load):
+    wake_case(tmp_path)
+    path = tmp_path / "wake.dat"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    drop = lines[0].index(LOADS[load][0])
+    path.write_text("".join(" ".join(fields[:drop] + fields[drop + 1:]) + "\n" for fields in lines))
+    with pytest.raises(MeasurementError, match=f"no column v.xload{load}.gate."):
+        sampling.measure("wake", tmp_path)
 
 
 # cut and garbled input

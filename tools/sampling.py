@@ -17,7 +17,9 @@ import numpy as np
 
 READ_DELAY = 4.0e-9
 STRETCH_DELAY = 3.0e-9
-GATE_TOLERANCE = 0.02
+DRIVE_TOLERANCE = 0.07
+GATE_ON = 0.5
+LOAD_GATES = {"v(xloadp.gate)": "v(outp)", "v(xloadn.gate)": "v(outn)"}
 SETTLED_LIMIT = 0.02e-3
 READY_LIMIT = 40e-9
 STEP_RANGE = (0.100, 0.130)
@@ -101,16 +103,55 @@ def updating_edges(wave):
     return crossings(wave.time, wave.trace("v(clk)"), threshold)
 
 
+def weighted_median(values, weights):
+    order = np.argsort(values)
+    cumulative = np.cumsum(weights[order])
+    return values[order][np.searchsorted(cumulative, cumulative[-1] / 2)]
+
+
+def drive_levels(time, drive):
+    """Off and on levels of a gate-to-input trace: medians of its low and high parts, each sample weighted
+    by the time it stands for, so that neither overshoot nor the simulator's dense steps at edges move them."""
+    bounds = np.concatenate([time[:1], (time[1:] + time[:-1]) / 2, time[-1:]])
+    weights = np.diff(bounds)
+    middle = (drive.min() + drive.max()) / 2
+    low, high = drive <= middle, drive >= middle
+    return weighted_median(drive[low], weights[low]), weighted_median(drive[high], weights[high])
+
+
 def check_load_gates(wave, instants):
-    """The load switch must be fully on at every read instant, its gates on the clock's own rails."""
+    """Each load switch must be fully on at every read instant, judged by its gate-to-input voltage.
+
+    A bootstrapped gate follows its input, so the gate alone moves on every output step; the drive
+    (gate - input) stays at its on-level, taken from the trace itself, per load. A drive more than
+    DRIVE_TOLERANCE of the clock swing under it means the switch has started to turn off; a drive above it
+    only makes the switch more on. 7 % leaves room for charge sharing, which moves the drive by
+    C_fixed / (C_b + C_p) of the input, up to 85 mV over the 0.94 V output range at C_b = 10 C_p (5.3 % of a
+    1.62 V swing), while a gate that opens falls by 2 to 3 V in about 100 ps and so crosses 7 % within a
+    few ps. A gate with no clear on-level (GATE_ON of the swing above its input) or no off-level below
+    its input never switches, and the trace gives no on-level to judge by.
+    """
     low, high = clock_rails(wave)
-    margin = GATE_TOLERANCE * (high - low)
-    phi_moved = wave.at("v(phi)", instants) < high - margin
-    phib_moved = wave.at("v(phib)", instants) > low + margin
-    moved = np.asarray(instants)[phi_moved | phib_moved]
-    if moved.size:
+    swing = high - low
+    instants = np.ravel(instants)
+    moved = []
+    for gate, source in LOAD_GATES.items():
+        drive = wave.trace(gate) - wave.trace(source)
+        off, on = drive_levels(wave.time, drive)
+        if on < GATE_ON * swing or off >= 0:
+            raise MeasurementError(
+                f"load gate {gate} never switches: its high level is {mv(on):.1f} mV and its low level "
+                f"{mv(off):.1f} mV above {source}, where on needs at least {mv(GATE_ON * swing):.0f} mV "
+                f"and off below 0")
+        at_reads = wave.at(gate, instants) - wave.at(source, instants)
+        for instant, value in zip(instants, at_reads):
+            if value < on - DRIVE_TOLERANCE * swing:
+                moved.append((instant, gate, source, value, on))
+    if moved:
+        instant, gate, source, value, on = min(moved)
         raise MeasurementError(
-            f"load gate has moved at the read instant {moved[0] * 1e9:.3f} ns, so the switch is no longer fully on")
+            f"load gate {gate} has moved at the read instant {instant * 1e9:.3f} ns: {mv(value):.1f} mV above "
+            f"{source} against its on-level of {mv(on):.1f} mV, so the switch is no longer fully on")
 
 
 def readings(wave, instants):
