@@ -11,8 +11,8 @@ vin in_src 0 pwl(0 0 1n 0 1.1n {vdd} 21n {vdd} 21.1n 0)
 xbufin in_src 0 0 vbench vbench in sky130_fd_sc_hd__buf_2
 
 * driver under test and its twin on the same select line
-xdut in en enb vdda 0 hll_bbm
-xtwin in en2 enb2 vother 0 hll_bbm
+xdut in vdda en enb vdda 0 hll_bbm
+xtwin in vother en2 enb2 vother 0 hll_bbm
 
 * bank switches with their gate wiring
 vtap tap 0 0.9

@@ -1,13 +1,16 @@
-.subckt hll_bbm in en enb vdda vss
+.subckt hll_bbm in keep en enb vdda vss
 
-* input inverter
-xn0 inb in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; small, since sel fans out to two drivers
+* input nand, keep low opens the switch for the refresh of a bootstrapped gate
+* keep is tied to vdda on the drivers of plain switches
+xn0 inb in series vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; series pair as strong as one 0.65 um device, since sel fans out to two drivers
+xn1 series keep vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xp0 inb in vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; turn-off edge into the slow-node pull-down
+xp1 inb keep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * slow node, rises through the poly resistor and falls at once
 * the rising node is sensed by nfets near their threshold, which tracks the rc across corners far better than a pfet would
 xps pullup inb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5.2 l=0.15 ad=1.51 as=1.51 pd=10.98 ps=10.98 ; on-resistance well below the poly resistor
-xr1 pullup s sky130_fd_pr__res_generic_po w=0.35 l=30 ; about 5 kohm into the gate load of s, dead time 110 ps at ff_hot
+xr1 pullup s sky130_fd_pr__res_generic_po w=0.35 l=32 ; about 5.3 kohm into the gate load of s, dead time 110 ps at ff_hot
 xns s inb vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=5.98 ps=5.98 ; discharges about 30 fF of gate load on turn-off
 
 * en predriver

@@ -780,22 +780,35 @@ def test_wake_cut_before_power_down_fails(tmp_path):
 
 # noise
 
+BOOSTED_P = range(5, 14)
+BOOSTED_N = range(3, 12)
+FORCED = ("pboost8", "nboost8", "xloadp_gate", "xloadn_gate")
+
+
 def operating_point(vdd=1.8):
     point = {"cen_lo": 0.0, "cenb_hi": vdd}
     for code in range(16):
-        for bank in ("pen", "nen"):
-            if code == 8:
-                point[f"{bank}{code}_hi"], point[f"{bank}b{code}_lo"] = vdd, 0.0
-            else:
-                point[f"{bank}{code}_lo"], point[f"{bank}b{code}_hi"] = 0.0, vdd
+        for bank, boosted in (("p", BOOSTED_P), ("n", BOOSTED_N)):
+            on = code == 8
+            if code not in boosted:
+                point[f"{bank}en{code}_{'hi' if on else 'lo'}"] = vdd if on else 0.0
+            elif not on:
+                point[f"{bank}boost{code}_lo"] = 0.0
+            point[f"{bank}enb{code}_{'lo' if on else 'hi'}"] = 0.0 if on else vdd
+    for gate in FORCED:
+        point[f"{gate}_boost"] = point[f"{gate}_source"] = 0.9 + vdd
     point.update(vdd=vdd, outp=0.9, outn=0.9)
     return point
 
 
-def noise_case(folder, point=None, total="1.500000e-04"):
+def noise_totals(total="1.500000e-04", low="1.500000e-04", high="1.500000e-04"):
+    return f"total {total}\ntotal_low {low}\ntotal_high {high}\n"
+
+
+def noise_case(folder, point=None, totals=None):
     point = operating_point() if point is None else point
     (folder / "noise.op").write_text("".join(f"{name} {value:.6e}\n" for name, value in point.items()))
-    (folder / "noise.total").write_text(f"{total}\n")
+    (folder / "noise.total").write_text(noise_totals() if totals is None else totals)
 
 
 def test_noise_good_point(tmp_path):
@@ -803,7 +816,8 @@ def test_noise_good_point(tmp_path):
     assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("name, value", [("penb3_hi", 1.74), ("pen3_lo", 0.06), ("nen8_hi", 1.74), ("nenb8_lo", -0.06)])
+@pytest.mark.parametrize("name, value", [("penb3_hi", 1.74), ("pen3_lo", 0.06), ("nen0_hi", 1.74), ("nenb8_lo", -0.06),
+                                         ("pboost9_lo", 0.06)])
 def test_noise_gate_off_its_rail_fails(tmp_path, name, value):
     point = operating_point()
     point[name] = value
@@ -812,7 +826,7 @@ def test_noise_gate_off_its_rail_fails(tmp_path, name, value):
         sampling.measure("noise", tmp_path)
 
 
-@pytest.mark.parametrize("name, value", [("penb3_hi", 1.76), ("nen8_hi", 1.76), ("pen3_lo", 0.04)])
+@pytest.mark.parametrize("name, value", [("penb3_hi", 1.76), ("nenb8_lo", 0.04), ("pen3_lo", 0.04)])
 def test_noise_gate_near_its_rail_passes(tmp_path, name, value):
     point = operating_point()
     point[name] = value
@@ -820,12 +834,50 @@ def test_noise_gate_near_its_rail_passes(tmp_path, name, value):
     assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0)
 
 
+@pytest.mark.parametrize("gate", FORCED)
+@pytest.mark.parametrize("offset", [-0.06, 0.06], ids=["below", "above"])
+def test_noise_boosted_gate_off_its_source_fails(tmp_path, gate, offset):
+    point = operating_point()
+    point[f"{gate}_boost"] += offset
+    noise_case(tmp_path, point)
+    with pytest.raises(MeasurementError, match=f"{gate}_boost .* from its source"):
+        sampling.measure("noise", tmp_path)
+
+
+@pytest.mark.parametrize("gate", FORCED)
+def test_noise_boosted_gate_left_at_vss_fails(tmp_path, gate):
+    point = operating_point()
+    point[f"{gate}_boost"] = 0.0
+    noise_case(tmp_path, point)
+    with pytest.raises(MeasurementError, match=f"{gate}_boost"):
+        sampling.measure("noise", tmp_path)
+
+
+def test_noise_boosted_gate_judged_against_its_own_source(tmp_path):
+    # 2.7 V is 900 mV above the vdd rail, so a rail check would fail it
+    point = operating_point()
+    point["pboost8_source"] = point["pboost8_boost"] = 2.74
+    point["nboost8_boost"] = point["nboost8_source"] - 0.04
+    noise_case(tmp_path, point)
+    assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("drop", ["pboost8_source", "pboost8_boost"])
+def test_noise_unpaired_boosted_gate_fails(tmp_path, drop):
+    point = operating_point()
+    del point[drop]
+    noise_case(tmp_path, point)
+    with pytest.raises(MeasurementError, match="pboost8"):
+        sampling.measure("noise", tmp_path)
+
+
 def test_noise_all_select_low_fails(tmp_path):
     point = operating_point()
-    for bank in ("pen", "nen"):
-        point[f"{bank}8_hi"], point[f"{bank}b8_lo"] = 0.0, 1.8
+    for bank in ("p", "n"):
+        point[f"{bank}enb8_lo"] = 1.8
+    point["pboost8_boost"] = point["nboost8_boost"] = 0.0
     noise_case(tmp_path, point)
-    with pytest.raises(MeasurementError, match="from its rail"):
+    with pytest.raises(MeasurementError, match="from its (rail|source)"):
         sampling.measure("noise", tmp_path)
 
 
@@ -845,13 +897,29 @@ def test_noise_small_imbalance_passes(tmp_path):
     assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0)
 
 
-NOISE_TOTALS = {"zero": "0", "negative": "-1.5e-04", "nan": "nan", "text": "1.5e-04V?", "two-values": "1e-4 2e-4",
+@pytest.mark.parametrize("low, high", [(1.52e-4, 1.5e-4), (1.5e-4, 1.52e-4), (1.48e-4, 1.5e-4), (1.5e-4, 1.48e-4)],
+                         ids=["low-up", "high-up", "low-down", "high-down"])
+def test_noise_forcing_moves_figure_fails(tmp_path, low, high):
+    noise_case(tmp_path, totals=noise_totals(low=f"{low:.6e}", high=f"{high:.6e}"))
+    with pytest.raises(MeasurementError, match="forcing resistors"):
+        sampling.measure("noise", tmp_path)
+
+
+def test_noise_forcing_within_one_percent_passes(tmp_path):
+    noise_case(tmp_path, totals=noise_totals(total="2.000000e-04", low="1.985000e-04", high="2.015000e-04"))
+    assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(200.0, rel=1e-9)
+
+
+NOISE_TOTALS = {"zero": noise_totals(total="0"), "negative": noise_totals(total="-1.5e-04"),
+                "nan": noise_totals(high="nan"), "text": noise_totals(low="1.5e-04V?"),
+                "two-values": "total 1e-4 2e-4\ntotal_low 1e-4\ntotal_high 1e-4\n",
+                "one-total": "total 1.5e-04\n", "bare-number": "1.5e-04\n", "unknown-name": noise_totals() + "total_mid 1e-4\n",
                 "empty": ""}
 
 
-@pytest.mark.parametrize("total", NOISE_TOTALS.values(), ids=NOISE_TOTALS.keys())
-def test_noise_bad_total_fails(tmp_path, total):
-    noise_case(tmp_path, total=total)
+@pytest.mark.parametrize("totals", NOISE_TOTALS.values(), ids=NOISE_TOTALS.keys())
+def test_noise_bad_total_fails(tmp_path, totals):
+    noise_case(tmp_path, totals=totals)
     with pytest.raises(MeasurementError):
         sampling.measure("noise", tmp_path)
 

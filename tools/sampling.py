@@ -25,6 +25,7 @@ READY_LIMIT = 40e-9
 STEP_RANGE = (0.100, 0.130)
 RAIL_LIMIT = 0.05
 BALANCE_LIMIT = 1e-3
+FORCING_LIMIT = 0.01
 LEVELS_HOLD = 2
 SETTLE_HOLD = 3
 RANDOM_SKIP = 2
@@ -365,18 +366,27 @@ def check_operating_point(point):
     if missing:
         raise MeasurementError(f"operating point lacks {', '.join(sorted(missing))}")
     vdd, outp, outn = point.pop("vdd"), point.pop("outp"), point.pop("outn")
+    sources = {name[:-len("_source")]: point.pop(name) for name in list(point) if name.endswith("_source")}
     if not point:
         raise MeasurementError("operating point lists no gate node")
 
+    # a bootstrapped gate that is on is judged against its own forcing source, every other gate against a rail
     for name, value in point.items():
         if name.endswith("_hi"):
-            rail = vdd
+            reference, against = vdd, "its rail"
         elif name.endswith("_lo"):
-            rail = 0.0
+            reference, against = 0.0, "its rail"
+        elif name.endswith("_boost"):
+            gate = name[:-len("_boost")]
+            if gate not in sources:
+                raise MeasurementError(f"bootstrapped gate {name} has no {gate}_source")
+            reference, against = sources.pop(gate), "its source"
         else:
-            raise MeasurementError(f"gate node {name} is marked neither _hi nor _lo")
-        if abs(value - rail) > RAIL_LIMIT:
-            raise MeasurementError(f"gate node {name} sits {mv(value - rail):.1f} mV from its rail")
+            raise MeasurementError(f"gate node {name} is marked neither _hi, _lo nor _boost")
+        if abs(value - reference) > RAIL_LIMIT:
+            raise MeasurementError(f"gate node {name} sits {mv(value - reference):.1f} mV from {against}")
+    if sources:
+        raise MeasurementError(f"source {', '.join(sorted(sources))} has no bootstrapped gate")
 
     if abs(outp - outn) >= BALANCE_LIMIT:
         raise MeasurementError(f"outp - outn is {mv(outp - outn):.3f} mV at code 8")
@@ -384,10 +394,18 @@ def check_operating_point(point):
 
 def noise_figures(folder):
     check_operating_point(read_numbers(folder / "noise.op", pairs=True))
-    total = read_numbers(folder / "noise.total", pairs=False)
-    if total <= 0:
+    totals = read_numbers(folder / "noise.total", pairs=True)
+    if set(totals) != {"total", "total_low", "total_high"}:
+        raise MeasurementError("noise.total must hold total, total_low and total_high")
+    if min(totals.values()) <= 0:
         raise MeasurementError("integrated noise is not positive")
-    return {"vn_uv": total * 1e6}
+
+    # the forcing resistors of the bootstrapped gates must not show in the figure
+    spread = max(abs(totals[name] / totals["total"] - 1) for name in ("total_low", "total_high"))
+    if spread >= FORCING_LIMIT:
+        raise MeasurementError(f"integrated noise moves by {spread * 100:.2f} % with the forcing resistors "
+                               f"ten times lower or higher")
+    return {"vn_uv": totals["total"] * 1e6}
 
 
 def measure(bench, folder, schedule=None):

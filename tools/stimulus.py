@@ -11,7 +11,7 @@ PERIOD = 5.0
 EDGE = 0.1
 FIRST_EDGE = 5.0
 RELEASE_DELAY = 2.5
-RELEASE_PHASES = [2.0, 2.5, 4.0]
+WAKE_CASES = [(2.0, 15), (2.5, 15), (4.0, 15), (2.5, 9)]
 SAMPLE_OPEN = 4.7
 SEED = 20261223
 
@@ -116,8 +116,10 @@ def main():
         steps += [target, 15]
     schedule = sequence(steps, 3, first)
     edges = first + 3 * len(steps) + 1
+    boosted = first + 3 * steps.index(13)
     write(outdir, "settle", bench_sources(edges, release, schedule),
-          edge(edges) + 1, steps, edge(first) - 1, params={"t_full_scale": edge(first + 3) - 1})
+          edge(edges) + 1, steps, edge(first) - 1,
+          params={"t_full_scale": edge(first + 3) - 1, "t_boosted": edge(boosted) - 1})
 
     # levels: every code, two periods each
     steps = list(range(16))
@@ -134,13 +136,14 @@ def main():
     write(outdir, "random", bench_sources(edges, release, schedule),
           edge(edges) + 1, steps, edge(first) - 1, (edge(first), edge(edges)))
 
-    # wake: code 15 held, three releases at the phases that bound the pd timing
-    pd_changes = []
-    for i, phase in enumerate(RELEASE_PHASES):
+    # wake: code 15 at the release phases that bound the pd timing, then code 9 on two bootstrapped switches
+    pd_changes, codes = [], {}
+    for i, (phase, code) in enumerate(WAKE_CASES):
         start = 1 + 16 * i
+        codes[start] = code
         pd_changes += [(edge(start) + phase, 0), (edge(start + 14) + PERIOD / 2, 1)]
-    edges = 16 * len(RELEASE_PHASES)
-    write(outdir, "wake", bench_sources(edges, pd_changes, {0: 15}), edge(edges))
+    edges = 16 * len(WAKE_CASES)
+    write(outdir, "wake", bench_sources(edges, pd_changes, codes), edge(edges))
 
     # pd: down from code 15, then every clock stops
     last = first + 6

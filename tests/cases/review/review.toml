@@ -5,7 +5,7 @@ kit = "sky130"
 no_liberty = "design-review runs of the transistor benches, judged by reading their figures"
 
 [library]
-cells = ["hll_core", "hll_bbm"]
+cells = ["hll_core", "hll_bbm", "hll_boot"]
 schematic = "blocks/{cell}.sp"
 
 [spice]
