@@ -4,13 +4,13 @@ hairlineladder levels of every code
 .include hll_fixture.sp
 .include ../build/stimulus/levels.sp
 
-.save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate)
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
 .tran 10p {tstop} 0 100p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata levels.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate)
+wrdata levels.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
 .endc
 .end

@@ -4,14 +4,14 @@ hairlineladder random codes
 .include hll_fixture.sp
 .include ../build/stimulus/random.sp
 
-.save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate) v(vdda_src) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvmid)
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(vdda_src) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvmid)
 .tran 10p {tstop} 0 100p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata random.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate)
+wrdata random.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
 
 * reference and midscale currents are drawn from vdd by the chip's buffers
 * vrefl only sinks the string current that vrefh delivers, so it is not counted again

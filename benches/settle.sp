@@ -4,7 +4,7 @@ hairlineladder settling after long code steps
 .include hll_fixture.sp
 .include ../build/stimulus/settle.sp
 
-.save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate) v(xdut.xanalog.pen15) v(xdut.xanalog.pboost13) v(vbench) v(full_scale_from) v(boosted_from)
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(xdut.xanalog.pen15) v(xdut.xanalog.pboost13) v(xdut.xanalog.t13) v(vbench) v(full_scale_from) v(boosted_from)
 * a 100 ps step ceiling costs 0.006 mV of settling error against 10 ps, at a third of the run time
 .tran 10p {tstop} 0 100p
 
@@ -15,10 +15,12 @@ vboosted boosted_from 0 {t_boosted}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate)
+wrdata settle.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
 
 * switch-on delay, the slower of a plain switch (first full-scale step up, code 15) and a
-* bootstrapped one (code 0 to 13), each to 90 % of its final gate voltage
+* bootstrapped one (code 0 to 13), each to 90 % of its final gate drive
+* a bootstrapped gate rides on its tap, which sags while the step draws current through the string,
+* so its drive above the tap is timed rather than its voltage
 let half = v(vbench)[0]/2
 let from = v(full_scale_from)[0]
 let high = 0.9*v(vbench)[0]
@@ -28,9 +30,11 @@ let t_plain_ns = (gate_on - clk_edge)*1e9
 let from = v(boosted_from)[0]
 meas tran clk_boosted when v(clk)=$&half rise=1 td=$&from
 let settled = clk_boosted + 3.9n
-meas tran boost_final find v(xdut.xanalog.pboost13) at=$&settled
-let high = 0.9*boost_final
-meas tran boost_on when v(xdut.xanalog.pboost13)=$&high rise=1 td=$&from
+let drive = v(xdut.xanalog.pboost13) - v(xdut.xanalog.t13)
+* drive reached at the top bootstrapped tap, printed as drive_top_v
+meas tran drive_top_v find drive at=$&settled
+let high = 0.9*drive_top_v
+meas tran boost_on when drive=$&high rise=1 td=$&from
 let t_boosted_ns = (boost_on - clk_boosted)*1e9
 let t_on_ns = t_plain_ns
 if t_boosted_ns > t_plain_ns

@@ -4,13 +4,13 @@ hairlineladder wake-up after power-down
 .include hll_fixture.sp
 .include ../build/stimulus/wake.sp
 
-.save v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate) v(pd) v(ready)
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(pd) v(ready)
 .tran 10p {tstop} 0 100p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(phi) v(phib) v(xloadp.gate) v(xloadn.gate) v(pd) v(ready)
+wrdata wake.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(pd) v(ready)
 .endc
 .end

@@ -632,6 +632,86 @@ def test_random_without_repeated_code_fails(tmp_path):
         sampling.measure("random", tmp_path)
 
 
+# hold
+
+HOLD_COLUMNS = COLUMNS + ("drivep", "driven")
+HELD = 20
+
+
+def hold_case(folder, shifts=None, drivep=1.4, driven=1.4, until=None, columns=HOLD_COLUMNS, codes=None):
+    """Code 9 after two leading periods, its level moved by shifts[k] mV at read k, with constant drives."""
+    bench = Bench(HELD + 3)
+    shifts = np.zeros(HELD) if shifts is None else np.asarray(shifts, dtype=float)
+    levels = [level(9)] * 2 + list(level(9) + shifts * 1e-3) + [level(9) + shifts[-1] * 1e-3]
+    bench.drive(levels, outp=TAU / 4, outn=TAU / 4, sp=TAU / 4, sn=TAU / 4)
+    for name, value in (("drivep", drivep), ("driven", driven)):
+        bench.columns[name] = np.broadcast_to(value, bench.time.shape) if np.isscalar(value) else value
+    bench.write(folder / "hold.dat", until, columns)
+    write_codes(folder / "hold.codes", bench.rises[2] - 1e-9, [9] * HELD if codes is None else codes)
+    return bench
+
+
+def test_hold_steady_level(tmp_path):
+    hold_case(tmp_path)
+    figures = sampling.measure("hold", tmp_path)
+    assert figures["drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["drive_v"] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+def test_hold_drift_known(tmp_path, sign):
+    # the level creeps by 0.01 mV a period, 0.19 mV at the last read
+    shifts = sign * 0.01 * np.arange(HELD)
+    hold_case(tmp_path, shifts)
+    assert sampling.measure("hold", tmp_path)["drift_mv"] == pytest.approx(0.19, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [(0.3, -0.1), (-0.1, 0.3)], ids=["high-first", "low-first"])
+def test_hold_drift_worst_of_both_ways(tmp_path, order):
+    shifts = np.zeros(HELD)
+    shifts[5], shifts[12] = order
+    hold_case(tmp_path, shifts)
+    assert sampling.measure("hold", tmp_path)["drift_mv"] == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("drivep, driven", [(1.1, 1.3), (1.3, 1.1)], ids=["p-lower", "n-lower"])
+def test_hold_lowest_drive(tmp_path, drivep, driven):
+    hold_case(tmp_path, drivep=drivep, driven=driven)
+    assert sampling.measure("hold", tmp_path)["drive_v"] == pytest.approx(1.1)
+
+
+def test_hold_drive_read_at_instants_only(tmp_path):
+    # a dip between read instants is not a drive at the sampling instant
+    bench = Bench(HELD + 3)
+    dip = 1.4 - 1.0 * ((bench.time % PERIOD) < 0.5e-9)
+    hold_case(tmp_path, drivep=dip)
+    assert sampling.measure("hold", tmp_path)["drive_v"] == pytest.approx(1.4)
+
+
+def test_hold_drive_off_fails(tmp_path):
+    hold_case(tmp_path, driven=-0.9)
+    with pytest.raises(MeasurementError, match="off"):
+        sampling.measure("hold", tmp_path)
+
+
+def test_hold_missing_drive_fails(tmp_path):
+    hold_case(tmp_path, columns=COLUMNS + ("drivep",))
+    with pytest.raises(MeasurementError, match="driven"):
+        sampling.measure("hold", tmp_path)
+
+
+def test_hold_cut_waveform_fails(tmp_path):
+    hold_case(tmp_path, until=FIRST_EDGE + 12 * PERIOD)
+    with pytest.raises(MeasurementError):
+        sampling.measure("hold", tmp_path)
+
+
+def test_hold_changing_code_fails(tmp_path):
+    hold_case(tmp_path, codes=[9] * (HELD - 1) + [8])
+    with pytest.raises(MeasurementError, match="one code"):
+        sampling.measure("hold", tmp_path)
+
+
 # wake
 
 def wake_case(folder, taus=(3e-9,), ready_after=38.6e-9, bump=0.0, until=None):

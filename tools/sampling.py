@@ -3,9 +3,9 @@
 
 Usage: sampling.py BENCH [SCHEDULE]
 
-BENCH is settle, levels, random, wake or noise. The waveform (BENCH.dat) and the
+BENCH is settle, levels, random, hold, wake or noise. The waveform (BENCH.dat) and the
 noise files are read from $SIGNOFF_DIR, or the current folder. SCHEDULE is the
-code list of settle, levels and random (default $SIGNOFF_DIR/BENCH.codes).
+code list of settle, levels, random and hold (default $SIGNOFF_DIR/BENCH.codes).
 Figures go to stdout as "name = number". When the measurement can't be made, the
 reason goes to stderr, no figure is printed and the exit status is 1.
 """
@@ -20,6 +20,7 @@ STRETCH_DELAY = 3.0e-9
 DRIVE_TOLERANCE = 0.07
 GATE_ON = 0.5
 LOAD_GATES = {"v(xloadp.gate)": "v(outp)", "v(xloadn.gate)": "v(outn)"}
+HOLD_DRIVES = ("drivep", "driven")
 SETTLED_LIMIT = 0.02e-3
 READY_LIMIT = 40e-9
 STEP_RANGE = (0.100, 0.130)
@@ -111,13 +112,13 @@ def weighted_median(values, weights):
 
 
 def drive_levels(time, drive):
-    """Off and on levels of a gate-to-input trace: medians of its low and high parts, each sample weighted
-    by the time it stands for, so that neither overshoot nor the simulator's dense steps at edges move them."""
+    """Off and on levels of a gate-to-input trace: its lowest point, and the median of its high part with
+    each sample weighted by the time it stands for, so that neither overshoot nor the simulator's dense steps
+    at edges move it. The load is off for only about 0.3 ns a period, too short for a median of the low part."""
     bounds = np.concatenate([time[:1], (time[1:] + time[:-1]) / 2, time[-1:]])
     weights = np.diff(bounds)
-    middle = (drive.min() + drive.max()) / 2
-    low, high = drive <= middle, drive >= middle
-    return weighted_median(drive[low], weights[low]), weighted_median(drive[high], weights[high])
+    high = drive >= (drive.min() + drive.max()) / 2
+    return drive.min(), weighted_median(drive[high], weights[high])
 
 
 def check_load_gates(wave, instants):
@@ -274,6 +275,19 @@ def random_figures(wave, start, codes):
     return {"spread_mv": mv(max(spreads))}
 
 
+# hold
+
+def hold_figures(wave, start, codes):
+    if len(set(codes)) != 1:
+        raise MeasurementError("hold needs one code held at every edge")
+    instants = scheduled_edges(wave, start, len(codes), 1)[:, 0] + READ_DELAY
+    levels = readings(wave, instants)
+    drive = min(wave.at(name, instants).min() for name in HOLD_DRIVES)
+    if drive <= 0:
+        raise MeasurementError(f"boosted drive is {drive:.3f} V at a read instant, so a held switch is off")
+    return {"drift_mv": mv(np.abs(levels - levels[0]).max()), "drive_v": float(drive)}
+
+
 # wake
 
 def wake_figures(wave):
@@ -415,11 +429,12 @@ def measure(bench, folder, schedule=None):
     if bench == "wake":
         return wake_figures(wave)
     start, codes = read_schedule(schedule or folder / f"{bench}.codes")
-    return {"settle": settle_figures, "levels": levels_figures, "random": random_figures}[bench](wave, start, codes)
+    return {"settle": settle_figures, "levels": levels_figures, "random": random_figures,
+            "hold": hold_figures}[bench](wave, start, codes)
 
 
 def main(argv):
-    benches = ("settle", "levels", "random", "wake", "noise")
+    benches = ("settle", "levels", "random", "hold", "wake", "noise")
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(f"usage: sampling.py {{{','.join(benches)}}} [SCHEDULE]", file=sys.stderr)
         return 2

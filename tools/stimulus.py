@@ -121,6 +121,12 @@ def main():
           edge(edges) + 1, steps, edge(first) - 1,
           params={"t_full_scale": edge(first + 3) - 1, "t_boosted": edge(boosted) - 1})
 
+    # settle of the core alone: the full-scale steps both ways
+    steps = [0, 15, 0]
+    edges = first + 3 * len(steps) + 1
+    write(outdir, "settle_full_scale", bench_sources(edges, release, sequence(steps, 3, first)),
+          edge(edges) + 1, steps, edge(first) - 1)
+
     # levels: every code, two periods each
     steps = list(range(16))
     schedule = sequence(steps, 2, first)
@@ -144,6 +150,11 @@ def main():
         pd_changes += [(edge(start) + phase, 0), (edge(start + 14) + PERIOD / 2, 1)]
     edges = 16 * len(WAKE_CASES)
     write(outdir, "wake", bench_sources(edges, pd_changes, codes), edge(edges))
+
+    # hold: code 9 on two bootstrapped switches from the first code, held for 20 read instants
+    steps = [9] * 20
+    edges = first + len(steps) + 1
+    write(outdir, "hold", bench_sources(edges, release, {0: 9}), edge(edges) + 1, steps, edge(first) - 1)
 
     # pd: down from code 15, then every clock stops
     last = first + 6

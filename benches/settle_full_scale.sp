@@ -1,0 +1,16 @@
+hairlineladder settling after full-scale steps
+.include ../blocks/hairlineladder.sp
+.include hll_load.sp
+.include hll_fixture.sp
+.include ../build/stimulus/settle_full_scale.sp
+
+.save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
+.tran 10p {tstop} 0 100p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
+.endc
+.end

@@ -1,0 +1,36 @@
+include = "signoff/hairlineladder.toml"
+
+# slow and hot with the passives high, where the string and the nfets are slowest together
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+
+# fast and hot at low supply
+[[corner]]
+name = "ff_low_supply"
+process = "ff"
+vdd = 1.62
+temp = 85
+res = "low"
+cap = "low"
+
+# passives against the transistors
+[[corner]]
+name = "ss_cold_passives_low"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_hot_passives_high"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "high"
+cap = "high"
