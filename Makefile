@@ -1,6 +1,6 @@
 .PHONY: all logic stimulus logic-test test tt review clean
 
-BENCHES = settle levels random wake pd noise ron bbm
+BENCHES = settle levels random wake pd noise ron bbm stress
 
 all: logic stimulus
 

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Type out the regular netlists hll_core, hll_analog and hairlineladder, and the noise bench.
+"""Type out the regular netlists hll_core, hll_analog and hairlineladder, and the noise and stress benches.
 
 Usage: netlists.py PROJECT_DIR
 """
 import sys
 from pathlib import Path
+
+import stress
 
 CODES = range(16)
 
@@ -162,6 +164,28 @@ def noise_bench():
     return "\n".join(lines)
 
 
+def vector_lines(first, vectors, per_line=6):
+    lines = [f"{first} {' '.join(vectors[:per_line - 2])}"]
+    for index in range(per_line - 2, len(vectors), per_line):
+        lines.append(f"+ {' '.join(vectors[index:index + per_line])}")
+    return lines
+
+
+def stress_bench(project):
+    judged = stress.devices([project / name for name in stress.NETLISTS])
+    vectors = ["v(clk)", "v(pd)"] + [stress.column(net) for net in stress.nets(judged)]
+    lines = ["hairlineladder device voltages on steps into the top bootstrapped taps",
+             HEADER.replace("do not edit", "edit the generator"),
+             ".include ../blocks/hairlineladder.sp", ".include hll_load.sp", ".include hll_fixture.sp",
+             ".include ../build/stimulus/stress.sp", "",
+             "* clock, pd and every net of the hll_boot drivers and the bank switches, as tools/stress.py finds them"]
+    lines += vector_lines(".save", vectors)
+    lines += [".tran 10p {tstop} 0 100p", "", ".control", "run", "set wr_singlescale", "set wr_vecnames"]
+    lines += vector_lines("wrdata stress.dat", vectors)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
@@ -170,6 +194,7 @@ def main():
     (project / "blocks/hll_analog.sp").write_text(analog())
     (project / "blocks/hairlineladder.sp").write_text(top())
     (project / "benches/noise.sp").write_text(noise_bench())
+    (project / "benches/stress.sp").write_text(stress_bench(project))
 
 
 if __name__ == "__main__":

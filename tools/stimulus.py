@@ -121,6 +121,16 @@ def main():
           edge(edges) + 1, steps, edge(first) - 1,
           params={"t_full_scale": edge(first + 3) - 1, "t_boosted": edge(boosted) - 1})
 
+    # stress: into the top bootstrapped tap from the far end of each bank, and full scale both ways
+    # code 0 is on the inputs from the start, so it reaches the banks at the 3rd edge after release, one
+    # period ahead of the first step, and the code list names the code of every edge from there
+    steps = [0, 13, 15, 3, 0, 15, 0]
+    schedule = sequence(steps, 3, first)
+    edges = first + 3 * len(steps) + 1
+    per_edge = [0] + [schedule[n] for n in sorted(schedule)] + [steps[-1]]
+    write(outdir, "stress", bench_sources(edges, release, schedule),
+          edge(edges) + 1, per_edge, edge(first - 1) - 1)
+
     # levels: every code, two periods each
     steps = list(range(16))
     schedule = sequence(steps, 2, first)
