@@ -57,7 +57,7 @@ Run the macro's main benches at the typical corner:
 
     make tt
 
-Run the tests (the sampling-instant measurement, the netlist writer and the logic testbenches in Icarus):
+Run the tests (the sampling-instant measurement, the device-voltage measurement, the netlist writer and the logic testbenches in Icarus):
 
     make test
 
@@ -120,10 +120,13 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | noise | .noise at code 8 on hll_core, the drivers and the loads, after an operating-point check | vn_uv | 3 s |
 | ron | selected switch at every code, both banks | ron_end_ohm, ron_mid_ohm | 3 s |
 | bbm | one driver into a bank switch's gate | dead_ps, leak33_na, t_on_ps | 3 s |
+| stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, t_over_ps | 1.8 min |
 
 The run times are wall-clock times of `signoff sim` at tt, each with up to five other simulations sharing the machine, levels without its mismatch samples. The whole of `.ci/run` in a clean clone took 13.4 minutes on 8 cores, the 30 mismatch samples of levels and the three corners of every bench included.
 
 The long benches run their transient with a 100 ps step ceiling. In runs of the settle bench at tt on an earlier netlist (before the foot switch had its own buffer), this moved err_mv from 0.1076 to 0.1140 mV against a 10 ps ceiling, at 7.6 instead of 19 minutes.
+
+stress judges every MOSFET of the 18 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release. The deck saves only the nets of the judged devices, and tools/netlists.py writes it from the same flattening, so benches/stress.sp must be written again whenever a block changes. A test compares it with its generator.
 
 ## Documents
 
