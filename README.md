@@ -17,7 +17,7 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
               |
             vrefl
 
- clk, pd, code[3:0] -> hll_ctrl (sky130_fd_sc_hd) -> sel[15:0], str_en, clamp, ready
+ clk, pd, code[3:0] -> hll_ctrl (sky130_fd_sc_hd) -> sel[15:0], str_en, clamp, refresh, ready
  sel[15:0], clamp   -> 33 hll_bbm break-before-make drivers -> 32 bank switches and the clamps
 ```
 
@@ -73,7 +73,7 @@ Run the tests (the sampling-instant measurement, the netlist writer and the logi
 | hll_clamp | blocks/hll_clamp.sp | one switch per output to vmid |
 | hll_core | blocks/hll_core.sp | string, both banks and clamps, with estimated wire loads |
 | hll_bbm | blocks/hll_bbm.sp | break-before-make driver: off at once, on after a poly-resistor delay |
-| hll_ctrl | rtl/hll_ctrl.sv | code register, one-hot decode before 16 flops, power-down and wake-up sequencing, ready, clamp interlock |
+| hll_ctrl | rtl/hll_ctrl.sv | code register, one-hot decode before 16 flops, reset bridge, power-down and wake-up sequencing, ready, clamp interlock, refresh pulse |
 | hairlineladder | blocks/hairlineladder.sp | hll_core, 33 hll_bbm and the synthesised hll_ctrl |
 | hll_load | benches/hll_load.sp | the next stage per output: a 92 ohm sampling switch and 300 fF of cap_mim_m3_1 |
 
@@ -102,7 +102,7 @@ The capacitance on each output pin, load excluded, came to 276 fF (P) and 291 fF
 
 At 1.62 V and -40 C the taper runs out of gate drive on the taps between about 0.85 and 1.05 V, where neither device of a switch conducts well (doc/failures/mid-rail-dead-zone.rst).
 
-The control logic is synthesised by Yosys to sky130_fd_sc_hd (flow/synth.tcl) and written as a SPICE netlist of kit cells by tools/netlist_spice.py, with a clkbuf_8 as the root of the clock, so every transistor bench runs the real gates. pd resets every flop at once. After its release two flops synchronise it, the string turns on at the 2nd rising edge, the clamps open and the first code reaches the banks at the 3rd, and ready rises at the 8th. The clamp driver's input is the clamp flop AND no sel high, so a short pd pulse can never close a clamp on a selected tap.
+The control logic is synthesised by Yosys to sky130_fd_sc_hd (flow/synth.tcl) and written as a SPICE netlist of kit cells by tools/netlist_spice.py, with a clkbuf_8 as the root of the clock, so every transistor bench runs the real gates. pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, whose output is the one internal reset of every other flop, so a pd pulse resets all of them or none (doc/failures/runt-pd-ss-cold.rst). The string turns on at the 2nd rising edge after release, the clamps open and the first code reaches the banks at the 3rd, and ready rises at the 8th. The clamp driver's input is the clamp flop AND no sel high, so a short pd pulse can never close a clamp on a selected tap. refresh is high from each rising clk edge until the select flops have switched: a flop that toggles at every rising edge, a falling-edge flop that copies it, and clk ANDed with their difference, with clk taken from the pin ahead of the clock root. It stays low in power-down and first pulses at the 3rd edge after release, the first that loads a code.
 
 Block netlists are SPICE subcircuits written by hand, with their long regular groups of lines (wire loads, driver instances) typed out by short one-off scripts. Their diffusion areas and perimeters come from tools/mos_geometry.py, and the plots in doc/plots/ from tools/plots.py.
 
