@@ -24,12 +24,6 @@ dfflibmap -liberty $lib {*}$excluded
 abc -liberty $lib -D 5000 -constr $out/abc.constr {*}$excluded
 opt_clean -purge
 
-# refresh is a pulse about one clock-to-Q wide: abc's and3_1 peaks at 1.31 V of 1.62 V at ss_cold into 30 fF,
-# an and3_2 swings to the rail with the same timing (scratch runs of the netlist alone)
-select -set refresh_gate w:refresh %ci1 t:sky130_fd_sc_hd__and3_1 %i
-select -assert-count 1 @refresh_gate
-chtype -set sky130_fd_sc_hd__and3_2 @refresh_gate
-
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge

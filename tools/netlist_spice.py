@@ -12,16 +12,7 @@ CLOCK = "clk"
 CLOCK_ROOT = "sky130_fd_sc_hd__clkbuf_8"
 PORT_BUFFER = "sky130_fd_sc_hd__buf_2"
 SUPPLY = {"VGND": "vss", "VNB": "vss", "VPWR": "vddd", "VPB": "vddd"}
-PORT_ORDER = ["clk", "pd", "code3", "code2", "code1", "code0"] + [f"sel{k}" for k in range(16)] + ["str_en", "clamp", "refresh", "ready", "vddd", "vss"]
-# clock pins of the kit's flops, rising (CLK) and falling (CLK_N) edge
-CLOCK_PINS = ("CLK", "CLK_N")
-# the one gate other than a flop that clk may reach: the gate that drives refresh. It takes clk from the pin, not
-# from the clock root, so the pulse starts a root delay before the flops switch and ends when the toggle flop has
-# (through the root): in scratch runs of this netlist alone this gave 0.57 to 0.70 ns and 1.31 to 1.43 V at
-# ss_cold against 0.22 to 0.36 ns and at most 1.08 V through the root, and only from the pin did the pulse rise
-# before the old select line fell, at every corner. At the falling edge it is low a root delay and a dfrtn
-# clock-to-Q before its other input moves.
-CLOCK_GATE_OUTPUT = "refresh"
+PORT_ORDER = ["clk", "pd", "code3", "code2", "code1", "code0"] + [f"sel{k}" for k in range(16)] + ["str_en", "clamp", "ready", "vddd", "vss"]
 
 # wire estimates until a routed netlist exists
 WIRE_OUTPUT_F = 10e-15
@@ -76,7 +67,6 @@ def convert(netlist, pins):
 
     # cells
     clock_bit = module["ports"][CLOCK]["bits"][0]
-    gate_bits = set(module["ports"].get(CLOCK_GATE_OUTPUT, {}).get("bits", []))
     flops = 0
     sinks = {}
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
@@ -101,14 +91,10 @@ def convert(netlist, pins):
             else:
                 sinks[bit] = sinks.get(bit, 0) + 1
             if bit == clock_bit:
-                if pin in CLOCK_PINS:
-                    flops += 1
-                    connections[pin] = "clk_root"
-                elif any(bits[0] in gate_bits for out, bits in cell["connections"].items()
-                         if cell["port_directions"].get(out) == "output"):
-                    connections[pin] = CLOCK
-                else:
-                    raise SystemExit(f"{name}: clk reaches pin {pin}, not a flop clock nor the {CLOCK_GATE_OUTPUT} gate")
+                if pin != "CLK":
+                    raise SystemExit(f"{name}: clk reaches pin {pin}, not a flop clock")
+                flops += 1
+                connections[pin] = "clk_root"
             else:
                 connections[pin] = net(bit)
         lines.append(f"x{index} " + " ".join(connections[pin] for pin in pins[kind]) + f" {kind}")

@@ -5,8 +5,6 @@ A 0.40 ns pulse on pd, shorter than the 0.416 ns minimum reset pulse of the kit'
 
 The datasheet requires pd to be at least one clock period wide, so the pulse is outside the specification, but the macro should still end in a state that ready describes.
 
-The fix is a reset bridge in hll_ctrl. pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, and the second's output is the one internal reset of every other flop (select register, clamp flop, wake-up chain, refresh flops). A pulse that flips the first flop holds the internal reset low until the 2nd rising edge after it. The Icarus runt testbench puts pulses of 0.1 to 1.0 ns on pd, in 0.1 ns steps, 2.0 ns after a rising edge, on the RTL and on the netlist, and fails on any state between all reset and none.
+The fix is a reset bridge in hll_ctrl. pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, and the second's output is the one internal reset of every other flop (select register, clamp flop, wake-up chain). A pulse that flips the first flop holds the internal reset low until the 2nd rising edge after it. The Icarus runt testbench puts pulses of 0.1 to 1.0 ns on pd, in 0.1 ns steps, 2.0 ns after a rising edge, on the RTL and on the netlist, and fails on any state between all reset and none.
 
 In scratch ngspice runs of the synthesised hll_ctrl alone (inputs through buf_2, 20 fF on each output), the same pulses left every flop reset or none at tt, ss_cold and ff_hot, and so did pulses of 0.20 to 0.40 ns in 10 ps steps at ss_cold. At ss_cold, 0.29 and 0.30 ns pulses pull the first flop's output low for about 0.4 ns without flipping it. The second flop flips, every other flop is reset with it, and the wake-up then counts from the 1st edge instead of the 2nd, so ready rises at the 7th edge after the pulse. That window follows from a two-flop synchroniser released at the 2nd edge, and it leaves no flop in a mixed state.
-
-The review run runt must be repeated at ss_cold once the top takes the new hll_ctrl, whose port list has gained refresh.

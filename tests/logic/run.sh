@@ -35,7 +35,7 @@ for view in rtl netlist; do
       broken=$((broken + 1))
       continue
     fi
-    grep -E '^(FAIL|unknown outputs|runt|refresh pulses)' "$log" | sed "s/^/  $view $bench: /"
+    grep -E '^(FAIL|unknown outputs|runt)' "$log" | sed "s/^/  $view $bench: /"
     if [ "$bench" = tb_reset ]; then
       lost=$(sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p' "$log" | tail -1)
       unknown=$((unknown + ${lost:-20}))

@@ -15,7 +15,7 @@ always #0.01 if (clean) unknown_bits |= {$isunknown(sel[15]), $isunknown(sel[14]
                                          $isunknown(sel[11]), $isunknown(sel[10]), $isunknown(sel[9]), $isunknown(sel[8]),
                                          $isunknown(sel[7]), $isunknown(sel[6]), $isunknown(sel[5]), $isunknown(sel[4]),
                                          $isunknown(sel[3]), $isunknown(sel[2]), $isunknown(sel[1]), $isunknown(sel[0]),
-                                         $isunknown(str_en), $isunknown(clamp), $isunknown(refresh), $isunknown(ready)};
+                                         $isunknown(str_en), $isunknown(clamp), $isunknown(ready)};
 
 initial begin
   void'($urandom(seed));

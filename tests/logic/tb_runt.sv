@@ -26,8 +26,8 @@ task automatic runt(input real width);
   #(width) pd = 1'b0;
   // settled, still before the next edge
   #(READ - RUNT_PHASE - width);
-  all = sel === '0 && str_en === 1'b0 && clamp === 1'b1 && refresh === 1'b0 && ready === 1'b0;
-  none = sel === held && str_en === 1'b1 && clamp === 1'b0 && refresh === 1'b0 && ready === 1'b1;
+  all = sel === '0 && str_en === 1'b0 && clamp === 1'b1 && ready === 1'b0;
+  none = sel === held && str_en === 1'b1 && clamp === 1'b0 && ready === 1'b1;
   if (all) begin
     reset_all++;
     $display("runt %s: every flop reset", label);

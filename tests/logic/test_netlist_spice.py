@@ -13,10 +13,6 @@ spec.loader.exec_module(netlist_spice)
 KIT = """* cells in the kit's own pin order
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 .ends
-.subckt sky130_fd_sc_hd__dfrtn_1 CLK_N D RESET_B VGND VNB VPB VPWR Q
-.ends
-.subckt sky130_fd_sc_hd__and2_1 A B VGND VNB VPB VPWR X
-.ends
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB
 + VPWR Y
 .ends
@@ -28,8 +24,7 @@ KIT = """* cells in the kit's own pin order
 
 
 def design():
-    """clk=2 pd=3 code=4..7 sel=8..23 str_en=24 clamp=25 ready=26 refresh=27: a rising- and a falling-edge flop,
-    an inverter, and the refresh gate of clk and the falling-edge flop's output"""
+    """clk=2 pd=3 code=4..7 sel=8..23 str_en=24 clamp=25 ready=26, one flop and one inverter"""
     ports = {
         "clk": {"direction": "input", "bits": [2]},
         "pd": {"direction": "input", "bits": [3]},
@@ -37,19 +32,12 @@ def design():
         "sel": {"direction": "output", "bits": list(range(8, 24))},
         "str_en": {"direction": "output", "bits": [24]},
         "clamp": {"direction": "output", "bits": [25]},
-        "refresh": {"direction": "output", "bits": [27]},
         "ready": {"direction": "output", "bits": [26]},
     }
     cells = {
         "flop": {"type": "sky130_fd_sc_hd__dfrtp_1",
                  "port_directions": {"CLK": "input", "D": "input", "RESET_B": "input", "Q": "output"},
                  "connections": {"CLK": [2], "D": [4], "RESET_B": [30], "Q": [24]}},
-        "copy": {"type": "sky130_fd_sc_hd__dfrtn_1",
-                 "port_directions": {"CLK_N": "input", "D": "input", "RESET_B": "input", "Q": "output"},
-                 "connections": {"CLK_N": [2], "D": [24], "RESET_B": [30], "Q": [31]}},
-        "gate": {"type": "sky130_fd_sc_hd__and2_1",
-                 "port_directions": {"A": "input", "B": "input", "X": "output"},
-                 "connections": {"A": [2], "B": [31], "X": [27]}},
         "reset": {"type": "sky130_fd_sc_hd__inv_1",
                   "port_directions": {"A": "input", "Y": "output"},
                   "connections": {"A": [3], "Y": [30]}},
@@ -58,7 +46,7 @@ def design():
         cells[f"drive{bit}"] = {"type": "sky130_fd_sc_hd__inv_1",
                                 "port_directions": {"A": "input", "Y": "output"},
                                 "connections": {"A": [5], "Y": [bit]}}
-    netnames = {"reset_b": {"bits": [30], "hide_name": 0}, "copy": {"bits": [31], "hide_name": 0}}
+    netnames = {"reset_b": {"bits": [30], "hide_name": 0}}
     return {"modules": {"hll_ctrl": {"ports": ports, "cells": cells, "netnames": netnames}}}
 
 
@@ -75,7 +63,7 @@ def instance(lines, kind):
 
 def test_pin_order_supplies_and_clock_root(pins):
     lines, flops, buffers = netlist_spice.convert(design(), pins)
-    assert flops == 2 and buffers == 0
+    assert flops == 1 and buffers == 0
     flop = instance(lines, "sky130_fd_sc_hd__dfrtp_1")[0]
     assert flop[1:-1] == ["clk_root", "code0", "n_reset_b", "vss", "vss", "vddd", "vddd", "str_en"]
     root = instance(lines, "sky130_fd_sc_hd__clkbuf_8")
@@ -125,21 +113,6 @@ def test_missing_port_fails(pins):
         netlist_spice.convert(netlist, pins)
 
 
-def test_falling_edge_flop_on_the_clock_root(pins):
-    lines, _, _ = netlist_spice.convert(design(), pins)
-    copy = instance(lines, "sky130_fd_sc_hd__dfrtn_1")[0]
-    assert copy[1:-1] == ["clk_root", "str_en", "n_reset_b", "vss", "vss", "vddd", "vddd", "n_copy"]
-
-
-def test_refresh_gate_takes_the_clock_pin(pins):
-    lines, _, _ = netlist_spice.convert(design(), pins)
-    gate = instance(lines, "sky130_fd_sc_hd__and2_1")[0]
-    assert gate[1:-1] == ["clk", "n_copy", "vss", "vss", "vddd", "vddd", "refresh"]
-    # the clk pin reaches the clock root and the refresh gate, nothing else
-    assert sorted(words[-1] for words in map(str.split, lines) if "clk" in words[1:-1]) == [
-        "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__clkbuf_8"]
-
-
 def test_clock_into_other_logic_fails(pins):
     netlist = design()
     netlist["modules"]["hll_ctrl"]["cells"]["drive25"]["connections"]["A"] = [2]
@@ -158,4 +131,4 @@ def test_subcircuit_port_order(pins, tmp_path, monkeypatch):
     header = [line.split() for line in target.read_text().splitlines() if line.startswith(".subckt")]
     sel = [f"sel{k}" for k in range(16)]
     assert header == [[".subckt", "hll_ctrl", "clk", "pd", "code3", "code2", "code1", "code0"] + sel
-                      + ["str_en", "clamp", "refresh", "ready", "vddd", "vss"]]
+                      + ["str_en", "clamp", "ready", "vddd", "vss"]]
