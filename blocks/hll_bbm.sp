@@ -1,4 +1,4 @@
-.subckt hll_bbm in keep en enb vdda vss
+.subckt hll_bbm in keep en enb vdda vss resistor_length=32
 
 * input nand, keep low opens the switch for the refresh of a bootstrapped gate
 * keep is tied to vdda on the drivers of plain switches
@@ -10,7 +10,9 @@ xp1 inb keep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.73 as=0.73 
 * slow node, rises through the poly resistor and falls at once
 * the rising node is sensed by nfets near their threshold, which tracks the rc across corners far better than a pfet would
 xps pullup inb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5.2 l=0.15 ad=1.51 as=1.51 pd=10.98 ps=10.98 ; on-resistance well below the poly resistor
-xr1 pullup s sky130_fd_pr__res_generic_po w=0.35 l=32 ; about 5.3 kohm into the gate load of s, dead time 110 ps at ff_hot
+* 32 um gives about 5.3 kohm into the gate load of s, dead time 110 ps at ff_hot
+* the drivers of bootstrapped switches take 12 um, since hll_boot adds its own turn-on delay
+xr1 pullup s sky130_fd_pr__res_generic_po w=0.35 l={resistor_length}
 xns s inb vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=5.98 ps=5.98 ; discharges about 30 fF of gate load on turn-off
 
 * en predriver

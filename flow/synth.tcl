@@ -24,6 +24,12 @@ dfflibmap -liberty $lib {*}$excluded
 abc -liberty $lib -D 5000 -constr $out/abc.constr {*}$excluded
 opt_clean -purge
 
+# select flops
+# dfrtp_4 brings each select line into its two drivers about 60 ps sooner than dfrtp_1 at ss_cold
+select -set select_flops w:sel %ci1 t:sky130_fd_sc_hd__dfrtp_1 %i
+select -assert-count 16 @select_flops
+chtype -set sky130_fd_sc_hd__dfrtp_4 @select_flops
+
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
