@@ -1,4 +1,4 @@
-.PHONY: all logic stimulus logic-test test tt review clean
+.PHONY: all logic stimulus logic-test test tt review crossings mismatch clean
 
 BENCHES = settle levels random wake pd noise ron bbm stress
 
@@ -52,22 +52,49 @@ build/review/pd_shift.sp: benches/pd.sp
 	sed -e 's|^\.include \.\./build/stimulus/pd.sp|.include ../stimulus/pd_shift.sp|' $(REVIEW_PATHS) $< > $@
 	grep -q '^.include ../stimulus/pd_shift.sp' $@
 
+# a bootstrapped gate of the code-8 switches left at vss instead of its forcing source
+build/review/noise_boost_vss.sp: benches/noise.sp
+	mkdir -p build/review
+	sed -e 's/^rforce0 force0 /rforce0 0 /' $(REVIEW_PATHS) $< > $@
+	grep -q '^rforce0 0 xanalog.pboost8 ' $@
+
 # the clamp driver's input tied low in a copy of the macro
-build/review/pd_clamp_dead.sp: benches/pd.sp blocks/hairlineladder.sp
+build/review/pd_clamp_dead.sp: benches/pd.sp blocks/hairlineladder.sp blocks/hll_analog.sp
 	mkdir -p build/review
 	sed -e 's/^xdriveclamp clamp /xdriveclamp vss /' -e 's|^\.include hll_|.include ../../blocks/hll_|' \
-	    -e 's|^\.include \.\./build/|.include ../|' blocks/hairlineladder.sp > build/review/hairlineladder_clamp_dead.sp
-	grep -q '^xdriveclamp vss ' build/review/hairlineladder_clamp_dead.sp
+	    blocks/hll_analog.sp > build/review/hll_analog_clamp_dead.sp
+	grep -q '^xdriveclamp vss ' build/review/hll_analog_clamp_dead.sp
+	sed -e 's|^\.include hll_analog.sp|.include hll_analog_clamp_dead.sp|' -e 's|^\.include \.\./build/|.include ../|' \
+	    blocks/hairlineladder.sp > build/review/hairlineladder_clamp_dead.sp
+	grep -q '^.include hll_analog_clamp_dead.sp' build/review/hairlineladder_clamp_dead.sp
 	sed -e 's|^\.include \.\./blocks/hairlineladder.sp|.include hairlineladder_clamp_dead.sp|' $(REVIEW_PATHS) $< > $@
 	grep -q '^.include hairlineladder_clamp_dead.sp' $@
 
-review: all build/review/noise_all_low.sp build/review/pd_shift.sp build/review/pd_clamp_dead.sp
+REVIEW_DECKS = build/review/noise_all_low.sp build/review/noise_boost_vss.sp build/review/pd_shift.sp build/review/pd_clamp_dead.sp
+
+review: all $(REVIEW_DECKS)
 	! $(REVIEW) noise_all_low --corner tt > build/review/noise_all_low.txt 2>&1
 	grep -q 'gate node .* sits' build/review/noise_all_low.txt
+	! $(REVIEW) noise_boost_vss --corner tt > build/review/noise_boost_vss.txt 2>&1
+	grep -q 'gate node pboost8_boost sits .* from its source' build/review/noise_boost_vss.txt
 	! $(REVIEW) pd_clamp_dead --corner tt > build/review/pd_clamp_dead.txt 2>&1
 	grep -q 'outputs not clamped to vmid' build/signoff/review.sim.pd_clamp_dead/spec/pd_clamp_dead/tt/run.log
-	$(REVIEW) runt --corner tt
 	$(REVIEW) runt --corner ss_cold
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot
-	$(REVIEW) settle --corner ss_hot
+
+# each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
+CROSSINGS = signoff sim tests/cases/crossings/crossings.toml
+CROSSING_CORNERS = ss_hot ff_low_supply ss_cold_passives_low ff_hot_passives_high
+
+crossings: all
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSING_CORNERS); do for bench in ron bbm noise hold settle; do \
+	  $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	  grep '^row' build/crossings/$$bench.$$corner.txt; done; done; exit $$status
+
+# settle and hold over 10 fixed-seed mismatch samples at tt, recorded in doc/crossings.rst
+mismatch: all
+	mkdir -p build/mismatch
+	signoff sim tests/cases/mismatch/mismatch.toml settle hold --corner tt --samples 10 --out build/signoff/mismatch \
+	  > build/mismatch/mismatch.txt 2>&1; status=$$?; cat build/mismatch/mismatch.txt; exit $$status

@@ -14,6 +14,7 @@ RELEASE_DELAY = 2.5
 WAKE_CASES = [(2.0, 15), (2.5, 15), (4.0, 15), (2.5, 9)]
 SAMPLE_OPEN = 4.7
 SEED = 20261223
+RUNT_WIDTHS = [0.1 * tenths for tenths in range(1, 11)]
 
 
 class Wave:
@@ -27,9 +28,11 @@ class Wave:
         last_time, last_level = self.points[-1]
         if level == last_level:
             return
-        if time < last_time + EDGE:
+        if time < last_time - 1e-6:
             raise ValueError(f"{self.name}: change at {time} ns overlaps the edge before")
-        self.points += [(time, last_level), (time + EDGE, level)]
+        if time > last_time + 1e-6:
+            self.points.append((time, last_level))
+        self.points.append((time + EDGE, level))
 
     def source(self):
         pairs = " ".join(f"{t:.4f}n {'{vdd}' if v else '0'}" for t, v in self.points)
@@ -176,13 +179,15 @@ def main():
     # pd with its window half a period later, to show that the window does not cut a period
     write(outdir, "pd_shift", waves, quiet + 112.5, window=(quiet + PERIOD / 2, quiet + 100 + PERIOD / 2))
 
-    # runt: a 0.40 ns pd pulse while code 15 is selected, then a full wake-up
-    runt = edge(first + 6) + PERIOD / 2
-    pd_changes = release + [(runt, 1), (runt + 0.4, 0)]
-    edges = first + 20
+    # runt: pd pulses of 0.1 to 1.0 ns while code 15 is selected, each launched on a falling edge and
+    # followed by time for a full wake-up
+    spacing = 12
+    runts = [edge(first + 10 + spacing * i) + PERIOD / 2 for i in range(len(RUNT_WIDTHS))]
+    pd_changes = release + [change for start, width in zip(runts, RUNT_WIDTHS)
+                            for change in ((start, 1), (start + width, 0))]
+    edges = first + 10 + spacing * len(RUNT_WIDTHS)
     write(outdir, "runt", bench_sources(edges, pd_changes, {first: 15}), edge(edges),
-          window=(runt + 5, runt + 10), params={"t_runt": runt})
-
+          params={"t_runt": runts[0], "t_runt_spacing": spacing * PERIOD})
 
 if __name__ == "__main__":
     main()

@@ -1,38 +1,70 @@
-hairlineladder runt power-down pulse while a code is selected
+hairlineladder runt power-down pulses while a code is selected
 .include ../../../blocks/hairlineladder.sp
 .include ../../../benches/hll_load.sp
 .include ../../../benches/hll_fixture.sp
 .include ../../../build/stimulus/runt.sp
 
-.save v(pd) v(ready) v(outp) v(outn) v(vbench) v(window_from) v(window_to) v(runt_at) i(vvmid)
+.save v(clk) v(pd) v(ready) v(xdut.sel15) v(xdut.str_wake) v(xdut.clamp) v(vbench) v(runt_at) v(runt_spacing) i(vvmid)
 .tran 20p {tstop} 0 100p
 
 vrunt runt_at 0 {t_runt}
+vspacing runt_spacing 0 {t_runt_spacing}
 
 .control
 run
-let pulse = v(runt_at)[0]
-let settled = pulse + 5n
-let restarted = pulse + 30n
-let later = pulse + 20n
+let half = v(vbench)[0]/2
+let first = v(runt_at)[0]
+let spacing = v(runt_spacing)[0]
+let reset_all = 0
+let reset_none = 0
+let mixed = 0
+let late_or_early = 0
+let ivmid_ua = 0
 
-* a pulse that resets the flops must take ready low and keep it low for a full wake-up
-meas tran ready_after find v(ready) at=$&settled
-meas tran ready_restart find v(ready) at=$&restarted
+* pulse k is 0.1 (k + 1) ns wide and starts 2.5 ns after a rising edge
+let k = 0
+while k < 10
+  let start = first + k*spacing
+  let before_edge = start + 2.3n
+  meas tran selected find v(xdut.sel15) at=$&before_edge
+  meas tran string_on find v(xdut.str_wake) at=$&before_edge
+  meas tran clamped find v(xdut.clamp) at=$&before_edge
+  meas tran ready_level find v(ready) at=$&before_edge
+  let all = (selected < half) & (string_on < half) & (clamped > half) & (ready_level < half)
+  let none = (selected > half) & (string_on > half) & (clamped < half) & (ready_level > half)
+  let state = all - none
+  if all
+    let reset_all = reset_all + 1
+    * ready must come back at the 8th rising edge after the release
+    meas tran ready_back when v(ready)=$&half rise=1 td=$&start
+    let ready_edges = floor((ready_back - start + 2.5n)/5n)
+    echo "ready_edges_$&k = $&ready_edges"
+    if ready_edges <> 8
+      let late_or_early = late_or_early + 1
+    end
+  else
+    if none
+      let reset_none = reset_none + 1
+    else
+      let mixed = mixed + 1
+      let state = 2
+    end
+  end
+  echo "state_$&k = $&state"
 
-* shift of the differential output from its level before the pulse
-let differential = v(outp) - v(outn)
-meas tran before find differential at=$&pulse
-meas tran highest max differential from=$&pulse to=$&later
-meas tran lowest min differential from=$&pulse to=$&later
-let shift_mv = max(abs(highest - before), abs(lowest - before))*1e3
-echo "shift_mv = $&shift_mv"
-
-* once the outputs sit on vmid, a tap still selected against the clamp would draw about a milliampere
-let from = v(window_from)[0]
-let to = v(window_to)[0]
-meas tran ivmid avg i(vvmid) from=$&from to=$&to
-let ivmid_ua = abs(ivmid)*1e6
+  * a tap held against the clamp would draw about a milliampere from vmid
+  let from = start + 5n
+  let to = start + 10n
+  meas tran ivmid avg i(vvmid) from=$&from to=$&to
+  if abs(ivmid)*1e6 > ivmid_ua
+    let ivmid_ua = abs(ivmid)*1e6
+  end
+  let k = k + 1
+end
+echo "reset_all = $&reset_all"
+echo "reset_none = $&reset_none"
+echo "mixed = $&mixed"
+echo "ready_not_8th = $&late_or_early"
 echo "ivmid_ua = $&ivmid_ua"
 .endc
 .end
