@@ -1,4 +1,4 @@
-.PHONY: all logic stimulus logic-test test tt review crossings mismatch clean
+.PHONY: all logic stimulus logic-test test tt review crossings mismatch plots clean
 
 BENCHES = settle levels random wake pd noise ron bbm stress
 
@@ -85,16 +85,23 @@ review: all $(REVIEW_DECKS)
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
 CROSSINGS = signoff sim tests/cases/crossings/crossings.toml
-CROSSING_CORNERS = ss_hot ff_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSING_CORNERS = ss_hot,ff_low_supply,ss_cold_passives_low,ff_hot_passives_high
 
 crossings: all
 	mkdir -p build/crossings
-	status=0; for corner in $(CROSSING_CORNERS); do for bench in ron bbm noise hold settle; do \
-	  $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
-	  grep '^row' build/crossings/$$bench.$$corner.txt; done; done; exit $$status
+	status=0; for bench in ron bbm noise hold settle; do \
+	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/signoff/crossings_$$bench \
+	    > build/crossings/$$bench.txt 2>&1 || status=1; grep '^row' build/crossings/$$bench.txt; done; exit $$status
 
 # settle and hold over 10 fixed-seed mismatch samples at tt, recorded in doc/crossings.rst
 mismatch: all
 	mkdir -p build/mismatch
-	signoff sim tests/cases/mismatch/mismatch.toml settle hold --corner tt --samples 10 --out build/signoff/mismatch \
+	signoff sim tests/cases/mismatch/mismatch.toml settle hold --corner tt --samples 10 -j 6 --out build/signoff/mismatch \
 	  > build/mismatch/mismatch.txt 2>&1; status=$$?; cat build/mismatch/mismatch.txt; exit $$status
+
+# the plots of doc/plots, drawn from the run folders of the last signoff run of signoff/hairlineladder.toml
+RUNS = build/signoff/hairlineladder/spec
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 tools/plots.py doc/plots $(RUNS)/ron/ss_cold $(RUNS)/settle/ss_cold $(RUNS)/levels/tt

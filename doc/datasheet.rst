@@ -1,7 +1,7 @@
 hairlineladder datasheet
 ========================
 
-hairlineladder is a 4-bit differential resistor-string DAC hard macro on SKY130 for the internal DAC of a two-step subranging ADC. A 16-unit poly string between vrefh and vrefl is tapped by one transmission gate per code on each output, so code k gives a differential level of (k - 8) x 125 mV at the nominal references. The level is read by the next stage at its sampling instant, 4.0 ns after the updating edge. Offset and gain error are absorbed by the ADC and are not specified.
+hairlineladder is a 4-bit differential resistor-string DAC hard macro on SKY130 for the internal DAC of a two-step subranging ADC. A 16-unit poly string between vrefh and vrefl is tapped by one transmission gate per code on each output, so code k gives a differential level of (k - 8) x 125 mV at the nominal references. The switches on taps t5 to t13 (0.71 to 1.21 V) have bootstrapped nfet gates, so their on-resistance stays near 105 ohm at every corner of supply and temperature. The level is read by the next stage at its sampling instant, 4.0 ns after the updating edge. Offset and gain error are absorbed by the ADC and are not specified.
 
 Ports
 -----
@@ -48,14 +48,14 @@ Operation
 
 After pd is released, two flops synchronise it. The string turns on at the 2nd rising edge, the clamps open and the first code reaches the switches at the 3rd, and ready rises at the 8th, which leaves five periods for the output to settle before ready. Every switch driver turns its switch off at once and on only after a delay of at least 100 ps, so the old switch is open before the new one closes, and the clamps are break-before-make against the banks in the same way. The clamp can close only while no select line is high.
 
-While pd is high every flop is reset, the string's foot switch is open, every bank switch is open and both outputs are tied to vmid. A pd pulse shorter than one clock period is outside the specification. The clamp interlock keeps it from shorting a selected tap to vmid.
+Every bootstrapped switch is reopened and reclosed at every updating edge, whether its code changes or not, so that its boost capacitor is recharged every period. The output moves between sampling instants as a result, which the ADC does not see.
+
+While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. pd must be at least one clock period wide and high at power-up. pd reaches the flops through one internal reset, so a shorter pulse resets every flop or none, and the clamp interlock keeps it from shorting a selected tap to vmid. RUNT_DATASHEET
 
 Performance
 -----------
 
-The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice on the schematic with estimated wire loads. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
-
-At tt and ff_hot every transistor row that is built is met. At ss_cold the switches on taps between about 0.85 and 1.05 V lack gate drive, so steps into codes 6 to 10 do not settle within a period and the levels of those codes are still moving at the sampling instant. Those rows stand open in signoff/pending.
+The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice on the schematic with estimated wire loads. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. Every transistor row of the specification that is built is met at the three corners, and the short benches meet their rows at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
 
 Plots
 -----

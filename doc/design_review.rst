@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case by hand from the kit's model cards and Liberty, and the plan was fixed before the first circuit. A second reading of the plan added the cases R1 to R3. The last column names the run or test that covers each case and what it gave. Figures are from the schematic, with estimated wire loads, unless a row says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case by hand from the kit's model cards and Liberty, and the plan was fixed before the first circuit. A second reading of the plan added the cases R1 to R3. The last column names the run or test that covers each case and what it gave. Figures are from the schematic, with estimated wire loads, unless a row says otherwise. The table of the first round describes the first circuit, and the second round below the bootstrapped one that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,54 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - a polarity fault goes unseen
      - levels prints inl_mv and dnl_lsb only if the mean step of outp - outn is +100 to +130 mV a code.
      - The measurement's tests: a reversed staircase and gains of 2 and 0.5 must fail.
+
+Second round: gate drive
+------------------------
+
+The first circuit missed at ss_cold because the mid-tap switches had no gate drive. The plan was changed to bootstrapped mid-tap gates and read again by a reviewer who had only the specification and the changed plan. DR9 and DR15 come from the first circuit's own runs. Figures named "signoff sim" come from runs of one bench at the named corners of signoff/hairlineladder.toml, and crossings from tests/cases/crossings/crossings.toml (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR9
+     - At ss_cold a plain transmission gate on a tap near 0.9 V measures about 6 kohm, so a step from code 0 to 8 is 184 mV short at 4.0 ns. ss at 85 C and ff at 1.62 V and 85 C are weak at mid-rail too.
+     - breaks settling and the function row at ss_cold and at the crossings
+     - The nfet of every switch on taps t5 to t13 of both banks has a bootstrapped gate from hll_boot, and the pfet is kept at 0.5 um. The load's sampling switch is bootstrapped too.
+     - ron (signoff sim at tt, ss_cold, ff_hot): the bootstrapped switches measure 103 to 107 ohm at every corner, the end codes at most 111, 133 and 94 ohm, the other plain switches at most 147, 210 and 114 ohm. settle, with steps into every mid code, gives err_mv of 0.0025, 0.063 and 0.0021 mV. At the four crossings ron_mid is at most 210 ohm and settle at most 0.127 mV (ss, 1.62 V, 85 C, passives high).
+   * - DR10
+     - A bootstrapped load gate follows its input, so a rail check on it fails every step, and a boosted gate forced in the noise deck fails a rail check too.
+     - rows 1, 2 and 7 give no figure
+     - The measurement judges each load switch by its gate-to-input voltage. The noise deck compares each forced gate with its own source. The forcing resistors are 100 Mohm rather than 1 Tohm, because the boosted node leaks enough to hold a gate forced through 1 Tohm near vdda (doc/failures/noise-forcing-leakage.rst).
+     - Measurement tests: a load gate turning off 50 ps before the read fails, and a gate that tracks a 0.94 V step at constant drive passes with the known figure. The noise bench gives 126.7, 105.4 and 144.4 uV at tt, ss_cold and ff_hot, and moves by less than 1 % with the resistors ten times lower and higher. The review run noise_boost_vss, with the P bank's code-8 gate forced toward vss, fails its check (2059 mV from its source).
+   * - DR11
+     - With a boost capacitor of four times the gate node's load, charge sharing leaves only 1.05 V of drive at t13 and 1.62 V, so a 6 um switch reaches 460 ohm at ss, 1.62 V, 85 C.
+     - breaks settling at ss, 85 C
+     - The boost capacitor is a 12 x 12 um cap_mim_m3_1 (about 295 fF, ten times the gate node's load), and the bootstrapped nfets are sized from the drive reached at ss, 1.62 V, 85 C (8 um for 170 ohm there).
+     - settle prints drive_top_v at the top bootstrapped tap t13: 1.586, 1.452 and 1.705 V at tt, ss_cold and ff_hot. hold at ss, 1.62 V, 85 C (crossings) keeps at least 1.215 V at every read instant, and ron at that corner is at most 205 ohm.
+   * - DR12
+     - Without steps into bootstrapped taps, no bench closes a bootstrapped switch, so the stress bench, t_on_ns and the worst gate-to-drain voltage never see hll_boot.
+     - mis-measures stress and the clock-to-switch budget
+     - settle keeps its steps into every mid code and reads t_on_ns on the slower of a plain switch and a bootstrapped one (the drive above its tap, since the tap sags during the step). stress steps from code 0 to 13 and from 15 to 3. wake adds a release with code 9.
+     - settle (signoff sim): t_on_ns of 0.884, 1.369 and 0.710 ns at tt, ss_cold and ff_hot against 1.45 ns. To meet it at ss_cold the select flops are dfrtp_4 and the drivers of bootstrapped switches have a 12 um delay resistor, and the bbm bench shows at least 132 ps of dead time for them (row dead_time_boosted). wake with code 9 among its cases: 4.2e-6, 2.2e-5 and 4.7e-6 mV.
+   * - DR13
+     - A held code lets leakage drain the boost until the switch cannot settle the load's kick, and a keeper at vdda passes a hold rule while breaking the main function.
+     - breaks the main function for held codes
+     - Every bootstrapped switch is reopened and reclosed through its hll_bbm at each updating edge, so its capacitor is recharged every period. The keep pulse is made from clk by kit cells (clkdlybuf4s25_1, clkinv_1 and nand2_4) and ends before the select flops switch, and hll_bbm's input is a NAND of sel and keep.
+     - hold, code 9 for 20 periods: drift_mv of 3.9e-5, 1.8e-4 and 5.3e-5 mV at tt, ss_cold and ff_hot, 8.5e-4 mV at ss, 1.62 V, 85 C and 5.3e-4 mV at ff, 1.62 V, 85 C (crossings), with at least 1.01 V of drive at every read instant. Over 10 mismatch samples at tt the drift stays below 3.4e-4 mV.
+   * - DR14
+     - With the body on vss a rule on every terminal pair can never be met, while a charging pfet with its n-well on vdda is forward-biased and clamps the boost.
+     - an unmeetable row, and a real hazard unchecked
+     - Vgs, Vgd and Vds within 1.98 V at every read instant, gate to bulk only while the channel is off, every junction checked by sign. Both pfets of hll_boot that touch the boosted node have their n-well on it.
+     - stress (signoff sim): vmax_steady_v of 1.800, 1.721 and 1.980 V at tt, ss_cold and ff_hot, where 1.980 V is vdda itself across the off devices of hll_boot, and junction_fwd_v of 0 at every corner, both to 1 mV. The transient peak is 2.045, 1.946 and 2.194 V, above 1.98 V for at most 10, 0 and 1598 ps.
+   * - DR15
+     - At ss_cold a 0.40 ns pd pulse resets some flops and not others, so ready stays high while the output moves.
+     - breaks the defined wake-up state
+     - pd reaches the reset pin of one flop alone, and the second synchroniser flop is the one reset of every other flop (doc/failures/runt-pd-ss-cold.rst). The datasheet states the least pd width.
+     - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. RUNT_DR15
+

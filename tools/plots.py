@@ -55,7 +55,7 @@ def taper(outdir, ron_run):
                         label=f"{bank.upper()} bank")
     sizes.set(xlabel="tap voltage (V)", ylabel="width (um)", yscale="log", title="switch widths")
     sizes.legend(fontsize=7)
-    resistance.set(xlabel="tap voltage (V)", ylabel="on-resistance (ohm)", title="selected switch, tt")
+    resistance.set(xlabel="tap voltage (V)", ylabel="on-resistance (ohm)", title=f"selected switch, {Path(ron_run).name}")
     resistance.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(outdir / "taper.png", dpi=80)
@@ -68,7 +68,7 @@ def settle(outdir, settle_run):
     differential = wave.trace("v(sp)") - wave.trace("v(sn)")
     figure, (whole, error) = plt.subplots(1, 2, figsize=(9, 3.4))
     whole.plot(time * 1e9, differential, linewidth=0.7)
-    whole.set(xlabel="time (ns)", ylabel="sp - sn (V)", title="settle bench, tt")
+    whole.set(xlabel="time (ns)", ylabel="sp - sn (V)", title=f"settle bench, {Path(settle_run).name}")
 
     # first full-scale step up, against its value three periods later
     read = wave.at("v(sp)", edges + 4e-9) - wave.at("v(sn)", edges + 4e-9)
@@ -92,9 +92,9 @@ def levels(outdir, levels_run):
     line = read[0] + np.arange(16) * (read[15] - read[0]) / 15
     figure, (stair, deviation) = plt.subplots(1, 2, figsize=(9, 3.4))
     stair.plot(codes, read * 1e3, "o-")
-    stair.set(xlabel="code", ylabel="sp - sn (mV)", title="levels, tt")
+    stair.set(xlabel="code", ylabel="sp - sn (mV)", title=f"levels, {Path(levels_run).name}")
     deviation.plot(codes, (read - line) * 1e3, "o-")
-    deviation.set(xlabel="code", ylabel="from the end-point line (mV)", title="INL, tt, no mismatch")
+    deviation.set(xlabel="code", ylabel="from the end-point line (mV)", title=f"INL, {Path(levels_run).name}, no mismatch")
     figure.tight_layout()
     figure.savefig(outdir / "levels.png", dpi=80)
 
