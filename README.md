@@ -120,7 +120,7 @@ In the noise deck each bootstrapped gate that is on is set through 100 Mohm from
 
 stress judges every MOSFET of the 18 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
 
-Two planted circuit faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/): the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit drawn 15 % short, which the function row (levels.dnl_lsb) catches.
+Two planted circuit faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/): the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit drawn 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair.
 
 The crossings of the specification's ranges and the mismatch runs of settle and hold are recorded in doc/crossings.rst.
 
