@@ -50,7 +50,7 @@ After pd is released, two flops synchronise it. The string turns on at the 2nd r
 
 Every bootstrapped switch is reopened and reclosed at every updating edge, whether its code changes or not, so that its boost capacitor is recharged every period. The output moves between sampling instants as a result, which the ADC does not see.
 
-While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. pd must be at least one clock period wide and high at power-up. pd reaches the flops through one internal reset, so a shorter pulse resets every flop or none, and the clamp interlock keeps it from shorting a selected tap to vmid. RUNT_DATASHEET
+While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. pd must be at least one clock period wide and high at power-up. pd reaches the flops through one internal reset, so a shorter pulse resets every flop or none, and the clamp interlock keeps it from shorting a selected tap to vmid. In the runt review run at ss_cold, a 0.1 ns pulse reset no flop and pulses of 0.2 to 1.0 ns reset every flop. After a 0.2 ns pulse ready rose at the 7th rising edge after the release instead of the 8th, which leaves the output four periods to settle instead of five.
 
 Performance
 -----------

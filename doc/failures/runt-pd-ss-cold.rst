@@ -7,4 +7,4 @@ The datasheet requires pd to be at least one clock period wide, so the pulse is 
 
 The fix is a reset bridge in hll_ctrl. pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, and the second's output is the one internal reset of every other flop (select register, clamp flop, wake-up chain). A pulse that flips the first flop holds the internal reset low until the 2nd rising edge after it. The Icarus runt testbench puts pulses of 0.1 to 1.0 ns on pd, in 0.1 ns steps, 2.0 ns after a rising edge, on the RTL and on the netlist, and fails on any state between all reset and none.
 
-In scratch ngspice runs of the synthesised hll_ctrl alone (inputs through buf_2, 20 fF on each output), the same pulses left every flop reset or none at tt, ss_cold and ff_hot, and so did pulses of 0.20 to 0.40 ns in 10 ps steps at ss_cold. At ss_cold, 0.29 and 0.30 ns pulses pull the first flop's output low for about 0.4 ns without flipping it. The second flop flips, every other flop is reset with it, and the wake-up then counts from the 1st edge instead of the 2nd, so ready rises at the 7th edge after the pulse. That window follows from a two-flop synchroniser released at the 2nd edge, and it leaves no flop in a mixed state.
+In the review run runt on the whole macro at ss_cold, a 0.1 ns pulse reset no flop and every pulse of 0.2 to 1.0 ns reset every flop, so no pulse left a mixed state. The 0.2 ns pulse pulled the first flop's output low without flipping it. The second flop flipped, every other flop was reset with it, and the wake-up then counted from the 1st edge instead of the 2nd, so ready rose at the 7th edge after the pulse. That follows from a two-flop synchroniser released at the 2nd edge, and it is listed in signoff/pending.
