@@ -1,6 +1,6 @@
 .PHONY: all logic stimulus logic-test test tt review crossings mismatch plots clean
 
-BENCHES = settle levels random wake pd noise ron bbm stress
+BENCHES = settle levels random wake pd hold noise ron bbm outcap stress
 
 all: logic stimulus
 
