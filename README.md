@@ -25,7 +25,38 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole circuit in ngspice on the schematic (kit transistors with junction areas and estimated wire loads, no layout yet), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit cae153e, which took 26.1 minutes on 8 cores. The verdict of that run is SIGNOFF OPEN: the rows it fails are the model, the logic bench and the flow, which are not built yet and are listed in signoff/pending. Both planted circuit faults were caught. A dash is a corner that the row does not cover.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0025 | 0.063 | 0.0021 | met |
+| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.0085 | 3.03 | 0.0044 | stretch, missed at ss_cold |
+| 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 126.7 | 105.4 | 144.4 | met |
+| 3. wake-up | wake.err_mv | at most 0.25 mV | 4.2e-6 | 1.6e-5 | 4.7e-6 | met |
+| 4. power-down current | pd.i_na | at most 500 nA | 1.96 | 1.42 | 66.3 | met |
+| register leakage | pd.ireg_na | reported | 3.9 | 1.3 | 20.5 | reported |
+| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.10 worst | - | - | met |
+| 6. active power | random.p_mw | at most 2.6 mW | 2.13 | - | - | met |
+| 7. model against transistors | model.err_mv | at most 0.3 mV | | | | not built |
+| main function | random.spread_mv | at most 0.5 mV | 0.0027 | - | - | met |
+| levels in order | levels.dnl_lsb | at most 0.1 LSB | 4.2e-5 | 2.7e-5 | 3.1e-5 | met |
+| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.884 | 1.369 | 0.710 | met |
+| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.586 | 1.452 | 1.705 | reported |
+| held code | hold.drift_mv | at most 0.25 mV | 3.9e-5 | 4.1e-4 | 5.3e-5 | met |
+| lowest drive of a held code | hold.drive_v | reported | 1.332 | 1.348 | 1.394 | reported |
+| end switches | ron.ron_end_ohm | at most 170 ohm | 111 | 133 | 94 | met |
+| mid switches | ron.ron_mid_ohm | at most 250 ohm | 153 | 210 | 124 | met |
+| output pin capacitance | outcap.cap_ff | at most 220 fF | 141 | 148 | 134 | met |
+| dead time | bbm.dead_ps | at least 100 ps | 122 | 148 | 111 | met |
+| dead time, bootstrapped switch | bbm.dead_boost_ps | at least 100 ps | 133 | 202 | 133 | met |
+| driver leakage | bbm.leak33_na | at most 250 nA | 0.66 | 0.28 | 21.9 | met |
+| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.721 | 1.980 | met |
+| junction forward bias, steady | stress.junction_fwd_v | at most 0 V | 0 | 0 | 0 | met |
+| device voltage, peak | stress.vpeak_v | reported | 2.045 | 1.946 | 2.194 | reported |
+| time above 1.98 V | stress.t_over_ps | reported | 10 | 0 | 1598 | reported |
+| logic bench, reset test, flow | logic.*, flow.* | | | | | not built |
+
+The rows from clock to switch down are the design's own budgets, judged beside the specification's rows. The core's own configuration (signoff/hll_core.toml) has no layout yet, so its settle row holds the schematic (0.0107 mV worst over the three corners in the same CI run) and stands open until the core is drawn. The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
 ## Getting started
 
