@@ -78,9 +78,8 @@ def analog():
     for bank, boosted in (("p", BOOSTED_P), ("n", BOOSTED_N)):
         lines += ["", f"* {bank} bank drivers, refreshed at every edge where the switch is bootstrapped"]
         for code in CODES:
-            driver = f"xdrive{bank}{code} sel{code} {{keep}} {bank}en{code} {bank}enb{code} vdda vss hll_bbm"
-            lines.append(driver.format(keep="keep") + f" resistor_length={BOOSTED_RESISTOR}" if code in boosted
-                         else driver.format(keep="vdda"))
+            keep, delay = ("keep", f" resistor_length={BOOSTED_RESISTOR}") if code in boosted else ("vdda", "")
+            lines.append(f"xdrive{bank}{code} sel{code} {keep} {bank}en{code} {bank}enb{code} vdda vss hll_bbm{delay}")
         lines += ["", f"* {bank} bank bootstrapped gates"]
         for code in boosted:
             tap = tap_p(code) if bank == "p" else tap_n(code)

@@ -189,5 +189,6 @@ def main():
     write(outdir, "runt", bench_sources(edges, pd_changes, {first: 15}), edge(edges),
           params={"t_runt": runts[0], "t_runt_spacing": spacing * PERIOD})
 
+
 if __name__ == "__main__":
     main()
