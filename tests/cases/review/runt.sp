@@ -38,6 +38,8 @@ while k lt 10
   if every_reset
     let reset_all = reset_all + 1
     * ready must come back at the 8th rising edge after the release
+    * a measure that finds no crossing keeps its old value, so it starts from 0 and then counts as wrong
+    let ready_back = 0
     meas tran ready_back when v(ready)=$&half rise=1 td=$&start
     let ready_edges = floor((ready_back - start + 2.5n)/5n)
     echo "ready_edges_$&k = $&ready_edges"
