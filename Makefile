@@ -1,8 +1,16 @@
-.PHONY: all logic stimulus logic-test test tt review crossings mismatch plots clean
+.PHONY: all logic stimulus layout logic-test test tt review crossings mismatch plots clean
 
 BENCHES = settle levels random wake pd hold noise ron bbm outcap stress
 
-all: logic stimulus
+all: logic stimulus layout
+
+# layout: the drawn core, written by a KLayout script (PYTHON_EXE is a Python with the klayout module)
+PYTHON_EXE ?= python3
+
+layout: build/gds/hll_core.gds
+
+build/gds/hll_core.gds: layout/hll_core.py blocks/hll_bank_p.sp blocks/hll_bank_n.sp blocks/hll_clamp.sp blocks/hll_string.sp
+	$(PYTHON_EXE) layout/hll_core.py $@
 
 # logic: synthesised control logic as a SPICE netlist of kit cells
 logic: build/logic/hll_ctrl.sp

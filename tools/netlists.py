@@ -52,18 +52,6 @@ def core():
     lines.append(f"xbankn {' '.join(f't{tap}' for tap in range(1, 16))} vrefh outn {' '.join(gate_lines('n'))} vdda vss hll_bank_n")
     lines.append("xclamp outp outn vmid cen cenb vdda vss hll_clamp")
 
-    lines += ["", "* estimated wire load until the core is drawn",
-              "* output buses run the length of a bank, tap lines cross from the string to both banks,",
-              "* and a bootstrapped tap runs on to its two hll_boot drivers",
-              "cwire_outp outp vss 30f", "cwire_outn outn vss 30f"]
-    for tap in range(16):
-        load = "8f" if tap in BOOSTED_TAPS else "5f"
-        lines.append(f"cwire_t{tap} t{tap} vss {load}")
-    lines.append("cwire_t16 vrefh vss 5f")
-
-    lines += ["", "* gate lines from the core edge to each switch"]
-    for net in gate_lines("p") + gate_lines("n") + ["cen", "cenb"]:
-        lines.append(f"cwire_{net} {net} vss 3f")
     lines += ["", ".ends hll_core", ""]
     return "\n".join(lines)
 
