@@ -1,4 +1,4 @@
-.PHONY: all logic stimulus layout logic-test test tt review crossings mismatch plots clean
+.PHONY: all logic stimulus layout logic-test test tt schematic review crossings mismatch plots clean
 
 BENCHES = settle levels random wake pd hold noise ron bbm outcap stress
 
@@ -38,6 +38,14 @@ test: logic-test
 # every bench once at the typical corner
 tt: all
 	status=0; for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt --samples 0 || status=1; done; exit $$status
+
+# every bench that holds the core, on the schematic at its rows' corners, beside the sign-off run on
+# the extracted core; tools/core_table.py compares the two
+SCHEMATIC_BENCHES = settle levels random wake pd hold noise ron outcap stress
+
+schematic: all
+	signoff sim signoff/hairlineladder.toml $(SCHEMATIC_BENCHES) --samples 0 --schematic \
+	  --out build/signoff/schematic
 
 clean:
 	rm -rf build
@@ -110,6 +118,7 @@ mismatch: all
 # the plots of doc/plots, drawn from the run folders of the last signoff run of signoff/hairlineladder.toml
 RUNS = build/signoff/hairlineladder/spec
 
-plots:
+plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/plots.py doc/plots $(RUNS)/ron/ss_cold $(RUNS)/settle/ss_cold $(RUNS)/levels/tt
+	$(PYTHON_EXE) tools/layout_plot.py build/gds/hll_core.gds doc/plots/layout.png 1600

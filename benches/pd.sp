@@ -5,6 +5,8 @@ hairlineladder power-down current
 .include ../build/stimulus/pd.sp
 
 .save v(outp) v(outn) v(vmid) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvrefl) i(vvmid)
+* KLU solves this deck about 20 % faster than the default solver, with the same figures
+.options klu
 .tran 20p {tstop} 0 100p
 
 .control

@@ -1,16 +1,16 @@
 hairlineladder switch on-resistance at every code
-.include ../blocks/hll_bank_p.sp
-.include ../blocks/hll_bank_n.sp
+.include ../blocks/hll_core.sp
 .include ../blocks/hll_boot.sp
 
 .param code = 0
 
-* string taps, 0.4 v plus 62.5 mv a tap
-vt0 t0 0 0.4
-vt1 t1 0 0.4625
-vt2 t2 0 0.525
-vt3 t3 0 0.5875
-vt4 t4 0 0.65
+* string taps, 0.4 v plus 62.5 mv a tap, each forced from outside: t5 to t13 and vrefh on the core's
+* ports, the others on its inner nets; the string's foot is open, so no tap draws current from another
+vt0 xcore.t0 0 0.4
+vt1 xcore.t1 0 0.4625
+vt2 xcore.t2 0 0.525
+vt3 xcore.t3 0 0.5875
+vt4 xcore.t4 0 0.65
 vt5 t5 0 0.7125
 vt6 t6 0 0.775
 vt7 t7 0 0.8375
@@ -20,8 +20,8 @@ vt10 t10 0 1.025
 vt11 t11 0 1.0875
 vt12 t12 0 1.15
 vt13 t13 0 1.2125
-vt14 t14 0 1.275
-vt15 t15 0 1.3375
+vt14 xcore.t14 0 1.275
+vt15 xcore.t15 0 1.3375
 vt16 t16 0 1.4
 vvdda vdda 0 {vdd}
 
@@ -60,9 +60,11 @@ venb13 enb13 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd*min(abs(code - 13), 1)})
 venb14 enb14 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd*min(abs(code - 14), 1)})
 venb15 enb15 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd*min(abs(code - 15), 1)})
 
-* both banks share the gate lines, as the drivers of one code switch together
-xbankp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 outp en0 en1 en2 en3 en4 pboost5 pboost6 pboost7 pboost8 pboost9 pboost10 pboost11 pboost12 pboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 vdda 0 hll_bank_p
-xbankn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 outn en0 en1 en2 nboost3 nboost4 nboost5 nboost6 nboost7 nboost8 nboost9 nboost10 nboost11 en12 en13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 vdda 0 hll_bank_n
+* the core, as drawn when its layout is listed: both banks share the gate lines, as the drivers of one
+* code switch together, the string's foot and both clamps are off, and vrefl sits at tap 0
+xcore t16 t0x vmid outp outn 0 en0 en1 en2 en3 en4 pboost5 pboost6 pboost7 pboost8 pboost9 pboost10 pboost11 pboost12 pboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 en0 en1 en2 nboost3 nboost4 nboost5 nboost6 nboost7 nboost8 nboost9 nboost10 nboost11 en12 en13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 0 vdda t5 t6 t7 t8 t9 t10 t11 t12 t13 vdda 0 hll_core
+vvrefl t0x 0 0.4
+vvmid vmid 0 0.9
 
 * bootstrapped gates of taps t5 to t13
 xbootp5 en5 enb5 t5 pboost5 vdda 0 hll_boot

@@ -118,3 +118,17 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
      - pd reaches the reset pin of one flop alone, and the second synchroniser flop is the one reset of every other flop (doc/failures/runt-pd-ss-cold.rst). The datasheet states the least pd width.
      - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. The review run runt on the whole macro at ss_cold applies the same pulses with code 15 selected: the 0.1 ns pulse resets no flop, and every pulse from 0.2 to 1.0 ns resets every flop, so no pulse leaves a mixed state. vmid carries at most 14 uA on average 5 to 10 ns after a pulse, the outputs being pulled from the code-15 levels, where a tap held against the clamp would draw about 1 mA. After the 0.2 ns pulse ready comes back at the 7th rising edge instead of the 8th, because that pulse pulls the first synchroniser flop's output low without flipping the flop, so the internal reset is released one edge early. That case stays open in signoff/pending.
 
+
+Layout of the core
+------------------
+
+hll_core is drawn by layout/hll_core.py. The choices that matching rests on:
+
+* The 16 string units and the two end dummies stand in one row, every unit the same poly rectangle (14.8 x 20.3 um under the resistor marker) with the same heads, one row of contacts in each head 0.48 um from the body, and the same neighbours: a 3 um gap and a tap line on either side. The dummies are drawn exactly like the units and shorted on tap 0 and on vrefh, so the first and last units see the same surroundings as the middle ones.
+* The current runs upward in every unit, not in a serpentine. Each tap is a 2 um first-metal line in the gap after its unit, joining the top head of that unit to the bottom head of the next, so every unit carries the same head, contact and line resistance, and no unit differs from its neighbours by the direction of its current or the side its tap leaves from.
+* The P bank is a row above the string with code c beside tap c. The N bank is the same row turned 180 degrees about the centre of the string, with code c beside tap 16 - c. The string is point-symmetric about that centre, so outp at code c and outn at code c reach their taps through the same wiring, turned, and their output buses, gate lines and clamps are drawn alike. The switch sizes still differ between the banks where their taps do.
+* Each output bus runs between the nfets and the pfets of its row, and the drain strips of both devices reach it directly. A tap line narrows to 0.6 um once it leaves the string, where it carries no current, so it crosses the bus with little overlap (doc/failures/core-output-wiring.rst).
+* The clamps are the last column of each row, beside tap 16 in the P row and, turned, beside tap 0 in the N row. Their gates, vmid and vdda of the two rows are joined over the string in fourth metal.
+* Each row has a substrate-tie strip along its nfets and an n-well-tie strip along its pfets, the row long, and the foot switch has a substrate tie on each side.
+
+Metal resistance is not extracted (the kit's notes: extract capacitance only), so the extracted netlist holds the wiring capacitance and no wire resistance. The bus is 0.8 um of second metal, about 45 ohm from one end of the row to the other; a tap line over one unit's length is about 1.4 ohm, the same for every unit.

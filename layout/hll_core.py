@@ -35,7 +35,8 @@ NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4
 NSDM, PSDM, NPC, LVTN, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (66, 13)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
-# string unit: 66 ohm and 300 um2 for 0.7 % matching (schematic hll_string)
+# string unit slot: each unit is drawn at the w and l of its schematic line (hll_string: 14.8 x
+# 20.3 um, 66 ohm and 300 um2 for 0.7 % matching), bottom-left in a slot of this size
 UNIT_W, UNIT_L = 14.8, 20.3
 GAP = 3.0            # between units: a 2 um tap line and 0.5 um to each body
 PITCH = UNIT_W + GAP
@@ -220,23 +221,38 @@ ROW_RIGHT = line_x(16) + PITCH / 2
 JOIN_Y = -0.3
 
 
-def string(d):
-    for u in range(18):
+def units():
+    """(w, l) of the low dummy, units 1 to 16 and the high dummy, from the string's schematic."""
+    found = {}
+    for line in open(os.path.join(ROOT, "blocks", "hll_string.sp")):
+        words = line.split()
+        if words and "res_generic_po" in line:
+            found[words[0]] = tuple(float(re.search(rf"\b{key}=([\d.]+)", line).group(1)) for key in "wl")
+    names = ["xrdummy_low"] + [f"xr{u}" for u in range(1, 17)] + ["xrdummy_high"]
+    sizes = [found[name] for name in names]
+    for name, (w, l) in zip(names, sizes):
+        if w > UNIT_W or l > UNIT_L:
+            sys.exit(f"{name} is {w} x {l} um, larger than its {UNIT_W} x {UNIT_L} um slot")
+    return sizes
+
+
+def string(d, sizes):
+    for u, (w, l) in enumerate(sizes):
         x = unit_x(u)
-        d.box(POLY, x, BODY[0] - HEAD, x + UNIT_W, BODY[1] + HEAD)
-        d.box(POLYRES, x, BODY[0], x + UNIT_W, BODY[1])
-        for y in (BODY[0] - HEAD + 0.25, BODY[1] + 0.48):                # heads
-            d.licons(x + 0.3, y, x + UNIT_W - 0.3, y + 0.17)
-            d.mcons(x + 0.3, y, x + UNIT_W - 0.3, y + 0.17)
-            d.box(NPC, x + 0.2, y - 0.1, x + UNIT_W - 0.2, y + 0.27)
-            d.box(LI, x + 0.2, y - 0.08, x + UNIT_W - 0.2, y + 0.25)
+        d.box(POLY, x, BODY[0] - HEAD, x + w, l + HEAD)
+        d.box(POLYRES, x, BODY[0], x + w, l)
+        for y in (BODY[0] - HEAD + 0.25, l + 0.48):                      # heads
+            d.licons(x + 0.3, y, x + w - 0.3, y + 0.17)
+            d.mcons(x + 0.3, y, x + w - 0.3, y + 0.17)
+            d.box(NPC, x + 0.2, y - 0.1, x + w - 0.2, y + 0.27)
+            d.box(LI, x + 0.2, y - 0.08, x + w - 0.2, y + 0.25)
         # the top head reaches right to its tap line, the bottom head left to the one before
-        top = (BODY[1] + 0.42, BODY[1] + 0.71)
+        top = (l + 0.42, l + 0.71)
         bottom = (BODY[0] - HEAD + 0.19, BODY[0] - HEAD + 0.48)
         right = line_x(u) if u < 17 else line_x(16)
         left = line_x(u - 1) if u > 0 else line_x(0)
-        d.box(MET1, x + 0.2 if u < 17 else left, top[0], right if u < 17 else x + UNIT_W - 0.2, top[1])
-        d.box(MET1, left if u > 0 else x + 0.2, bottom[0], x + UNIT_W - 0.2 if u > 0 else right, bottom[1])
+        d.box(MET1, x + 0.2 if u < 17 else left, top[0], right if u < 17 else x + w - 0.2, top[1])
+        d.box(MET1, left if u > 0 else x + 0.2, bottom[0], x + w - 0.2 if u > 0 else right, bottom[1])
     for j in range(17):
         # on into the P row where it has a switch on this tap (0 to 15), and the N row (1 to 16)
         up = ROW_BASE if j <= 15 else BODY[1] + 0.71
@@ -350,7 +366,7 @@ def main(out):
     layout.dbu = 0.001
     top = layout.create_cell("hll_core")
     d = Drawing(layout, top)
-    string(d)
+    string(d, units())
     stringdev = devices("hll_string.sp")
     left = foot(d, stringdev["xfoot"])
     clamp = devices("hll_clamp.sp")
