@@ -57,6 +57,13 @@ Performance
 
 The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice on the schematic with estimated wire loads. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. Every transistor row of the specification that is built is met at the three corners, and the short benches meet their rows at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
 
+Layout
+------
+
+.. image:: plots/layout.png
+
+The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in its bounding box (hll_core.area_um2 in signoff run of signoff/hll_core.toml). The string's 16 units and two dummies stand in one row; the P bank is the row above it and the N bank the same row turned 180 degrees below it, so outp and outn see the same wiring at the same code. The drivers, hll_boot and the control logic are not drawn yet.
+
 Plots
 -----
 

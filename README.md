@@ -123,6 +123,12 @@ Leakage would drain a held boost, so every bootstrapped switch is reopened and r
 
 The control logic is synthesised by Yosys to sky130_fd_sc_hd (flow/synth.tcl) and written as a SPICE netlist of kit cells by tools/netlist_spice.py, with a clkbuf_8 as the root of the clock, so every transistor bench runs the real gates. The 16 select flops are dfrtp_4. pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, whose output is the one internal reset of every other flop, so a pd pulse resets all of them or none (doc/failures/runt-pd-ss-cold.rst). The string turns on at the 2nd rising edge after release, the clamps open and the first code reaches the banks at the 3rd, and ready rises at the 8th. The clamp driver's input is the clamp flop AND no sel high, so a short pd pulse can never close a clamp on a selected tap.
 
+### Layout
+
+![hll_core layout](doc/plots/layout.png)
+
+hll_core (the string, both switch banks and the clamps) is drawn by layout/hll_core.py, a KLayout script run by `make layout` with `$PYTHON_EXE`, which writes build/gds/hll_core.gds; doc/plots/layout.png is drawn from it by tools/layout_plot.py. The 16 units and two end dummies stand in one row, each drawn at its schematic size, with current upward in every unit and each tap a first-metal line in the gap after its unit. The P bank is the row above the string with code c beside tap c, and the N bank is the same row turned 180 degrees about the string's centre, so outp and outn at the same code see the same wiring, turned. Each row holds a substrate-tie strip, the nfets, the output bus, the pfets in an n-well with its tie strip, and the gate lines out to the row's outer edge. The clamp is the last column of each row. The matching choices are in doc/design_review.rst. signoff/hll_core.toml runs the kit's DRC (KLayout on one thread, and Magic) and LVS on it, and every bench that holds the core simulates it as Magic extracts it, with wiring capacitance and no wire resistance.
+
 ### Netlists
 
 hll_string, both banks, hll_clamp, hll_bbm, hll_boot and hll_load are SPICE subcircuits written by hand, with diffusion areas and perimeters from tools/mos_geometry.py. hll_core, hll_analog, hairlineladder and the noise and stress benches are regular netlists typed out by tools/netlists.py, which a test compares with the committed files. The plots in doc/plots/ come from tools/plots.py.
