@@ -7,7 +7,8 @@ hairlineladder power-down current
 .save v(outp) v(outn) v(vmid) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvrefl) i(vvmid)
 * KLU solves this deck about 20 % faster than the default solver, with the same figures
 .options klu
-.tran 20p {tstop} 0 100p
+* after the last edge the macro sits still for 200 ns, so the step ceiling is 1 ns
+.tran 20p {tstop} 0 1n
 
 .control
 run

@@ -55,7 +55,7 @@ While pd is high every flop is reset, the string's foot switch is open, every ba
 Performance
 -----------
 
-The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice on the schematic with estimated wire loads. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. Every transistor row of the specification that is built is met at the three corners, and the short benches meet their rows at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
+The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice with the core drawn and extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics, beside the same rows on the schematic. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. Every transistor row of the specification that is built is met at the three corners, and the short benches meet their rows at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
 
 Layout
 ------

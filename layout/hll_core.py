@@ -11,8 +11,8 @@ neighbours. The P bank is a row above the string with code c beside tap c; the
 N bank is the same row turned 180 degrees about the centre of the string, with
 code c beside tap 16 - c. So outp at code c and outn at code c see the same
 wiring, turned. Each row holds, from the string outward: a substrate-tie strip,
-the nfets, the n-well with the pfets and its tie strip, the output bus in
-second metal, and the gate lines in third metal out to the row's outer edge.
+the nfets, the output bus in second metal, the n-well with the pfets and its
+tie strip, and the gate lines in third metal out to the row's outer edge.
 The clamp is column 16 of each row. The clamp gates, vmid and vdda of the two
 rows are joined over the string in fourth metal.
 
@@ -134,7 +134,7 @@ def mos(d, x, y, kind, lvt, width, fingers):
         sx = x + i * F_PITCH
         cx = sx + STRIP / 2
         strips.append(cx)
-        # contacts 0.06 um inside the diffusion (licon.5) and 0.06 um from the gates (licon.11)
+        # contacts 0.06 um inside the diffusion (licon.5a, licon.5c) and 0.06 um from the gates (licon.11)
         d.licons(sx + 0.06, y + 0.06, sx + 0.23, top - 0.06)
         count = int((wf - 0.12 - 0.17) / 0.34 + 1e-9) + 1
         first = y + snap((wf - (count - 1) * 0.34 - 0.17) / 2)

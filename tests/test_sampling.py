@@ -133,6 +133,18 @@ def settle_case(folder, codes=(0, 15, 0), leading_code=0, **settling):
     return bench
 
 
+def held_settle_case(folder, steps, **settling):
+    """settle.dat and settle.codes for (code, periods) steps after two leading periods at code 0."""
+    edges = [0, 0] + [code for code, hold in steps for _ in range(hold)] + [steps[-1][0]]
+    bench = Bench(len(edges))
+    bench.drive([level(code) for code in edges], **settling)
+    bench.write(folder / "settle.dat")
+    (folder / "settle.codes").write_text(
+        f"start_ns = {(bench.rises[2] - 1e-9) * 1e9:.3f}\n"
+        + "".join(f"{code}\n" if hold == 3 else f"{code} pass\n" for code, hold in steps))
+    return bench
+
+
 def last_read(bench, needed):
     return bench.updates[2 + needed - 1] + READ
 
@@ -512,12 +524,46 @@ def test_clock_that_never_switches_fails(tmp_path):
         sampling.measure("settle", tmp_path)
 
 
+def test_settle_pass_steps_are_not_measured(tmp_path):
+    # 0 -> 4 is measured (4 codes up), 4 -> 15 is a pass step of one period, and 15 -> 12 is measured
+    # (3 codes down, from the pass step's level). Reading the pass step as a measured one would misplace
+    # every later step, and taking the direction from the last measured level would call 15 -> 12 up.
+    held_settle_case(tmp_path, [(0, 3), (4, 3), (15, 1), (12, 3)])
+    figures = sampling.measure("settle", tmp_path)
+    assert figures["err_mv"] == pytest.approx(step_error_mv(TAU, step=4 * LSB), rel=0.01)
+    assert figures["up_mv"] == pytest.approx(step_error_mv(TAU, step=4 * LSB), rel=0.01)
+    assert figures["down_mv"] == pytest.approx(step_error_mv(TAU, step=3 * LSB), rel=0.01)
+
+
+def test_settle_of_pass_steps_alone_fails(tmp_path):
+    held_settle_case(tmp_path, [(0, 1), (15, 1)])
+    with pytest.raises(MeasurementError, match="none is measured"):
+        sampling.measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("line", ["4 skip", "4 pass 3", "pass"])
+def test_settle_garbled_step_marker_fails(tmp_path, line):
+    held_settle_case(tmp_path, [(0, 3), (4, 3)])
+    path = tmp_path / "settle.codes"
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(MeasurementError, match="one code a line"):
+        sampling.measure("settle", tmp_path)
+
+
+def test_levels_with_a_pass_step_fails(tmp_path):
+    levels_case(tmp_path)
+    path = tmp_path / "levels.codes"
+    path.write_text(path.read_text() + "15 pass\n")
+    with pytest.raises(MeasurementError, match="only settle takes pass steps"):
+        sampling.measure("levels", tmp_path)
+
+
 # levels
 
 def levels_case(folder, offsets=None, gain=1.0, swapped=False, codes=range(16)):
-    """Codes 0 to 15 with two periods each; offsets maps a code to an error in volts."""
+    """Codes 0 to 15 with one period each; offsets maps a code to an error in volts."""
     offsets = offsets or {}
-    edges = per_edge(list(range(16)), 2, 2, 0)
+    edges = per_edge(list(range(16)), 1, 2, 0)
     levels = np.array([gain * level(code) + offsets.get(code, 0.0) for code in edges])
     bench = Bench(len(edges))
     bench.drive(-levels if swapped else levels, outp=0.2e-9, outn=0.2e-9, sp=0.2e-9, sn=0.2e-9)
@@ -568,7 +614,7 @@ def test_levels_reversed_on_nodes_alone_fails(tmp_path):
 
 def test_levels_cut_before_last_read_fails(tmp_path):
     bench = levels_case(tmp_path)
-    bench.write(tmp_path / "levels.dat", until=last_read(bench, 32) - 0.5e-9)
+    bench.write(tmp_path / "levels.dat", until=last_read(bench, 16) - 0.5e-9)
     with pytest.raises(MeasurementError, match="ends"):
         sampling.measure("levels", tmp_path)
 

@@ -86,8 +86,8 @@ def settle(outdir, settle_run):
 
 def levels(outdir, levels_run):
     wave = sampling.Waveform(Path(levels_run) / "levels.dat")
-    start, codes = sampling.read_schedule("build/stimulus/levels.codes")
-    edges = sampling.scheduled_edges(wave, start, 16, 2)
+    start, codes, _ = sampling.read_schedule("build/stimulus/levels.codes")
+    edges = sampling.scheduled_edges(wave, start, 16, sampling.LEVELS_HOLD)
     read = sampling.readings(wave, edges[:, -1] + 4e-9)[:, 1]
     line = read[0] + np.arange(16) * (read[15] - read[0]) / 15
     figure, (stair, deviation) = plt.subplots(1, 2, figsize=(9, 3.4))

@@ -5,7 +5,9 @@ Usage: sampling.py BENCH [SCHEDULE]
 
 BENCH is settle, levels, random, hold, wake or noise. The waveform (BENCH.dat) and the
 noise files are read from $SIGNOFF_DIR, or the current folder. SCHEDULE is the
-code list of settle, levels, random and hold (default $SIGNOFF_DIR/BENCH.codes).
+code list of settle, levels, random and hold (default $SIGNOFF_DIR/BENCH.codes): a
+start_ns line, then one code a line. In settle a code followed by "pass" is held for one
+period and not measured, a step that only takes the output back to an end.
 Figures go to stdout as "name = number". When the measurement can't be made, the
 reason goes to stderr, no figure is printed and the exit status is 1.
 """
@@ -27,7 +29,7 @@ STEP_RANGE = (0.100, 0.130)
 RAIL_LIMIT = 0.05
 BALANCE_LIMIT = 1e-3
 FORCING_LIMIT = 0.01
-LEVELS_HOLD = 2
+LEVELS_HOLD = 1
 SETTLE_HOLD = 3
 RANDOM_SKIP = 2
 
@@ -166,23 +168,28 @@ def readings(wave, instants):
 
 
 def read_schedule(path):
+    """start time, codes, and the indices of the codes marked "pass"."""
     try:
-        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"can't read {path}: {error}") from None
     if not lines:
         raise MeasurementError(f"{path} is empty")
-    key, _, value = lines[0].partition("=")
+    key, _, value = " ".join(lines[0]).partition("=")
     try:
         if key.strip() != "start_ns":
             raise ValueError
         start = float(value) * 1e-9
-        codes = [int(line) for line in lines[1:]]
+        if any(len(line) > 2 or (len(line) == 2 and line[1] != "pass") for line in lines[1:]):
+            raise ValueError
+        codes = [int(line[0]) for line in lines[1:]]
+        passes = {i for i, line in enumerate(lines[1:]) if len(line) == 2}
     except ValueError:
-        raise MeasurementError(f"{path}: expected a start_ns line, then one code a line") from None
+        raise MeasurementError(f"{path}: expected a start_ns line, then one code a line, "
+                               f"each perhaps followed by pass") from None
     if not codes or not all(0 <= code <= 15 for code in codes):
         raise MeasurementError(f"{path}: expected codes 0 to 15, at least one")
-    return start, codes
+    return start, codes, passes
 
 
 def scheduled_edges(wave, start, steps, hold):
@@ -211,8 +218,15 @@ def step_errors(wave, edges, delay):
     return levels[:, 0] - levels[:, 2], levels[:, 2]
 
 
-def settle_figures(wave, start, codes):
-    edges = scheduled_edges(wave, start, len(codes), SETTLE_HOLD)
+def settle_figures(wave, start, codes, passes=()):
+    holds = [1 if i in passes else SETTLE_HOLD for i in range(len(codes))]
+    if all(hold == 1 for hold in holds):
+        raise MeasurementError("every step of settle is a pass step, so none is measured")
+    # every edge of the schedule in one row, then the first edge of each measured step
+    flat = scheduled_edges(wave, start, 1, sum(holds))[0]
+    firsts = np.cumsum([0] + holds[:-1])
+    measured = [first for first, hold in zip(firsts, holds) if hold == SETTLE_HOLD]
+    edges = np.array([flat[first:first + SETTLE_HOLD] for first in measured])
     errors, finals = step_errors(wave, edges, READ_DELAY)
     figures = {"err_mv": mv(np.abs(errors).max())}
 
@@ -228,13 +242,12 @@ def settle_figures(wave, start, codes):
         pin = wave.at(column, edges + READ_DELAY)
         figures[name] = mv(np.abs(pin[:, 0] - pin[:, 2]).max())
 
-    # direction of each step from the level before it
+    # direction of each step from the level read at the edge before it, a pass step's too
     earlier = updating_edges(wave)
-    earlier = earlier[earlier < edges[0, 0]]
-    if earlier.size:
-        previous = np.vstack([readings(wave, earlier[-1:] + READ_DELAY), finals[:-1]])
-    else:
-        previous = np.vstack([np.full((1, 2), np.nan), finals[:-1]])
+    earlier = earlier[earlier < flat[0]]
+    before = [flat[first - 1] if first else (earlier[-1] if earlier.size else None) for first in measured]
+    previous = np.array([readings(wave, np.array([edge]) + READ_DELAY)[0] if edge is not None
+                         else np.full(2, np.nan) for edge in before])
     for name, moves in (("up_mv", finals > previous), ("down_mv", finals < previous)):
         if moves.any():
             figures[name] = mv(np.abs(errors[moves]).max())
@@ -428,9 +441,12 @@ def measure(bench, folder, schedule=None):
     wave = Waveform(folder / f"{bench}.dat")
     if bench == "wake":
         return wake_figures(wave)
-    start, codes = read_schedule(schedule or folder / f"{bench}.codes")
-    return {"settle": settle_figures, "levels": levels_figures, "random": random_figures,
-            "hold": hold_figures}[bench](wave, start, codes)
+    start, codes, passes = read_schedule(schedule or folder / f"{bench}.codes")
+    if bench == "settle":
+        return settle_figures(wave, start, codes, passes)
+    if passes:
+        raise MeasurementError(f"only settle takes pass steps, and the {bench} schedule has some")
+    return {"levels": levels_figures, "random": random_figures, "hold": hold_figures}[bench](wave, start, codes)
 
 
 def main(argv):

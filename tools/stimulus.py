@@ -102,6 +102,17 @@ def sequence(codes_per_step, hold, first):
     return schedule
 
 
+def held(steps, first):
+    """Schedule of (code, periods held) steps from edge `first`, and the first edge of each step."""
+    schedule, starts, n = {}, [], first
+    for code, hold in steps:
+        starts.append(n)
+        for _ in range(hold):
+            schedule[n] = code
+            n += 1
+    return schedule, starts
+
+
 def main():
     outdir = Path(sys.argv[1])
     outdir.mkdir(parents=True, exist_ok=True)
@@ -110,18 +121,20 @@ def main():
     release = [(edge(1) + RELEASE_DELAY, 0)]
     first = 5
 
-    # settle: full scale both ways, then every long step from either end
-    steps = [0, 15, 0]
+    # settle: full scale both ways, then a long step into every mid code from the far end. The step back
+    # to that end is held one period and not measured (a pass step): the full-scale step into the same
+    # end is the harder one, and is measured
+    steps = [(0, 3), (15, 3), (0, 3)]
     for target in range(8, 15):
-        steps += [target, 0]
-    steps += [15]
+        steps += [(target, 3), (0, 1)]
+    steps += [(15, 3)]
     for target in range(1, 8):
-        steps += [target, 15]
-    schedule = sequence(steps, 3, first)
-    edges = first + 3 * len(steps) + 1
-    boosted = first + 3 * steps.index(13)
+        steps += [(target, 3)] + ([(15, 1)] if target < 7 else [])
+    schedule, starts = held(steps, first)
+    edges = first + sum(hold for _, hold in steps) + 1
+    boosted = starts[steps.index((13, 3))]
     write(outdir, "settle", bench_sources(edges, release, schedule),
-          edge(edges) + 1, steps, edge(first) - 1,
+          edge(edges) + 1, [f"{code}" if hold == 3 else f"{code} pass" for code, hold in steps], edge(first) - 1,
           params={"t_full_scale": edge(first + 3) - 1, "t_boosted": edge(boosted) - 1})
 
     # settle of the core alone: the full-scale steps both ways
@@ -140,10 +153,12 @@ def main():
     write(outdir, "stress", bench_sources(edges, release, schedule),
           edge(edges) + 1, per_edge, edge(first - 1) - 1)
 
-    # levels: every code, two periods each
+    # levels: every code for one period, read at its first sampling instant as the ADC reads it,
+    # one LSB after the code below; code 0 is on the inputs from the start, so it has been selected
+    # since the wake-up
     steps = list(range(16))
-    schedule = sequence(steps, 2, first)
-    edges = first + 2 * len(steps) + 1
+    schedule = sequence(steps, 1, first)
+    edges = first + len(steps) + 1
     write(outdir, "levels", bench_sources(edges, release, schedule),
           edge(edges) + 1, steps, edge(first) - 1)
 
@@ -155,13 +170,15 @@ def main():
     write(outdir, "random", bench_sources(edges, release, schedule),
           edge(edges) + 1, steps, edge(first) - 1, (edge(first), edge(edges)))
 
-    # wake: code 15 at the release phases that bound the pd timing, then code 9 on two bootstrapped switches
+    # wake: code 15 at the release phases that bound the pd timing, then code 9 on two bootstrapped switches;
+    # each case runs 10 periods from its release, two past ready, so that its last two read instants come
+    # after release + 40 ns, and pd is then high for 1.5 periods and the next case's release phase
     pd_changes, codes = [], {}
     for i, (phase, code) in enumerate(WAKE_CASES):
-        start = 1 + 16 * i
+        start = 1 + 12 * i
         codes[start] = code
-        pd_changes += [(edge(start) + phase, 0), (edge(start + 14) + PERIOD / 2, 1)]
-    edges = 16 * len(WAKE_CASES)
+        pd_changes += [(edge(start) + phase, 0), (edge(start + 10) + PERIOD / 2, 1)]
+    edges = 12 * len(WAKE_CASES)
     write(outdir, "wake", bench_sources(edges, pd_changes, codes), edge(edges))
 
     # hold: code 9 on two bootstrapped switches from the first code, held for 20 read instants

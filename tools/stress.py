@@ -254,7 +254,9 @@ def stress_figures(wave, judged, start, codes):
 def measure(folder, schedule, netlists):
     judged = devices(netlists)
     wave = Waveform(folder / "stress.dat")
-    start, codes = read_schedule(schedule)
+    start, codes, passes = read_schedule(schedule)
+    if passes:
+        raise MeasurementError("the stress schedule has pass steps, which it does not take")
     return stress_figures(wave, judged, start, codes)
 
 

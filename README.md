@@ -60,17 +60,17 @@ The rows from clock to switch down are the design's own budgets, judged beside t
 
 ## Getting started
 
-The project needs `signoff`, the project's sign-off command, on PATH, with ngspice, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A PDK in `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+The project needs `signoff`, the project's sign-off command, on PATH, with ngspice, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, a Python with the klayout module in `$PYTHON_EXE` (for the layout script), and the sky130A PDK in `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 Run the macro's main benches at the typical corner:
 
     make tt
 
-Run the tests (the sampling-instant measurement, the device-voltage measurement, the netlist writers and the logic testbenches in Icarus):
+Run the tests (the sampling-instant measurement, the device-voltage measurement, the netlist writers, the table of schematic against extracted figures, and the logic testbenches in Icarus):
 
     make test
 
-`.ci/run` installs what it uses, builds everything, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI have their own targets: `make review` repeats the design-review runs of doc/design_review.rst, `make crossings` and `make mismatch` the runs of doc/crossings.rst, and `make plots` draws doc/plots/ from the run folders of the last `signoff run` (it installs matplotlib with pip).
+`.ci/run` installs what it uses, builds everything (`make all`: the logic netlist, the bench stimulus and the core's GDS), runs `make test`, then `signoff run` on every configuration in signoff/ and, beside it, `make schematic`, which runs every bench that holds the core on the schematic at its rows' corners. It prints the table of schematic against extracted figures (tools/core_table.py) and signoff/pending. Runs outside CI have their own targets: `make review` repeats the design-review runs of doc/design_review.rst, `make crossings` and `make mismatch` the runs of doc/crossings.rst, and `make plots` draws doc/plots/ from the run folders of the last `signoff run` and the core's GDS (it installs matplotlib with pip).
 
 ## Design
 
@@ -139,25 +139,25 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 
 | Bench | Runs | Prints |
 |---|---|---|
-| settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns (the slower of a plain and a bootstrapped switch, to 90 % of its final drive), drive_top_v |
-| levels | codes 0 to 15 up, 2 periods each | inl_mv, dnl_lsb |
+| settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each; the step back to code 0 or 15 between them is held one period and not measured, since the full-scale step into the same end is measured | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns (the slower of a plain and a bootstrapped switch, to 90 % of its final drive), drive_top_v |
+| levels | codes 0 to 15 up, one period each, each read at its first sampling instant, one LSB after the code below, as the ADC reads it (code 0 is selected from the wake-up) | inl_mv, dnl_lsb |
 | random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv |
-| wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9 | err_mv, t_ready_ns |
-| pd | power-down entered from code 15, clocks stopped | i_na, ireg_na |
+| wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release | err_mv, t_ready_ns |
+| pd | power-down entered from code 15, clocks stopped, currents averaged over 100 ns from 100 ns after the last edge, with a 1 ns step ceiling | i_na, ireg_na |
 | hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v |
 | noise | .noise at code 8 on hll_analog and both loads, after an operating-point check, repeated with the forcing resistors ten times lower and higher | vn_uv |
-| ron | selected switch at every code, both banks, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
+| ron | selected switch at every code, both banks of hll_core with every tap forced from outside and the string's foot open, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
 | outcap | every switch open, small signal on each output | cap_ff |
 | stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, t_over_ps |
 
-The long benches run their transient with a 100 ps step ceiling.
+The other long benches run their transient with a 100 ps step ceiling, and all of them with the KLU solver, which gave the same figures as the default solver on levels at tt and settle at ss_cold and took about 20 % less time.
 
 In the noise deck each bootstrapped gate that is on is set through 100 Mohm from a source at its input plus vdd, because a bootstrap capacitor holds no charge at an operating point, and the check compares each such gate with its own source (doc/failures/noise-forcing-leakage.rst).
 
 stress judges every MOSFET of the 18 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
 
-Two planted circuit faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/): the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit drawn 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair.
+Three planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses.
 
 The crossings of the specification's ranges and the mismatch runs of settle and hold are recorded in doc/crossings.rst.
 
