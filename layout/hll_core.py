@@ -119,7 +119,8 @@ def mos(d, x, y, kind, lvt, width, fingers):
     second-metal bar 0.4 to 0.72 um under the diffusion, the drain strips on to the output bus,
     whose edge is 1.3 um under it, 0.58 um from the source bar. The first-metal strips are
     0.23 um wide (0.21 um apart) and widen to 0.26 um only round their via, to keep the drain's
-    coupling to the source low. Returns the x positions that the column's wiring needs.
+    coupling to the source low. Returns the finger width and the x positions that the column's
+    wiring needs.
     """
     wf = snap(width / fingers)
     right = x + fingers * F_PITCH + STRIP
@@ -161,7 +162,7 @@ def mos(d, x, y, kind, lvt, width, fingers):
     d.box(NPC, bx1 - 0.1, top + 0.18, bx2 + 0.1, top + 0.55)              # npc encloses poly contacts 0.1
     d.box(LI, centres[0] - 0.165, top + 0.2, centres[-1] + 0.165, top + 0.53)
     d.box(MET1, centres[0] - 0.165, top + 0.22, centres[-1] + 0.165, top + 0.52)
-    return {"left": x, "right": right, "wf": wf, "strips": strips,
+    return {"right": right, "wf": wf, "strips": strips,
             "gate_bar": (centres[0] - 0.165, centres[-1] + 0.165)}
 
 
@@ -312,16 +313,13 @@ def row(d, switches, clamp, prefix, boosted):
     d.box(MET2, line_x(0), BUS[0], col["right"] + 0.5, BUS[1])
     d.label(MET2, line_x(8), sum(BUS) / 2, "out")
     # substrate ties under the nfets, n-well ties above the pfets, each a strip the row long
-    left, right = ROW_LEFT + 0.5, ROW_RIGHT - 0.5
-    d.box(TAP, left, PTAP[0], right, PTAP[1])
-    d.box(PSDM, left - 0.125, PTAP[0] - 0.125, right + 0.125, PTAP[1] + 0.125)
-    d.box(LI, left, PTAP[0] + 0.085, right, PTAP[1] - 0.085)
-    d.licons(left + 0.1, PTAP[0] + 0.165, right - 0.1, PTAP[1] - 0.165)
+    for strip, implant in ((PTAP, PSDM), (NTAP, NSDM)):
+        left, right = ROW_LEFT + 0.5, ROW_RIGHT - 0.5
+        d.box(TAP, left, strip[0], right, strip[1])
+        d.box(implant, left - 0.125, strip[0] - 0.125, right + 0.125, strip[1] + 0.125)
+        d.box(LI, left, strip[0] + 0.085, right, strip[1] - 0.085)
+        d.licons(left + 0.1, strip[0] + 0.165, right - 0.1, strip[1] - 0.165)
     d.box(NWELL, ROW_LEFT, NWELL_Y, ROW_RIGHT, NWELL_TOP)
-    d.box(TAP, left, NTAP[0], right, NTAP[1])
-    d.box(NSDM, left - 0.125, NTAP[0] - 0.125, right + 0.125, NTAP[1] + 0.125)
-    d.box(LI, left, NTAP[0] + 0.085, right, NTAP[1] - 0.085)
-    d.licons(left + 0.1, NTAP[0] + 0.165, right - 0.1, NTAP[1] - 0.165)
     # vdda: the n-well tie strip taken up at the row's left end and down to the inner edge
     vx = ROW_LEFT + 1.5
     d.box(MCON, vx - 0.085, sum(NTAP) / 2 - 0.085, vx + 0.085, sum(NTAP) / 2 + 0.085)

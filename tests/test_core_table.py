@@ -12,6 +12,12 @@ max = 0.25
 unit = "mV"
 
 [[spec]]
+name = "junction"
+figure = "stress.junction_fwd_v"
+max = 0
+unit = "V"
+
+[[spec]]
 name = "dead"
 figure = "bbm.dead_ps"
 min = 100
@@ -46,6 +52,14 @@ def test_differences_over_a_tenth_of_the_limit_are_flagged(tmp_path):
     assert line(result.stdout, "settle", "ss_cold").endswith("| 0.13 | yes |")
     # a lower bound: 41 ps less is over 10 % of 100 ps
     assert line(result.stdout, "dead", "tt").endswith("| -41 | yes |")
+
+
+def test_a_limit_of_zero_flags_any_difference(tmp_path):
+    result = run(tmp_path, [("junction", "tt", 0, "schematic"), ("junction", "ss_cold", 0, "schematic")],
+                 [("junction", "tt", 0, "extracted"), ("junction", "ss_cold", 0.002, "extracted")])
+    assert result.returncode == 0, result.stderr
+    assert line(result.stdout, "junction", "tt").endswith("| 0 | no |")
+    assert line(result.stdout, "junction", "ss_cold").endswith("| 0.002 | yes |")
 
 
 def test_a_corner_missing_from_one_run_is_shown_as_not_run(tmp_path):

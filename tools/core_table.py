@@ -64,7 +64,7 @@ def main(config_path, schematic_path, extracted_path):
                 continue
             diff = e - s if s is not None and e is not None else None
             flag = ""
-            if diff is not None and bound:
+            if diff is not None and bound is not None:
                 flag = "yes" if abs(diff) > 0.1 * abs(bound) else "no"
             print(f"| {name} | {text} | {spec.get('unit', '')} | {corner} | "
                   f"{number(s) if s is not None else 'not run'} | {number(e) if e is not None else 'not run'} | "
