@@ -4,13 +4,13 @@ hairlineladder switch on-resistance at every code
 
 .param code = 0
 
-* string taps, 0.4 v plus 62.5 mv a tap, each forced from outside: t5 to t13 and vrefh on the core's
+* string taps, 0.4 v plus 62.5 mv a tap, each forced from outside: t3 to t13 and vrefh on the core's
 * ports, the others on its inner nets; the string's foot is open, so no tap draws current from another
 vt0 xcore.t0 0 0.4
 vt1 xcore.t1 0 0.4625
 vt2 xcore.t2 0 0.525
-vt3 xcore.t3 0 0.5875
-vt4 xcore.t4 0 0.65
+vt3 t3 0 0.5875
+vt4 t4 0 0.65
 vt5 t5 0 0.7125
 vt6 t6 0 0.775
 vt7 t7 0 0.8375
@@ -62,11 +62,13 @@ venb15 enb15 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd*min(abs(code - 15), 1)})
 
 * the core, as drawn when its layout is listed: both banks share the gate lines, as the drivers of one
 * code switch together, the string's foot and both clamps are off, and vrefl sits at tap 0
-xcore t16 t0x vmid outp outn 0 en0 en1 en2 en3 en4 pboost5 pboost6 pboost7 pboost8 pboost9 pboost10 pboost11 pboost12 pboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 en0 en1 en2 nboost3 nboost4 nboost5 nboost6 nboost7 nboost8 nboost9 nboost10 nboost11 en12 en13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 0 vdda t5 t6 t7 t8 t9 t10 t11 t12 t13 vdda 0 hll_core
+xcore t16 t0x vmid outp outn 0 en0 en1 en2 pboost3 pboost4 pboost5 pboost6 pboost7 pboost8 pboost9 pboost10 pboost11 pboost12 pboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 en0 en1 en2 nboost3 nboost4 nboost5 nboost6 nboost7 nboost8 nboost9 nboost10 nboost11 nboost12 nboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 0 vdda t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 vdda 0 hll_core
 vvrefl t0x 0 0.4
 vvmid vmid 0 0.9
 
-* bootstrapped gates of taps t5 to t13
+* bootstrapped gates of taps t3 to t13
+xbootp3 en3 enb3 t3 pboost3 vdda 0 hll_boot
+xbootp4 en4 enb4 t4 pboost4 vdda 0 hll_boot
 xbootp5 en5 enb5 t5 pboost5 vdda 0 hll_boot
 xbootp6 en6 enb6 t6 pboost6 vdda 0 hll_boot
 xbootp7 en7 enb7 t7 pboost7 vdda 0 hll_boot
@@ -85,6 +87,8 @@ xbootn8 en8 enb8 t8 nboost8 vdda 0 hll_boot
 xbootn9 en9 enb9 t7 nboost9 vdda 0 hll_boot
 xbootn10 en10 enb10 t6 nboost10 vdda 0 hll_boot
 xbootn11 en11 enb11 t5 nboost11 vdda 0 hll_boot
+xbootn12 en12 enb12 t4 nboost12 vdda 0 hll_boot
+xbootn13 en13 enb13 t3 nboost13 vdda 0 hll_boot
 
 * outputs held at the selected tap, 1 mv apart before and after 2 ns to read the slope
 voutp outp 0 pwl(0 {0.4 + code*0.0625 + 0.5m} 2n {0.4 + code*0.0625 + 0.5m} 2.05n {0.4 + code*0.0625 - 0.5m})

@@ -259,7 +259,7 @@ def string(d, sizes):
         up = ROW_BASE if j <= 15 else BODY[1] + 0.71
         down = STRING_BOTTOM - 0.6 if j >= 1 else BODY[0] - HEAD + 0.19
         d.box(MET1, line_x(j) - LINE / 2, down, line_x(j) + LINE / 2, up)
-        if 5 <= j <= 13:
+        if 3 <= j <= 13:
             d.label(MET1, line_x(j), CENTRE[1], f"t{j}")
     d.label(MET1, line_x(16), CENTRE[1], "vrefh")
 
@@ -370,8 +370,8 @@ def main(out):
     clamp = devices("hll_clamp.sp")
     rows = {}
     for name, path, cl, prefix, boosted in (
-            ("bank_p", "hll_bank_p.sp", (clamp["xnp"], clamp["xpp"]), "p", range(5, 14)),
-            ("bank_n", "hll_bank_n.sp", (clamp["xnn"], clamp["xpn"]), "n", range(3, 12))):
+            ("bank_p", "hll_bank_p.sp", (clamp["xnp"], clamp["xpp"]), "p", range(3, 14)),
+            ("bank_n", "hll_bank_n.sp", (clamp["xnn"], clamp["xpn"]), "n", range(3, 14))):
         cell = layout.create_cell(name)
         joins = row(Drawing(layout, cell), bank(path), cl, prefix, boosted)
         rows[name] = (cell, joins)

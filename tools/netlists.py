@@ -10,10 +10,10 @@ import stress
 
 CODES = range(16)
 
-# codes whose nfet gate comes from hll_boot, taps t5 to t13 in both banks
-BOOSTED_P = range(5, 14)
-BOOSTED_N = range(3, 12)
-BOOSTED_TAPS = range(5, 14)
+# codes whose nfet gate comes from hll_boot, taps t3 to t13 in both banks
+BOOSTED_P = range(3, 14)
+BOOSTED_N = range(3, 14)
+BOOSTED_TAPS = range(3, 14)
 
 # delay resistor of the drivers of bootstrapped switches, in um (hll_bbm)
 BOOSTED_RESISTOR = 12

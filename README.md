@@ -20,7 +20,7 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
  clk, pd, code[3:0] -> hll_ctrl (sky130_fd_sc_hd) -> sel[15:0], str_en, clamp, ready
  clk                -> refresh pulse (kit cells)  -> keep
  sel[15:0], clamp, keep -> 33 hll_bbm break-before-make drivers -> en, enb
- en, enb, tap       -> 18 hll_boot on taps t5 to t13 of both banks -> nfet gate at tap + about 0.9 vdda
+ en, enb, tap       -> 22 hll_boot on taps t3 to t13 of both banks -> nfet gate at tap + about 0.9 vdda
 ```
 
 ## Results
@@ -140,13 +140,47 @@ Three rows move by more than 10 % of their limit:
 - settle at ss_cold rises from 0.036 to 0.178 mV, still within 0.25 mV. The worst steps are not the full-scale ones but those into codes 12, 14, 2 and 4, where one output lands on tap 4 or tap 14 through a plain switch of about 150 to 210 ohm and the other on a different tap, so the string does not cancel the two outputs' charge. Their settling time constant, read from the 3 ns and 4 ns errors of the code-12 step in the same two runs, goes from 0.255 to 0.274 ns with the extracted capacitance. At tt and ff_hot the errors stay below 0.003 mV.
 - settle_3ns (stretch) at ss_cold, from 2.0 to 7.1 mV, for the same reason; it was already missed on the schematic.
 
+## Getting started
+
+The project needs `signoff`, the project's sign-off command, on PATH, with ngspice, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, a Python with the klayout module in `$PYTHON_EXE` (for the layout script), and the sky130A PDK in `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+
+Run the macro's main benches at the typical corner:
+
+    make tt
+
+Run the tests (the sampling-instant measurement, the device-voltage measurement, the netlist writers, the table of schematic against extracted figures, and the logic testbenches in Icarus):
+
+    make test
+
+`.ci/run` installs what it uses, builds everything (`make all`: the logic netlist, the bench stimulus and the core's GDS), runs `make test`, then `signoff run` on every configuration in signoff/ and, beside it, `make schematic`, which runs every bench that holds the core on the schematic at its rows' corners. It prints the table of schematic against extracted figures (tools/core_table.py) and signoff/pending. Runs outside CI have their own targets: `make review` repeats the design-review runs of doc/design_review.rst, `make crossings` and `make mismatch` the runs of doc/crossings.rst, and `make plots` draws doc/plots/ from the run folders of the last `signoff run` and the core's GDS (it installs matplotlib with pip).
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| hll_string | blocks/hll_string.sp | 16 res_generic_po units of 66.4 ohm (14.8 x 20.3 um), a shorted dummy at each end, nfet foot switch to vrefl |
+| hll_bank_p | blocks/hll_bank_p.sp | 16 switches from taps 0 to 15 to outp |
+| hll_bank_n | blocks/hll_bank_n.sp | 16 switches from taps 16 to 1 to outn, code k on tap 16 - k |
+| hll_clamp | blocks/hll_clamp.sp | one switch per output to vmid |
+| hll_core | blocks/hll_core.sp, layout/hll_core.py | string, both banks and clamps, and the taps t3 to t13 brought out; drawn by the layout script |
+| hll_bbm | blocks/hll_bbm.sp | break-before-make driver: off at once, on after a poly-resistor delay, opened by keep low |
+| hll_boot | blocks/hll_boot.sp | bootstrapped gate driver of one mid-tap switch |
+| hll_analog | blocks/hll_analog.sp | hll_core, 33 hll_bbm and 22 hll_boot |
+| hll_ctrl | rtl/hll_ctrl.sv | reset bridge, code register, one-hot decode before 16 flops, power-down and wake-up sequencing, ready, clamp interlock |
+| hairlineladder | blocks/hairlineladder.sp | hll_analog, the synthesised hll_ctrl, the refresh pulse and the foot switch buffer |
+| hll_load | benches/hll_load.sp | the next stage per output: a bootstrapped 8 um sampling switch with its own hll_boot, and 300 fF of cap_mim_m3_1 |
+
+### Switches
+
+Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8, sized for the voltage of the tap it touches rather than copied across the bank. Near vrefl the nfet carries the current and the pfet is kept at 0.5 um, near vrefh the reverse. On the taps between about 0.7 and 1.25 V neither device has gate drive at 1.62 V, so the nfet of every switch on taps t5 to t13, in both banks, has a bootstrapped gate that sits about 0.9 vdda above its tap. Taps t3 and t4 are bootstrapped too: with the core drawn, the plain 12 and 16 um nfets there left the steps into codes 3, 4, 12 and 13 the slowest, 0.301 mV at 4.0 ns at ss, 1.62 V, 85 C with the passives high (doc/failures/plain-switches-on-taps-3-and-4.rst). With a drive that does not fall with the tap voltage, 8 um gives the same on-resistance on every such tap, and the pfet beside it stays at 0.5 um. The N bank is sized for its own taps, so code 0 reaches vrefh through a wide pfet and code 15 reaches tap 1 through a wide nfet. The widths (in um, l = 0.15 um) and the on-resistance of the selected switch from the ron bench are listed below and plotted in doc/plots/taper.png.
+
 | Code | P tap (V) | P nfet | P pfet | P on-resistance, tt / ss_cold (ohm) | N tap (V) | N nfet | N pfet | N on-resistance, tt / ss_cold (ohm) |
 |---|---|---|---|---|---|---|---|---|
 | 0 | 0.4 | 12 | 0.5 | 80 / 88 | 1.4 | 0.5 | 48 | 111 / 133 |
 | 1 | 0.4625 | 10 | 0.5 | 102 / 121 | 1.337 | 0.5 | 40 | 153 / 196 |
 | 2 | 0.525 | 10 | 0.5 | 110 / 143 | 1.275 | 0.5 | 48 | 147 / 210 |
-| 3 | 0.5875 | 12 | 0.5 | 102 / 143 | 1.212 | 8 boot | 0.5 | 107 / 107 |
-| 4 | 0.65 | 16 | 0.5 | 86 / 154 | 1.15 | 8 boot | 0.5 | 107 / 107 |
+| 3 | 0.5875 | 8 boot | 0.5 | 105 / 103 | 1.212 | 8 boot | 0.5 | 109 / 109 |
+| 4 | 0.65 | 8 boot | 0.5 | 105 / 104 | 1.15 | 8 boot | 0.5 | 109 / 109 |
 | 5 | 0.7125 | 8 boot | 0.5 | 105 / 103 | 1.087 | 8 boot | 0.5 | 107 / 106 |
 | 6 | 0.775 | 8 boot | 0.5 | 105 / 103 | 1.025 | 8 boot | 0.5 | 107 / 106 |
 | 7 | 0.8375 | 8 boot | 0.5 | 106 / 104 | 0.9625 | 8 boot | 0.5 | 106 / 105 |
@@ -154,8 +188,8 @@ Three rows move by more than 10 % of their limit:
 | 9 | 0.9625 | 8 boot | 0.5 | 106 / 105 | 0.8375 | 8 boot | 0.5 | 106 / 104 |
 | 10 | 1.025 | 8 boot | 0.5 | 107 / 106 | 0.775 | 8 boot | 0.5 | 105 / 103 |
 | 11 | 1.087 | 8 boot | 0.5 | 107 / 106 | 0.7125 | 8 boot | 0.5 | 105 / 103 |
-| 12 | 1.15 | 8 boot | 0.5 | 107 / 107 | 0.65 | 16 | 0.5 | 86 / 154 |
-| 13 | 1.212 | 8 boot | 0.5 | 107 / 107 | 0.5875 | 12 | 0.5 | 102 / 143 |
+| 12 | 1.15 | 8 boot | 0.5 | 109 / 109 | 0.65 | 8 boot | 0.5 | 105 / 104 |
+| 13 | 1.212 | 8 boot | 0.5 | 109 / 109 | 0.5875 | 8 boot | 0.5 | 105 / 103 |
 | 14 | 1.275 | 0.5 | 48 | 147 / 210 | 0.525 | 10 | 0.5 | 110 / 143 |
 | 15 | 1.337 | 0.5 | 60 | 101 / 130 | 0.4625 | 14 | 0.5 | 74 / 90 |
 
@@ -203,7 +237,7 @@ The other long benches run their transient with a 100 ps step ceiling, and all o
 
 In the noise deck each bootstrapped gate that is on is set through 100 Mohm from a source at its input plus vdd, because a bootstrap capacitor holds no charge at an operating point, and the check compares each such gate with its own source (doc/failures/noise-forcing-leakage.rst).
 
-stress judges every MOSFET of the 18 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
+stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
 
 Three planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses.
 
