@@ -1,7 +1,7 @@
 hairlineladder datasheet
 ========================
 
-hairlineladder is a 4-bit differential resistor-string DAC hard macro on SKY130 for the internal DAC of a two-step subranging ADC. A 16-unit poly string between vrefh and vrefl is tapped by one transmission gate per code on each output, so code k gives a differential level of (k - 8) x 125 mV at the nominal references. The switches on taps t5 to t13 (0.71 to 1.21 V) have bootstrapped nfet gates, so their on-resistance stays near 105 ohm at every corner of supply and temperature. The level is read by the next stage at its sampling instant, 4.0 ns after the updating edge. Offset and gain error are absorbed by the ADC and are not specified.
+hairlineladder is a 4-bit differential resistor-string DAC hard macro on SKY130 for the internal DAC of a two-step subranging ADC. A 16-unit poly string between vrefh and vrefl is tapped by one transmission gate per code on each output, so code k gives a differential level of (k - 8) x 125 mV at the nominal references. The switches on taps t3 to t13 (0.59 to 1.21 V) have bootstrapped nfet gates, so their on-resistance stays near 105 ohm at every corner of supply and temperature. The level is read by the next stage at its sampling instant, 4.0 ns after the updating edge. Offset and gain error are absorbed by the ADC and are not specified.
 
 Ports
 -----

@@ -85,7 +85,7 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
    * - DR9
      - At ss_cold a plain transmission gate on a tap near 0.9 V measures about 6 kohm, so a step from code 0 to 8 is 184 mV short at 4.0 ns. ss at 85 C and ff at 1.62 V and 85 C are weak at mid-rail too.
      - breaks settling and the function row at ss_cold and at the crossings
-     - The nfet of every switch on taps t5 to t13 of both banks has a bootstrapped gate from hll_boot, and the pfet is kept at 0.5 um. The load's sampling switch is bootstrapped too.
+     - The nfet of every switch on taps t5 to t13 of both banks has a bootstrapped gate from hll_boot, and the pfet is kept at 0.5 um. Taps t3 and t4 were added once the core was drawn (Layout of the core, below). The load's sampling switch is bootstrapped too.
      - ron (signoff sim at tt, ss_cold, ff_hot): the bootstrapped switches measure 103 to 107 ohm at every corner, the end codes at most 111, 133 and 94 ohm, the other plain switches at most 147, 210 and 114 ohm. settle, with steps into every mid code, gives err_mv of 0.0025, 0.063 and 0.0021 mV. At the four crossings ron_mid is at most 210 ohm and settle at most 0.127 mV (ss, 1.62 V, 85 C, passives high).
    * - DR10
      - A bootstrapped load gate follows its input, so a rail check on it fails every step, and a boosted gate forced in the noise deck fails a rail check too.
@@ -132,3 +132,5 @@ hll_core is drawn by layout/hll_core.py. The choices that matching rests on:
 * Each row has a substrate-tie strip along its nfets and an n-well-tie strip along its pfets, the row long, and the foot switch has a substrate tie on each side.
 
 Metal resistance is not extracted (the kit's notes: extract capacitance only), so the extracted netlist holds the wiring capacitance and no wire resistance. The bus is 0.8 um of second metal, about 45 ohm from one end of the row to the other; a tap line over one unit's length is about 1.4 ohm, the same for every unit.
+
+Extraction changed one choice of the circuit. The drawn wiring added about 99 fF to each output, and at ss, 1.62 V, 85 C with the passives high the steps into codes 3, 4, 12 and 13, which land on taps t3 and t4 through plain nfets, missed settle (0.301 mV, make crossings). The switches on t3 and t4 are now bootstrapped in both banks, which gives 0.108 mV there and takes 8 fF off each output (doc/failures/plain-switches-on-taps-3-and-4.rst). The architecture bootstraps at least t5 to t13, so this stays within it.

@@ -5,4 +5,4 @@ At ss_cold (1.62 V, -40 C) neither device of a transmission gate conducts useful
 
 Widening does not close the gap, because a subthreshold switch needs hundreds of micrometres and its capacitance then slows every other code, and a body tied to the tap still leaves 15 kohm um.
 
-The nfet of every switch on taps t5 to t13 of both banks now has a bootstrapped gate from hll_boot, about 0.9 vdda above its tap at every corner. An 8 um nfet then measures 103 to 107 ohm at every one of those taps at tt, ss_cold and ff_hot (ron bench), and the steps into mid codes settle within 0.063 mV at ss_cold (settle bench).
+The nfet of every switch on taps t5 to t13 of both banks now has a bootstrapped gate from hll_boot, about 0.9 vdda above its tap at every corner (taps t3 and t4 joined them once the core was drawn: doc/failures/plain-switches-on-taps-3-and-4.rst). An 8 um nfet then measures 103 to 107 ohm at every one of those taps at tt, ss_cold and ff_hot (ron bench), and the steps into mid codes settle within 0.063 mV at ss_cold (settle bench).
