@@ -4,7 +4,7 @@ Runs outside CI
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's supply, temperature and passive ranges, with `make crossings` (tests/cases/crossings/crossings.toml, which adds these corners to signoff/hairlineladder.toml). The figures come from the schematic with estimated wire loads. ron covers the banks, bbm the drivers, noise the core with its loads, hold the bootstrapped gates, and settle the whole macro, because the core's rows are set by its steps.
+Each block's shortest bench was run once at the crossings of the specification's supply, temperature and passive ranges, with `make crossings` (tests/cases/crossings/crossings.toml, which adds these corners to signoff/hairlineladder.toml). The figures below come from the run made after the core was drawn and after taps t3 and t4 were bootstrapped: hll_core extracted by Magic, every other block on its schematic. ron covers the banks, bbm the drivers, noise the core with its loads, hold the bootstrapped gates, and settle the whole macro, because the core's rows are set by its steps.
 
 .. list-table::
    :header-rows: 1
@@ -46,16 +46,16 @@ Each block's shortest bench was run once at the crossings of the specification's
      - ff_hot_passives_high
    * - ron_end (ohm)
      - at most 170
-     - 134.0
-     - 103.5
-     - 133.1
-     - 93.7
+     - 134.3
+     - 103.4
+     - 133.5
+     - 93.6
    * - ron_mid (ohm)
      - at most 250
-     - 204.7
-     - 147.1
-     - 209.8
-     - 124.4
+     - 205.4
+     - 146.7
+     - 210.8
+     - 124.2
    * - dead_time (ps)
      - at least 100
      - 187.1
@@ -76,53 +76,53 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 21.9
    * - noise (uV rms, an estimate)
      - at most 200
-     - 142.2
-     - 150.6
-     - 115.7
-     - 131.4
+     - 141.4
+     - 149.1
+     - 114.5
+     - 130.2
    * - hold (mV)
      - at most 0.25
-     - 0.00085
-     - 0.00053
-     - 0.00018
-     - 0.00009
+     - 0.000027
+     - 0.000011
+     - 0.000088
+     - 0.000014
    * - hold_drive (V)
      - reported
-     - 1.215
-     - 1.014
-     - 1.321
-     - 1.437
+     - 1.454
+     - 1.405
+     - 1.328
+     - 1.768
    * - settle (mV)
      - at most 0.25
-     - 0.127
-     - 0.0030
-     - 0.0060
-     - 0.0027
+     - 0.108
+     - 0.0031
+     - 0.011
+     - 0.0029
    * - settle_3ns (mV, stretch)
      - at most 0.25
-     - 4.09
-     - 0.0078
-     - 0.296
-     - 0.0050
+     - 4.54
+     - 0.013
+     - 0.829
+     - 0.011
    * - switch_on (ns)
      - at most 1.45
-     - 1.307
-     - 0.979
-     - 1.375
+     - 1.315
+     - 0.977
+     - 1.410
      - 0.722
    * - drive_top (V)
      - reported
-     - 1.447
-     - 1.392
-     - 1.408
-     - 1.763
+     - 1.443
+     - 1.394
+     - 1.403
+     - 1.766
 
-Every row is met at every crossing, so no block needed mending there and no crossing was added as a row of the project's configuration. ss, 1.62 V, 85 C with the passives high is the worst case for settling (0.127 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. ff at 1.62 V and 85 C gives the lowest boosted drive of a held code (1.01 V), where leakage and the short refresh window at a fast corner meet the low supply, and its held level still moves by only 0.0005 mV. The first runs of hold at that corner gave no figure, a fault of the measurement (doc/failures/load-gate-off-level.rst).
+Every row is met at every crossing. Before taps t3 and t4 were bootstrapped, the same run with the extracted core gave 0.301 mV of settle at ss, 1.62 V, 85 C with the passives high, over the 0.25 mV row, where the schematic with its estimated wire loads had given 0.127 mV; the steps into codes 3, 4, 12 and 13 through the plain nfets on those taps were the slowest (doc/failures/plain-switches-on-taps-3-and-4.rst). ss, 1.62 V, 85 C with the passives high is still the worst case for settling (0.108 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. The clock-to-switch delay is longest at ss, 1.62 V, -40 C with the passives low (1.410 ns against 1.45 ns). The first runs of hold at ff, 1.62 V, 85 C, on the schematic, gave no figure, a fault of the measurement (doc/failures/load-gate-off-level.rst).
 
 Mismatch
 --------
 
-The bootstrap capacitors and the small mid-tap switches add mismatch of their own, so settle and hold were run over 10 fixed-seed mismatch samples at tt with `make mismatch` (tests/cases/mismatch/mismatch.toml), on the schematic.
+The bootstrap capacitors and the small mid-tap switches add mismatch of their own, so settle and hold were run over 10 fixed-seed mismatch samples at tt with `make mismatch` (tests/cases/mismatch/mismatch.toml), on the schematic with its estimated wire loads, before the core was drawn and before taps t3 and t4 were bootstrapped. This run has not been repeated since.
 
 .. list-table::
    :header-rows: 1

@@ -25,36 +25,36 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit cb3393c, which took 23.7 minutes on 8 cores. The verdict of that run is SIGNOFF OPEN: the rows it fails are the model, the logic bench and the flow, which are not built yet and are listed in signoff/pending. All three planted faults were caught. signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit fa12b10, which took 26.5 minutes on 8 cores. The verdict of that run is SIGNOFF OPEN: the rows it fails are the model, the logic bench and the flow, which are not built yet and are listed in signoff/pending. All three planted faults were caught. signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0027 | 0.178 | 0.0021 | met |
-| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.019 | 7.07 | 0.0041 | stretch, missed at ss_cold |
-| 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 125.4 | 104.4 | 142.5 | met |
-| 3. wake-up | wake.err_mv | at most 0.25 mV | 3.0e-6 | 7.9e-5 | 3.3e-6 | met |
-| 4. power-down current | pd.i_na | at most 500 nA | 2.09 | 1.67 | 66.5 | met |
+| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0026 | 0.110 | 0.0022 | met |
+| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.017 | 6.43 | 0.0042 | stretch, missed at ss_cold |
+| 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 125.5 | 104.5 | 142.7 | met |
+| 3. wake-up | wake.err_mv | at most 0.25 mV | 4.6e-6 | 1.2e-5 | 3.1e-5 | met |
+| 4. power-down current | pd.i_na | at most 500 nA | 2.16 | 1.69 | 73.3 | met |
 | register leakage | pd.ireg_na | reported | 3.5 | 1.3 | 14.6 | reported |
-| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 3.01 worst | - | - | met |
-| 6. active power | random.p_mw | at most 2.6 mW | 2.13 | - | - | met |
+| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.03 worst | - | - | met |
+| 6. active power | random.p_mw | at most 2.6 mW | 2.15 | - | - | met |
 | 7. model against transistors | model.err_mv | at most 0.3 mV | | | | not built |
 | main function | random.spread_mv | at most 0.5 mV | 0.0029 | - | - | met |
-| levels in order | levels.dnl_lsb | at most 0.1 LSB | 4.0e-5 | 3.1e-5 | 3.0e-5 | met |
-| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.886 | 1.379 | 0.716 | met |
-| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.587 | 1.450 | 1.708 | reported |
-| held code | hold.drift_mv | at most 0.25 mV | 3.8e-5 | 3.5e-4 | 5.4e-5 | met |
-| lowest drive of a held code | hold.drive_v | reported | 1.337 | 1.350 | 1.400 | reported |
+| levels in order | levels.dnl_lsb | at most 0.1 LSB | 7.5e-6 | 3.2e-5 | 1.5e-5 | met |
+| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.888 | 1.415 | 0.712 | met |
+| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.587 | 1.453 | 1.708 | reported |
+| held code | hold.drift_mv | at most 0.25 mV | 4.5e-5 | 2.2e-4 | 4.4e-6 | met |
+| lowest drive of a held code | hold.drive_v | reported | 1.600 | 1.355 | 1.714 | reported |
 | end switches | ron.ron_end_ohm | at most 170 ohm | 111 | 134 | 94 | met |
 | mid switches | ron.ron_mid_ohm | at most 250 ohm | 153 | 211 | 124 | met |
-| output pin capacitance | outcap.cap_ff | at most 220 fF | 210 | 217 | 203 | met |
+| output pin capacitance | outcap.cap_ff | at most 220 fF | 202 | 208 | 195 | met |
 | dead time | bbm.dead_ps | at least 100 ps | 122 | 148 | 111 | met |
 | dead time, bootstrapped switch | bbm.dead_boost_ps | at least 100 ps | 133 | 202 | 133 | met |
 | driver leakage | bbm.leak33_na | at most 250 nA | 0.66 | 0.28 | 21.9 | met |
-| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.723 | 1.980 | met |
+| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.717 | 1.980 | met |
 | junction forward bias, steady | stress.junction_fwd_v | at most 0 V | 0 | 0 | 0 | met |
-| device voltage, peak | stress.vpeak_v | reported | 2.064 | 1.932 | 2.205 | reported |
-| time above 1.98 V | stress.t_over_ps | reported | 13 | 0 | 1511 | reported |
-| core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0019 | 0.017 | 0.0017 | met |
+| device voltage, peak | stress.vpeak_v | reported | 2.083 | 1.951 | 2.222 | reported |
+| time above 1.98 V | stress.t_over_ps | reported | 14 | 0 | 1736 | reported |
+| core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0019 | 0.016 | 0.0017 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 | logic bench, reset test, flow | logic.*, flow.* | | | | | not built |
 
@@ -66,49 +66,49 @@ The same CI run printed each row on the schematic of the core (`make schematic`,
 
 | Row | Limit | Unit | Corner | Schematic | Extracted | Difference | Over 10 % of limit |
 |---|---|---|---|---|---|---|---|
-| settle | at most 0.25 | mV | tt | 0.002418 | 0.002669 | 0.0002509 | no |
-| settle | at most 0.25 | mV | ss_cold | 0.03578 | 0.1781 | 0.1424 | yes |
-| settle | at most 0.25 | mV | ff_hot | 0.002101 | 0.002058 | -4.278e-05 | no |
-| settle_3ns | at most 0.25 | mV | tt | 0.006255 | 0.01893 | 0.01267 | no |
-| settle_3ns | at most 0.25 | mV | ss_cold | 2.019 | 7.072 | 5.053 | yes |
-| settle_3ns | at most 0.25 | mV | ff_hot | 0.004508 | 0.004139 | -0.0003689 | no |
-| noise | at most 200 | uV rms | tt | 127.5 | 125.4 | -2.11 | no |
-| noise | at most 200 | uV rms | ss_cold | 106 | 104.4 | -1.543 | no |
-| noise | at most 200 | uV rms | ff_hot | 145.4 | 142.5 | -2.816 | no |
-| wake | at most 0.25 | mV | tt | 1.515e-06 | 2.971e-06 | 1.456e-06 | no |
-| wake | at most 0.25 | mV | ss_cold | 0.0001627 | 7.868e-05 | -8.401e-05 | no |
-| wake | at most 0.25 | mV | ff_hot | 7.955e-06 | 3.254e-06 | -4.701e-06 | no |
-| pd_current | at most 500 | nA | tt | 1.906 | 2.086 | 0.1802 | no |
-| pd_current | at most 500 | nA | ss_cold | 1.51 | 1.669 | 0.1588 | no |
-| pd_current | at most 500 | nA | ff_hot | 66.31 | 66.5 | 0.1878 | no |
-| pd_register | reported | nA | tt | 3.472 | 3.506 | 0.03473 |  |
-| pd_register | reported | nA | ss_cold | 1.477 | 1.303 | -0.1743 |  |
-| pd_register | reported | nA | ff_hot | 14.56 | 14.57 | 0.0124 |  |
-| power | at most 2.6 | mW | tt | 2.117 | 2.13 | 0.01276 | no |
-| function_tt | at most 0.5 | mV | tt | 0.002771 | 0.002895 | 0.0001233 | no |
-| function | at most 0.1 | LSB | tt | 3.893e-05 | 3.997e-05 | 1.046e-06 | no |
-| function | at most 0.1 | LSB | ss_cold | 2.537e-05 | 3.129e-05 | 5.926e-06 | no |
-| function | at most 0.1 | LSB | ff_hot | 2.882e-05 | 2.962e-05 | 7.995e-07 | no |
-| switch_on | at most 1.45 | ns | tt | 0.8702 | 0.8858 | 0.0156 | no |
-| switch_on | at most 1.45 | ns | ss_cold | 1.355 | 1.379 | 0.0248 | no |
-| switch_on | at most 1.45 | ns | ff_hot | 0.6991 | 0.7157 | 0.0166 | no |
-| hold | at most 0.25 | mV | tt | 1.387e-05 | 3.817e-05 | 2.43e-05 | no |
-| hold | at most 0.25 | mV | ss_cold | 0.0001075 | 0.0003511 | 0.0002436 | no |
-| hold | at most 0.25 | mV | ff_hot | 4.362e-05 | 5.406e-05 | 1.044e-05 | no |
-| hold_drive | reported | V | tt | 1.351 | 1.337 | -0.01429 |  |
-| hold_drive | reported | V | ss_cold | 1.375 | 1.35 | -0.02563 |  |
-| hold_drive | reported | V | ff_hot | 1.424 | 1.4 | -0.024 |  |
-| drive_top | reported | V | tt | 1.609 | 1.587 | -0.02272 |  |
-| drive_top | reported | V | ss_cold | 1.472 | 1.45 | -0.02196 |  |
-| drive_top | reported | V | ff_hot | 1.732 | 1.708 | -0.02428 |  |
-| output_capacitance | at most 220 | fF | tt | 111.2 | 210.1 | 98.98 | yes |
-| output_capacitance | at most 220 | fF | ss_cold | 117.7 | 216.7 | 98.98 | yes |
-| output_capacitance | at most 220 | fF | ff_hot | 103.8 | 202.8 | 98.99 | yes |
+| settle | at most 0.25 | mV | tt | 0.00243 | 0.002643 | 0.0002127 | no |
+| settle | at most 0.25 | mV | ss_cold | 0.02448 | 0.1101 | 0.0856 | yes |
+| settle | at most 0.25 | mV | ff_hot | 0.002102 | 0.002161 | 5.85e-05 | no |
+| settle_3ns | at most 0.25 | mV | tt | 0.006016 | 0.01723 | 0.01122 | no |
+| settle_3ns | at most 0.25 | mV | ss_cold | 1.857 | 6.429 | 4.572 | yes |
+| settle_3ns | at most 0.25 | mV | ff_hot | 0.004513 | 0.004154 | -0.0003591 | no |
+| noise | at most 200 | uV rms | tt | 127.6 | 125.5 | -2.119 | no |
+| noise | at most 200 | uV rms | ss_cold | 106.1 | 104.5 | -1.551 | no |
+| noise | at most 200 | uV rms | ff_hot | 145.5 | 142.7 | -2.822 | no |
+| wake | at most 0.25 | mV | tt | 1.514e-06 | 4.605e-06 | 3.091e-06 | no |
+| wake | at most 0.25 | mV | ss_cold | 6.245e-05 | 1.203e-05 | -5.042e-05 | no |
+| wake | at most 0.25 | mV | ff_hot | 1.399e-05 | 3.147e-05 | 1.747e-05 | no |
+| pd_current | at most 500 | nA | tt | 1.983 | 2.155 | 0.1716 | no |
+| pd_current | at most 500 | nA | ss_cold | 1.542 | 1.691 | 0.149 | no |
+| pd_current | at most 500 | nA | ff_hot | 73.1 | 73.28 | 0.1859 | no |
+| pd_register | reported | nA | tt | 3.469 | 3.506 | 0.03672 |  |
+| pd_register | reported | nA | ss_cold | 1.505 | 1.329 | -0.1754 |  |
+| pd_register | reported | nA | ff_hot | 14.56 | 14.57 | 0.0116 |  |
+| power | at most 2.6 | mW | tt | 2.139 | 2.151 | 0.01286 | no |
+| function_tt | at most 0.5 | mV | tt | 0.002745 | 0.002866 | 0.0001212 | no |
+| function | at most 0.1 | LSB | tt | 9.871e-06 | 7.474e-06 | -2.397e-06 | no |
+| function | at most 0.1 | LSB | ss_cold | 1.999e-05 | 3.198e-05 | 1.2e-05 | no |
+| function | at most 0.1 | LSB | ff_hot | 1.454e-05 | 1.514e-05 | 6.039e-07 | no |
+| switch_on | at most 1.45 | ns | tt | 0.8699 | 0.888 | 0.0181 | no |
+| switch_on | at most 1.45 | ns | ss_cold | 1.385 | 1.415 | 0.0298 | no |
+| switch_on | at most 1.45 | ns | ff_hot | 0.7031 | 0.7122 | 0.0091 | no |
+| hold | at most 0.25 | mV | tt | 5.687e-05 | 4.519e-05 | -1.168e-05 | no |
+| hold | at most 0.25 | mV | ss_cold | 0.0001941 | 0.0002229 | 2.88e-05 | no |
+| hold | at most 0.25 | mV | ff_hot | 1.681e-05 | 4.389e-06 | -1.242e-05 | no |
+| hold_drive | reported | V | tt | 1.608 | 1.6 | -0.00788 |  |
+| hold_drive | reported | V | ss_cold | 1.382 | 1.355 | -0.02708 |  |
+| hold_drive | reported | V | ff_hot | 1.734 | 1.714 | -0.02022 |  |
+| drive_top | reported | V | tt | 1.61 | 1.587 | -0.02287 |  |
+| drive_top | reported | V | ss_cold | 1.467 | 1.453 | -0.01436 |  |
+| drive_top | reported | V | ff_hot | 1.733 | 1.708 | -0.0246 |  |
+| output_capacitance | at most 220 | fF | tt | 105.5 | 202.1 | 96.55 | yes |
+| output_capacitance | at most 220 | fF | ss_cold | 111.8 | 208.4 | 96.55 | yes |
+| output_capacitance | at most 220 | fF | ff_hot | 98.47 | 195 | 96.55 | yes |
 | ron_end | at most 170 | ohm | tt | 110.6 | 110.6 | -0.016 | no |
 | ron_end | at most 170 | ohm | ss_cold | 133.1 | 133.5 | 0.369 | no |
-| ron_end | at most 170 | ohm | ff_hot | 93.71 | 93.57 | -0.1428 | no |
+| ron_end | at most 170 | ohm | ff_hot | 93.71 | 93.57 | -0.1429 | no |
 | ron_mid | at most 250 | ohm | tt | 152.5 | 152.5 | -0.023 | no |
-| ron_mid | at most 250 | ohm | ss_cold | 209.8 | 210.8 | 0.997 | no |
+| ron_mid | at most 250 | ohm | ss_cold | 209.8 | 210.8 | 0.996 | no |
 | ron_mid | at most 250 | ohm | ff_hot | 124.4 | 124.2 | -0.248 | no |
 | dead_time | at least 100 | ps | tt | not run | 121.6 |  |  |
 | dead_time | at least 100 | ps | ss_cold | not run | 148.1 |  |  |
@@ -120,25 +120,25 @@ The same CI run printed each row on the schematic of the core (`make schematic`,
 | driver_leakage | at most 250 | nA | ss_cold | not run | 0.2776 |  |  |
 | driver_leakage | at most 250 | nA | ff_hot | not run | 21.86 |  |  |
 | stress_steady | at most 1.98 | V | tt | 1.8 | 1.8 | 0 | no |
-| stress_steady | at most 1.98 | V | ss_cold | 1.741 | 1.723 | -0.018 | no |
+| stress_steady | at most 1.98 | V | ss_cold | 1.735 | 1.717 | -0.018 | no |
 | stress_steady | at most 1.98 | V | ff_hot | 1.98 | 1.98 | 0 | no |
 | stress_junction | at most 0 | V | tt | 0 | 0 | 0 | no |
 | stress_junction | at most 0 | V | ss_cold | 0 | 0 | 0 | no |
 | stress_junction | at most 0 | V | ff_hot | 0 | 0 | 0 | no |
-| stress_peak | reported | V | tt | 2.005 | 2.064 | 0.05933 |  |
-| stress_peak | reported | V | ss_cold | 1.902 | 1.932 | 0.03027 |  |
-| stress_peak | reported | V | ff_hot | 2.175 | 2.205 | 0.0295 |  |
-| stress_time_over | reported | ps | tt | 7.595 | 13.43 | 5.831 |  |
+| stress_peak | reported | V | tt | 2.019 | 2.083 | 0.06416 |  |
+| stress_peak | reported | V | ss_cold | 1.917 | 1.951 | 0.03346 |  |
+| stress_peak | reported | V | ff_hot | 2.174 | 2.222 | 0.0474 |  |
+| stress_time_over | reported | ps | tt | 7.57 | 14.35 | 6.781 |  |
 | stress_time_over | reported | ps | ss_cold | 0 | 0 | 0 |  |
-| stress_time_over | reported | ps | ff_hot | 1854 | 1511 | -343.1 |  |
+| stress_time_over | reported | ps | ff_hot | 1631 | 1736 | 105 |  |
 
-inl: worst of 30 mismatch samples on the extracted core 3.014 mV (tt sample 22)
+inl: worst of 30 mismatch samples on the extracted core 2.028 mV (tt sample 23)
 
 Three rows move by more than 10 % of their limit:
 
-- output_capacitance rises by 99 fF on each output at every corner. This is the drawn wiring of the core: the output bus, 290 um of second metal across the 17 columns, coupled to the substrate (17 fF) and to the n-well (9 fF), and the coupling between the drain and source strips inside each multi-finger switch, which grows with the switch's width (9 to 12 fF each for the wide pfets on taps 14 to 16, about 2 fF for each 8 um bootstrapped switch). The schematic had carried 30 fF for all of it. 217 fF at ss_cold is within the 220 fF budget (doc/failures/core-output-wiring.rst).
-- settle at ss_cold rises from 0.036 to 0.178 mV, still within 0.25 mV. The worst steps are not the full-scale ones but those into codes 12, 14, 2 and 4, where one output lands on tap 4 or tap 14 through a plain switch of about 150 to 210 ohm and the other on a different tap, so the string does not cancel the two outputs' charge. Their settling time constant, read from the 3 ns and 4 ns errors of the code-12 step in the same two runs, goes from 0.255 to 0.274 ns with the extracted capacitance. At tt and ff_hot the errors stay below 0.003 mV.
-- settle_3ns (stretch) at ss_cold, from 2.0 to 7.1 mV, for the same reason; it was already missed on the schematic.
+- output_capacitance rises by 97 fF on each output at every corner. This is the drawn wiring of the core: the output bus, 290 um of second metal across the 17 columns, coupled to the substrate (17 fF) and to the n-well (9 fF), and the coupling between the drain and source strips inside each multi-finger switch, which grows with the switch's width (9 to 12 fF each for the wide pfets on taps 14 to 16, about 2 fF for each 8 um bootstrapped switch). The schematic had carried 30 fF for all of it. 208 fF at ss_cold is within the 220 fF budget (doc/failures/core-output-wiring.rst).
+- settle at ss_cold rises from 0.024 to 0.110 mV, still within 0.25 mV. The worst steps are not the full-scale ones but those into codes 14 and 2, where one output lands on tap 14 through a 48 um pfet and the other on tap 2 through a 10 um nfet, both plain switches of 144 to 211 ohm at ss_cold, and on different taps, so the string does not cancel the two outputs' charge. Their settling time constant, read from the 3 ns and 4 ns errors of the code-14 step in the same two runs, goes from 0.231 to 0.246 ns with the extracted capacitance. At tt and ff_hot the errors stay below 0.003 mV. Before taps t3 and t4 were bootstrapped, the steps into codes 3, 4, 12 and 13 were slower still, and settle missed its row at ss, 1.62 V, 85 C (doc/failures/plain-switches-on-taps-3-and-4.rst).
+- settle_3ns (stretch) at ss_cold, from 1.9 to 6.4 mV, for the same reason; it was already missed on the schematic.
 
 ## Getting started
 
@@ -172,28 +172,28 @@ Run the tests (the sampling-instant measurement, the device-voltage measurement,
 
 ### Switches
 
-Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8, sized for the voltage of the tap it touches rather than copied across the bank. Near vrefl the nfet carries the current and the pfet is kept at 0.5 um, near vrefh the reverse. On the taps between about 0.7 and 1.25 V neither device has gate drive at 1.62 V, so the nfet of every switch on taps t5 to t13, in both banks, has a bootstrapped gate that sits about 0.9 vdda above its tap. Taps t3 and t4 are bootstrapped too: with the core drawn, the plain 12 and 16 um nfets there left the steps into codes 3, 4, 12 and 13 the slowest, 0.301 mV at 4.0 ns at ss, 1.62 V, 85 C with the passives high (doc/failures/plain-switches-on-taps-3-and-4.rst). With a drive that does not fall with the tap voltage, 8 um gives the same on-resistance on every such tap, and the pfet beside it stays at 0.5 um. The N bank is sized for its own taps, so code 0 reaches vrefh through a wide pfet and code 15 reaches tap 1 through a wide nfet. The widths (in um, l = 0.15 um) and the on-resistance of the selected switch from the ron bench are listed below and plotted in doc/plots/taper.png.
+Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8, sized for the voltage of the tap it touches rather than copied across the bank. Near vrefl the nfet carries the current and the pfet is kept at 0.5 um, near vrefh the reverse. On the taps between about 0.7 and 1.25 V neither device has gate drive at 1.62 V, so the nfet of every switch on taps t5 to t13, in both banks, has a bootstrapped gate that sits about 0.9 vdda above its tap. Taps t3 and t4 are bootstrapped too: with the core drawn, the plain 12 and 16 um nfets there left the steps into codes 3, 4, 12 and 13 the slowest, 0.301 mV at 4.0 ns at ss, 1.62 V, 85 C with the passives high (doc/failures/plain-switches-on-taps-3-and-4.rst). With a drive that does not fall with the tap voltage, 8 um gives the same on-resistance on every such tap, and the pfet beside it stays at 0.5 um. The N bank is sized for its own taps, so code 0 reaches vrefh through a wide pfet and code 15 reaches tap 1 through a wide nfet. The widths (in um, l = 0.15 um) and the on-resistance of the selected switch, from the ron bench of the same CI run with the core extracted, are listed below and plotted in doc/plots/taper.png.
 
 | Code | P tap (V) | P nfet | P pfet | P on-resistance, tt / ss_cold (ohm) | N tap (V) | N nfet | N pfet | N on-resistance, tt / ss_cold (ohm) |
 |---|---|---|---|---|---|---|---|---|
 | 0 | 0.4 | 12 | 0.5 | 80 / 88 | 1.4 | 0.5 | 48 | 111 / 133 |
-| 1 | 0.4625 | 10 | 0.5 | 102 / 121 | 1.337 | 0.5 | 40 | 153 / 196 |
-| 2 | 0.525 | 10 | 0.5 | 110 / 143 | 1.275 | 0.5 | 48 | 147 / 210 |
+| 1 | 0.4625 | 10 | 0.5 | 102 / 122 | 1.337 | 0.5 | 40 | 152 / 197 |
+| 2 | 0.525 | 10 | 0.5 | 110 / 144 | 1.275 | 0.5 | 48 | 147 / 211 |
 | 3 | 0.5875 | 8 boot | 0.5 | 105 / 103 | 1.212 | 8 boot | 0.5 | 109 / 109 |
 | 4 | 0.65 | 8 boot | 0.5 | 105 / 104 | 1.15 | 8 boot | 0.5 | 109 / 109 |
-| 5 | 0.7125 | 8 boot | 0.5 | 105 / 103 | 1.087 | 8 boot | 0.5 | 107 / 106 |
-| 6 | 0.775 | 8 boot | 0.5 | 105 / 103 | 1.025 | 8 boot | 0.5 | 107 / 106 |
-| 7 | 0.8375 | 8 boot | 0.5 | 106 / 104 | 0.9625 | 8 boot | 0.5 | 106 / 105 |
-| 8 | 0.9 | 8 boot | 0.5 | 106 / 105 | 0.9 | 8 boot | 0.5 | 106 / 105 |
-| 9 | 0.9625 | 8 boot | 0.5 | 106 / 105 | 0.8375 | 8 boot | 0.5 | 106 / 104 |
-| 10 | 1.025 | 8 boot | 0.5 | 107 / 106 | 0.775 | 8 boot | 0.5 | 105 / 103 |
-| 11 | 1.087 | 8 boot | 0.5 | 107 / 106 | 0.7125 | 8 boot | 0.5 | 105 / 103 |
+| 5 | 0.7125 | 8 boot | 0.5 | 106 / 104 | 1.087 | 8 boot | 0.5 | 108 / 108 |
+| 6 | 0.775 | 8 boot | 0.5 | 106 / 105 | 1.025 | 8 boot | 0.5 | 108 / 108 |
+| 7 | 0.8375 | 8 boot | 0.5 | 107 / 106 | 0.9625 | 8 boot | 0.5 | 108 / 107 |
+| 8 | 0.9 | 8 boot | 0.5 | 107 / 107 | 0.9 | 8 boot | 0.5 | 107 / 107 |
+| 9 | 0.9625 | 8 boot | 0.5 | 108 / 107 | 0.8375 | 8 boot | 0.5 | 107 / 106 |
+| 10 | 1.025 | 8 boot | 0.5 | 108 / 108 | 0.775 | 8 boot | 0.5 | 106 / 105 |
+| 11 | 1.087 | 8 boot | 0.5 | 108 / 108 | 0.7125 | 8 boot | 0.5 | 106 / 104 |
 | 12 | 1.15 | 8 boot | 0.5 | 109 / 109 | 0.65 | 8 boot | 0.5 | 105 / 104 |
 | 13 | 1.212 | 8 boot | 0.5 | 109 / 109 | 0.5875 | 8 boot | 0.5 | 105 / 103 |
-| 14 | 1.275 | 0.5 | 48 | 147 / 210 | 0.525 | 10 | 0.5 | 110 / 143 |
-| 15 | 1.337 | 0.5 | 60 | 101 / 130 | 0.4625 | 14 | 0.5 | 74 / 90 |
+| 14 | 1.275 | 0.5 | 48 | 147 / 211 | 0.525 | 10 | 0.5 | 110 / 144 |
+| 15 | 1.337 | 0.5 | 60 | 101 / 130 | 0.4625 | 14 | 0.5 | 74 / 91 |
 
-The on-resistances above are from the schematic, before the core was drawn (ron bench, signoff sim); with the core extracted the ron rows move by at most 1 ohm (table above). The ron bench turns each bootstrapped switch on through its own hll_boot, so its figures hold at the drive that hll_boot reaches on a first turn-on.
+With the core extracted the ron rows move by at most 1 ohm against the schematic (table above). The ron bench turns each bootstrapped switch on through its own hll_boot, so its figures hold at the drive that hll_boot reaches on a first turn-on.
 
 ### Bootstrapped gate
 
