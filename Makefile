@@ -93,8 +93,9 @@ review: all $(REVIEW_DECKS)
 	grep -q 'gate node .* sits' build/review/noise_all_low.txt
 	! $(REVIEW) noise_boost_vss --corner tt > build/review/noise_boost_vss.txt 2>&1
 	grep -q 'gate node pboost8_boost sits .* from its source' build/review/noise_boost_vss.txt
-	! $(REVIEW) pd_clamp_dead --corner tt > build/review/pd_clamp_dead.txt 2>&1
+	$(REVIEW) pd_clamp_dead --corner tt > build/review/pd_clamp_dead.txt 2>&1
 	grep -q 'outputs not clamped to vmid' build/signoff/review.sim.pd_clamp_dead/spec/pd_clamp_dead/tt/run.log
+	! grep -q '^i_na' build/signoff/review.sim.pd_clamp_dead/spec/pd_clamp_dead/tt/run.log
 	$(REVIEW) runt --corner ss_cold
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot

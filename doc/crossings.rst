@@ -122,7 +122,7 @@ Every row is met at every crossing. Before taps t3 and t4 were bootstrapped, the
 Mismatch
 --------
 
-The bootstrap capacitors and the small mid-tap switches add mismatch of their own, so settle and hold were run over 10 fixed-seed mismatch samples at tt with `make mismatch` (tests/cases/mismatch/mismatch.toml), on the schematic with its estimated wire loads, before the core was drawn and before taps t3 and t4 were bootstrapped. This run has not been repeated since.
+The bootstrap capacitors and the small mid-tap switches add mismatch of their own, so settle and hold were run over 10 fixed-seed mismatch samples at tt with `make mismatch` (tests/cases/mismatch/mismatch.toml), after the core was drawn and taps t3 and t4 were bootstrapped: hll_core extracted, every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -133,11 +133,15 @@ The bootstrap capacitors and the small mid-tap switches add mismatch of their ow
      - Range
    * - settle (mV)
      - at most 0.25
-     - 0.0028
-     - 0.0023 to 0.0028
+     - 0.0068
+     - 0.0025 to 0.0068
    * - hold (mV)
      - at most 0.25
-     - 0.00034
-     - 0.000014 to 0.00034
+     - 0.052
+     - 0.0000023 to 0.052
+   * - hold_drive (V, reported)
+     - none
+     - 0.895 (lowest)
+     - 0.895 to 1.597
 
-Every sample meets both rows. The specification's own mismatch row, INL over 30 samples, runs in CI.
+Every sample meets both rows. The lowest boosted drive of the held code spreads far more than before the core was drawn: the first run of this record, on the schematic with estimated wire loads and with plain switches on taps t3 and t4, gave at most 0.00034 mV of drift, and the nominal drive at tt has moved from 1.337 V (CI run of cb3393c) to 1.600 V (CI run of fa12b10). The cause is not found yet, and the case stands open in signoff/pending (review-hold-drive-mismatch). The specification's own mismatch row, INL over 30 samples, runs in CI.

@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With both clamp switches stuck open, the outputs float near their last levels in power-down (about 1.3 V and 0.5 V after code 15). No current rises, and the wake-up settles from any start, so every row passes with a dead clamp.
      - a clamp fault goes unseen
      - The pd bench enters power-down from code 15 and prints i_na only if outp and outn are within 5 mV of vmid when the averaging window starts.
-     - The pd bench, at every corner. In the review run pd_clamp_dead, with the clamp driver's input tied low in a copy of the macro, the outputs sit at 1.361 and 0.463 V when the window starts and the bench prints no i_na.
+     - The pd bench, at every corner. In the review run pd_clamp_dead, with the clamp driver's input tied low in a copy of the macro, the outputs sit at 0.861 and 0.213 V when the window starts and the bench prints no i_na (run after taps t3 and t4 were bootstrapped, with the core extracted; the first run, on the schematic, gave 1.361 and 0.463 V).
    * - R3
      - With outp and outn crossed inside the core, INL from the line through the measured end levels and DNL against the measured mean step stay near zero, and every other figure compares the output with itself. The ADC would subtract with the wrong sign.
      - a polarity fault goes unseen
@@ -116,7 +116,7 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
      - At ss_cold a 0.40 ns pd pulse resets some flops and not others, so ready stays high while the output moves.
      - breaks the defined wake-up state
      - pd reaches the reset pin of one flop alone, and the second synchroniser flop is the one reset of every other flop (doc/failures/runt-pd-ss-cold.rst). The datasheet states the least pd width.
-     - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. The review run runt on the whole macro at ss_cold applies the same pulses with code 15 selected: the 0.1 ns pulse resets no flop, and every pulse from 0.2 to 1.0 ns resets every flop, so no pulse leaves a mixed state. vmid carries at most 14 uA on average 5 to 10 ns after a pulse, the outputs being pulled from the code-15 levels, where a tap held against the clamp would draw about 1 mA. After the 0.2 ns pulse ready comes back at the 7th rising edge instead of the 8th, because that pulse pulls the first synchroniser flop's output low without flipping the flop, so the internal reset is released one edge early. That case stays open in signoff/pending.
+     - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. The review run runt on the whole macro at ss_cold applies the same pulses with code 15 selected: the 0.1 ns pulse resets no flop, and every pulse from 0.2 to 1.0 ns resets every flop, so no pulse leaves a mixed state. vmid carries at most 14 uA on average 5 to 10 ns after a pulse (21 uA in the repeat of the run after taps t3 and t4 were bootstrapped, with the core extracted, which gave the same flop states and ready edges), the outputs being pulled from the code-15 levels, where a tap held against the clamp would draw about 1 mA. After the 0.2 ns pulse ready comes back at the 7th rising edge instead of the 8th, because that pulse pulls the first synchroniser flop's output low without flipping the flop, so the internal reset is released one edge early. That case stays open in signoff/pending.
 
 
 Layout of the core
