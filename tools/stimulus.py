@@ -94,14 +94,6 @@ def write(outdir, name, waves, stop_ns, code_list=None, start_ns=None, window=No
         (outdir / f"{name}.codes").write_text("\n".join(text) + "\n")
 
 
-def sequence(codes_per_step, hold, first):
-    schedule = {}
-    for i, code in enumerate(codes_per_step):
-        for h in range(hold):
-            schedule[first + i * hold + h] = code
-    return schedule
-
-
 def held(steps, first):
     """Schedule of (code, periods held) steps from edge `first`, and the first edge of each step."""
     schedule, starts, n = {}, [], first
@@ -111,6 +103,11 @@ def held(steps, first):
             schedule[n] = code
             n += 1
     return schedule, starts
+
+
+def sequence(codes_per_step, hold, first):
+    """Schedule of codes held `hold` periods each from edge `first`."""
+    return held([(code, hold) for code in codes_per_step], first)[0]
 
 
 def main():
