@@ -25,7 +25,7 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit fa12b10, which took 26.5 minutes on 8 cores. The verdict of that run is SIGNOFF OPEN: the rows it fails are the model, the logic bench and the flow, which are not built yet and are listed in signoff/pending. All three planted faults were caught. signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit fa12b10, which took 26.5 minutes on 8 cores. A later clean-clone run of `.ci/run` on commit ea69a2d, after changes to records only, took 23.5 minutes and gave the same figures, value for value. The verdict of that run is SIGNOFF OPEN: the rows it fails are the model, the logic bench and the flow, which are not built yet and are listed in signoff/pending. All three planted faults were caught. signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
