@@ -237,7 +237,8 @@ def units():
     return sizes
 
 
-def string(d, sizes):
+def string(d, sizes, ports):
+    """The units, their heads and the tap lines; `ports` are the taps labelled as the core's ports."""
     for u, (w, l) in enumerate(sizes):
         x = unit_x(u)
         d.box(POLY, x, BODY[0] - HEAD, x + w, l + HEAD)
@@ -259,7 +260,7 @@ def string(d, sizes):
         up = ROW_BASE if j <= 15 else BODY[1] + 0.71
         down = STRING_BOTTOM - 0.6 if j >= 1 else BODY[0] - HEAD + 0.19
         d.box(MET1, line_x(j) - LINE / 2, down, line_x(j) + LINE / 2, up)
-        if 3 <= j <= 13:
+        if f"t{j}" in ports:
             d.label(MET1, line_x(j), CENTRE[1], f"t{j}")
     d.label(MET1, line_x(16), CENTRE[1], "vrefh")
 
@@ -293,13 +294,16 @@ def column(d, c, nfet, pfet, tap_from_string, gate_names, joined):
             "right": max(n["strips"][-1], p["strips"][-1])}
 
 
-def row(d, switches, clamp, prefix, boosted):
-    """A bank row: codes 0 to 15 beside tap lines 0 to 15, and the clamp beside line 16."""
+def row(d, switches, clamp, prefix):
+    """A bank row: codes 0 to 15 beside tap lines 0 to 15, and the clamp beside line 16.
+
+    Each gate line is labelled with its net in the bank's schematic (en, enb or boost and the code)
+    after the bank's prefix, which is the core's port name.
+    """
     joins = {}
     for c in range(16):
         nfet, pfet = switches[c]
-        gate = f"{prefix}boost{c}" if c in boosted else f"{prefix}en{c}"
-        column(d, c, nfet, pfet, True, (gate, f"{prefix}enb{c}"), ())
+        column(d, c, nfet, pfet, True, (prefix + nfet[1], prefix + pfet[1]), ())
     nfet, pfet = clamp
     col = column(d, 16, nfet, pfet, False, ("cen", "cenb"), ("cen", "cenb"))
     joins["cen"], joins["cenb"] = col["gates"]
@@ -356,7 +360,6 @@ def foot(d, fet):
         d.box(PSDM, tx - 0.125, y - 1.625, tx + 0.625, top + 0.625)
         d.box(LI, tx + 0.085, y - 1.5, tx + 0.415, top + 0.5)
         d.licons(tx + 0.165, y - 1.4, tx + 0.335, top + 0.4)
-    return x - 2.0
 
 
 def main(out):
@@ -364,17 +367,17 @@ def main(out):
     layout.dbu = 0.001
     top = layout.create_cell("hll_core")
     d = Drawing(layout, top)
-    string(d, units())
-    stringdev = devices("hll_string.sp")
-    left = foot(d, stringdev["xfoot"])
+    banks = {"p": bank("hll_bank_p.sp"), "n": bank("hll_bank_n.sp")}
+    # the taps of bootstrapped switches are ports, for their hll_boot drivers outside the core
+    boosted = {nfet[2] for switches in banks.values() for nfet, _ in switches.values() if nfet[1].startswith("boost")}
+    string(d, units(), boosted)
+    foot(d, devices("hll_string.sp")["xfoot"])
     clamp = devices("hll_clamp.sp")
     rows = {}
-    for name, path, cl, prefix, boosted in (
-            ("bank_p", "hll_bank_p.sp", (clamp["xnp"], clamp["xpp"]), "p", range(3, 14)),
-            ("bank_n", "hll_bank_n.sp", (clamp["xnn"], clamp["xpn"]), "n", range(3, 14))):
-        cell = layout.create_cell(name)
-        joins = row(Drawing(layout, cell), bank(path), cl, prefix, boosted)
-        rows[name] = (cell, joins)
+    for prefix, cl in (("p", (clamp["xnp"], clamp["xpp"])), ("n", (clamp["xnn"], clamp["xpn"]))):
+        cell = layout.create_cell(f"bank_{prefix}")
+        joins = row(Drawing(layout, cell), banks[prefix], cl, prefix)
+        rows[f"bank_{prefix}"] = (cell, joins)
     # the P row above the string; the N row turned 180 degrees about the string's centre
     up = db.DCplxTrans(1, 0, False, 0, ROW_BASE)
     turn = db.DCplxTrans(1, 180, False, 2 * CENTRE[0], 2 * CENTRE[1]) * up
