@@ -159,6 +159,13 @@ def main():
     write(outdir, "levels", bench_sources(edges, release, schedule),
           edge(edges) + 1, steps, edge(first) - 1)
 
+    # model: both full-scale steps, every code one period after the one below, then code 9 held
+    steps = [0, 15, 0] + list(range(1, 16)) + [9] * 3
+    schedule = sequence(steps, 1, first)
+    edges = first + len(steps) + 1
+    write(outdir, "model", bench_sources(edges, release, schedule),
+          edge(edges) + 1, steps, edge(first) - 1)
+
     # random: fixed seed, one code a period
     rng = random.Random(SEED)
     steps = [rng.randrange(16) for _ in range(64)]
