@@ -147,6 +147,8 @@ def noise_bench():
 
     lines += ["", "noise v(sp,sn) vvrefh dec 20 1k 10g", "setplot noise2",
               'echo "total $&onoise_total" > noise.total', "",
+              "* spectrum of the judged run, for the datasheet's plot", "setplot noise1", "set wr_singlescale",
+              "set wr_vecnames", "wrdata noise.dat onoise_spectrum", "",
               "* the same figure with the forcing resistors ten times lower and higher"]
     for name, value, plot in (("total_low", "1e7", "noise4"), ("total_high", "1e9", "noise6")):
         lines += [f"alterparam rforce = {value}", "reset", "noise v(sp,sn) vvrefh dec 20 1k 10g",
