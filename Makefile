@@ -116,10 +116,12 @@ mismatch: all
 	signoff sim tests/cases/mismatch/mismatch.toml settle hold --corner tt --samples 10 -j 6 --out build/signoff/mismatch \
 	  > build/mismatch/mismatch.txt 2>&1; status=$$?; cat build/mismatch/mismatch.txt; exit $$status
 
-# the plots of doc/plots, drawn from the run folders of the last signoff run of signoff/hairlineladder.toml
+# the plots of doc/plots, drawn from the run folders of the last signoff run of signoff/hairlineladder.toml;
+# the noise spectrum can come from another run of the noise bench
 RUNS = build/signoff/hairlineladder/spec
+NOISE_RUNS = $(RUNS)
 
-plots: layout
+plots: layout stimulus
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	python3 tools/plots.py doc/plots $(RUNS)/ron/ss_cold $(RUNS)/settle/ss_cold $(RUNS)/levels/tt
+	python3 tools/plots.py doc/plots $(RUNS) $(NOISE_RUNS)
 	$(PYTHON_EXE) tools/layout_plot.py build/gds/hll_core.gds doc/plots/layout.png 1600

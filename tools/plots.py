@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from bench run folders.
+"""Draw the datasheet's plots from the run folders of a signoff run.
 
-Usage: plots.py OUTDIR RON_RUN SETTLE_RUN LEVELS_RUN
+Usage: plots.py OUTDIR RUNS [NOISE_RUNS]
+
+RUNS is the spec folder of a signoff run of signoff/hairlineladder.toml (BENCH/CORNER, and
+levels/tt_sample_N for the mismatch samples). The noise spectrum is read from NOISE_RUNS, by
+default RUNS. A missing folder or data file stops the script with exit status 1.
 """
 import re
 import sys
@@ -18,6 +22,14 @@ import sampling  # noqa: E402
 
 TAP = 0.4
 STEP = 0.0625
+CORNERS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+MARKERS = {"tt": "o", "ss_cold": "s", "ff_hot": "x"}
+SAMPLES = 30
+STIMULUS = Path("build/stimulus")
+SETTLE_LIMIT = 0.25
+INL_LIMIT = 5.0
+MID_STEP = (0, 8)
+FULL_STEP = (0, 15)
 
 
 def widths(path):
@@ -61,52 +73,179 @@ def taper(outdir, ron_run):
     figure.savefig(outdir / "taper.png", dpi=80)
 
 
-def settle(outdir, settle_run):
-    wave = sampling.Waveform(Path(settle_run) / "settle.dat")
-    edges = sampling.updating_edges(wave)
-    time = wave.time
-    differential = wave.trace("v(sp)") - wave.trace("v(sn)")
-    figure, (whole, error) = plt.subplots(1, 2, figsize=(9, 3.4))
-    whole.plot(time * 1e9, differential, linewidth=0.7)
-    whole.set(xlabel="time (ns)", ylabel="sp - sn (V)", title=f"settle bench, {Path(settle_run).name}")
-
-    # first full-scale step up, against its value three periods later
-    read = wave.at("v(sp)", edges + 4e-9) - wave.at("v(sn)", edges + 4e-9)
-    step = edges[np.argmax(np.diff(read) > 1.5) + 1]
-    window = (time > step) & (time < step + 5e-9)
-    final = wave.at("v(sp)", [step + 14e-9])[0] - wave.at("v(sn)", [step + 14e-9])[0]
-    error.semilogy((time[window] - step) * 1e9, np.abs(differential[window] - final) * 1e3, linewidth=0.8)
-    error.axvline(4.0, color="gray", linestyle="--")
-    error.axhline(0.25, color="gray", linestyle=":")
-    error.set(xlabel="time after the updating edge (ns)", ylabel="|error| (mV)",
-              title="code 0 to 15 at the sampling node")
-    figure.tight_layout()
-    figure.savefig(outdir / "settle.png", dpi=80)
+def node_level(wave):
+    return wave.trace("v(sp)") - wave.trace("v(sn)")
 
 
-def levels(outdir, levels_run):
-    wave = sampling.Waveform(Path(levels_run) / "levels.dat")
-    start, codes, _ = sampling.read_schedule("build/stimulus/levels.codes")
+def level_reads(folder):
+    wave = sampling.Waveform(folder / "levels.dat")
+    start, _, _ = sampling.read_schedule(STIMULUS / "levels.codes")
     edges = sampling.scheduled_edges(wave, start, 16, sampling.LEVELS_HOLD)
-    read = sampling.readings(wave, edges[:, -1] + 4e-9)[:, 1]
-    line = read[0] + np.arange(16) * (read[15] - read[0]) / 15
+    return sampling.readings(wave, edges[:, -1] + sampling.READ_DELAY)[:, 1]
+
+
+def end_point_inl(levels):
+    line = levels[0] + np.arange(16) * (levels[15] - levels[0]) / 15
+    return levels - line
+
+
+def levels(outdir, runs):
+    codes = np.arange(16)
     figure, (stair, deviation) = plt.subplots(1, 2, figsize=(9, 3.4))
-    stair.plot(codes, read * 1e3, "o-")
-    stair.set(xlabel="code", ylabel="sp - sn (mV)", title=f"levels, {Path(levels_run).name}")
-    deviation.plot(codes, (read - line) * 1e3, "o-")
-    deviation.set(xlabel="code", ylabel="from the end-point line (mV)", title=f"INL, {Path(levels_run).name}, no mismatch")
+    for sample in range(1, SAMPLES + 1):
+        read = level_reads(runs / f"tt_sample_{sample}")
+        label = f"tt, {SAMPLES} mismatch samples" if sample == 1 else None
+        stair.plot(codes, read * 1e3, color="0.6", linewidth=0.6, label=label)
+        deviation.plot(codes, end_point_inl(read) * 1e3, color="0.6", linewidth=0.6, label=label)
+    for corner, color in CORNERS.items():
+        read = level_reads(runs / corner)
+        stair.plot(codes, read * 1e3, MARKERS[corner], color=color, mfc="none", label=f"{corner}, no mismatch")
+        deviation.plot(codes, end_point_inl(read) * 1e3, ".-", color=color, linewidth=0.8,
+                       label=f"{corner}, no mismatch")
+    for bound in (-INL_LIMIT, INL_LIMIT):
+        deviation.axhline(bound, color="gray", linestyle=":")
+    stair.set(xlabel="code", ylabel="sp - sn at the read instant (mV)", title="levels bench, each code's level")
+    deviation.set(xlabel="code", ylabel="level - end-point line (mV)",
+                  title=f"levels bench, INL, limit {INL_LIMIT:g} mV dotted")
+    stair.legend(fontsize=7)
+    deviation.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(outdir / "levels.png", dpi=80)
 
 
+def step_firsts(codes, passes):
+    """Index of each step's first updating edge, and the number of edges in the schedule."""
+    holds = [1 if index in passes else sampling.SETTLE_HOLD for index in range(len(codes))]
+    return np.cumsum([0] + holds[:-1]), sum(holds)
+
+
+def step_error(folder, step):
+    """|sp - sn| less its level at the 3rd read instant, over the first period of a step from one code to another."""
+    wave = sampling.Waveform(folder / "settle.dat")
+    start, codes, passes = sampling.read_schedule(STIMULUS / "settle.codes")
+    found = [index for index in range(1, len(codes)) if (codes[index - 1], codes[index]) == step]
+    if not found or found[0] in passes:
+        raise sampling.MeasurementError(f"settle.codes holds no measured step from code {step[0]} to {step[1]}")
+    firsts, count = step_firsts(codes, passes)
+    edges = sampling.scheduled_edges(wave, start, 1, count)[0][firsts[found[0]]:][:sampling.SETTLE_HOLD]
+    final = sampling.readings(wave, edges[-1:] + sampling.READ_DELAY)[0, 1]
+    window = (wave.time >= edges[0]) & (wave.time <= edges[1])
+    return wave.time[window] - edges[0], np.abs(node_level(wave)[window] - final)
+
+
+def settle(outdir, runs):
+    figure, panels = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for panel, step in zip(panels, (MID_STEP, FULL_STEP)):
+        for corner, color in CORNERS.items():
+            time, error = step_error(runs / corner, step)
+            panel.semilogy(time * 1e9, error * 1e3, color=color, linewidth=0.8, label=corner)
+        panel.axvline(sampling.READ_DELAY * 1e9, color="gray", linestyle="--",
+                      label=f"read instant, {sampling.READ_DELAY * 1e9:.1f} ns")
+        panel.axhline(SETTLE_LIMIT, color="gray", linestyle=":", label=f"{SETTLE_LIMIT:g} mV limit")
+        panel.set(xlabel="time after the updating edge (ns)", ylim=(1e-4, 3e3),
+                  title=f"settle bench, code {step[0]} to {step[1]}")
+        panel.legend(fontsize=7, loc="lower left")
+    panels[0].set_ylabel("|sp - sn - level at 3rd read| (mV)")
+    figure.tight_layout()
+    figure.savefig(outdir / "settle.png", dpi=80)
+
+
+def wake_releases(folder):
+    """Time from each release, outp - outn, the ready rise and the release's delay after an edge."""
+    wave = sampling.Waveform(folder / "wake.dat")
+    threshold = sum(sampling.clock_rails(wave)) / 2
+    pd, ready = wave.trace("v(pd)"), wave.trace("v(ready)")
+    releases = sampling.crossings(wave.time, pd, threshold, rising=False)
+    entries = sampling.crossings(wave.time, pd, threshold)
+    rises = sampling.crossings(wave.time, ready, threshold)
+    edges = sampling.updating_edges(wave)
+    level = wave.trace("v(outp)") - wave.trace("v(outn)")
+    cases = []
+    for release in releases:
+        end = min(entries[entries > release], default=wave.time[-1])
+        rise = rises[(rises > release) & (rises < end)]
+        if not rise.size:
+            raise sampling.MeasurementError(f"{folder}: ready does not rise after the release at "
+                                            f"{release * 1e9:.3f} ns")
+        window = (wave.time >= release) & (wave.time <= end)
+        cases.append((wave.time[window] - release, level[window], rise[0] - release,
+                      release - edges[edges < release][-1]))
+    return cases
+
+
+def wake(outdir, runs):
+    figure, panels = plt.subplots(1, 3, figsize=(11, 3.4), sharey=True)
+    for panel, corner in zip(panels, CORNERS):
+        for number, (time, level, rise, delay) in enumerate(wake_releases(runs / corner), start=1):
+            line, = panel.plot(time * 1e9, level * 1e3, linewidth=0.8,
+                               label=f"release {number}, {delay * 1e9:.1f} ns after an edge")
+            panel.plot(rise * 1e9, np.interp(rise, time, level) * 1e3, "o", color=line.get_color(), mfc="none")
+        panel.axvline(sampling.READY_LIMIT * 1e9, color="gray", linestyle="--",
+                      label=f"{sampling.READY_LIMIT * 1e9:.0f} ns limit")
+        panel.set(xlabel="time after pd release (ns)", title=f"wake bench, {corner}, ready rise circled")
+    panels[0].set_ylabel("outp - outn (mV)")
+    panels[0].legend(fontsize=7, loc="center right")
+    figure.tight_layout()
+    figure.savefig(outdir / "wake.png", dpi=80)
+
+
+def spectrum(folder):
+    path = folder / "noise.dat"
+    names, *rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if names != ["frequency", "onoise_spectrum"]:
+        raise sampling.MeasurementError(f"{path}: expected the columns frequency and onoise_spectrum")
+    data = np.array(rows, dtype=float)
+    return data[:, 0], data[:, 1]
+
+
+def noise(outdir, runs):
+    figure, density = plt.subplots(figsize=(6, 3.4))
+    for corner, color in CORNERS.items():
+        frequency, value = spectrum(runs / corner)
+        total = sampling.read_numbers(runs / corner / "noise.total", pairs=True)["total"]
+        density.semilogx(frequency, value * 1e9, color=color, label=f"{corner}, {total * 1e6:.1f} uV rms in total")
+    density.set(xlabel="frequency (Hz)", ylabel="sp - sn noise (nV/sqrt(Hz))", ylim=(0, None),
+                title="noise bench, code 8, 1 kHz to 10 GHz")
+    density.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(outdir / "noise.png", dpi=80)
+
+
+def held_levels(folder):
+    wave = sampling.Waveform(folder / "hold.dat")
+    start, codes, _ = sampling.read_schedule(STIMULUS / "hold.codes")
+    instants = sampling.scheduled_edges(wave, start, len(codes), 1)[:, 0] + sampling.READ_DELAY
+    read = sampling.readings(wave, instants)[:, 1]
+    return read - read[0]
+
+
+def hold(outdir, runs):
+    figure, drift = plt.subplots(figsize=(6, 3.4))
+    for corner, color in CORNERS.items():
+        change = held_levels(runs / corner)
+        drift.plot(np.arange(1, change.size + 1), change * 1e6, ".-", color=color, linewidth=0.8, label=corner)
+    drift.set(xlabel="period", ylabel="sp - sn less the 1st read (uV)", title="hold bench, code 9 held")
+    drift.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
+    drift.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(outdir / "hold.png", dpi=80)
+
+
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) not in (3, 4):
         sys.exit(__doc__)
-    outdir = Path(argv[1])
+    outdir, runs = Path(argv[1]), Path(argv[2])
+    noise_runs = Path(argv[3]) if len(argv) == 4 else runs
     outdir.mkdir(parents=True, exist_ok=True)
-    taper(outdir, argv[2])
-    settle(outdir, argv[3])
-    levels(outdir, argv[4])
+    try:
+        taper(outdir, runs / "ron" / "ss_cold")
+        levels(outdir, runs / "levels")
+        settle(outdir, runs / "settle")
+        wake(outdir, runs / "wake")
+        noise(outdir, noise_runs / "noise")
+        hold(outdir, runs / "hold")
+    except (OSError, KeyError, sampling.MeasurementError) as error:
+        sys.exit(f"plots.py: {error}")
 
 
 if __name__ == "__main__":

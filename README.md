@@ -152,7 +152,7 @@ Run the tests (the sampling-instant measurement, the device-voltage measurement,
 
     make test
 
-`.ci/run` installs what it uses, builds everything (`make all`: the logic netlist, the bench stimulus and the core's GDS), runs `make test`, then `signoff run` on every configuration in signoff/ and, beside it, `make schematic`, which runs every bench that holds the core on the schematic at its rows' corners. It prints the table of schematic against extracted figures (tools/core_table.py) and signoff/pending. Runs outside CI have their own targets: `make review` repeats the design-review runs of doc/design_review.rst, `make crossings` and `make mismatch` the runs of doc/crossings.rst, and `make plots` draws doc/plots/ from the run folders of the last `signoff run` and the core's GDS (it installs matplotlib with pip).
+`.ci/run` installs what it uses, builds everything (`make all`: the logic netlist, the bench stimulus and the core's GDS), runs `make test`, then `signoff run` on every configuration in signoff/ and, beside it, `make schematic`, which runs every bench that holds the core on the schematic at its rows' corners. It prints the table of schematic against extracted figures (tools/core_table.py) and signoff/pending. Runs outside CI have their own targets: `make review` repeats the design-review runs of doc/design_review.rst, `make crossings` and `make mismatch` the runs of doc/crossings.rst, and `make plots` draws doc/plots/ from the run folders of the last `signoff run` and the core's GDS (it installs matplotlib with pip). NOISE_RUNS can name the spec folder of another run of the noise bench, whose deck writes its spectrum to noise.dat, and the target fails when a folder or data file is missing.
 
 ## Design
 
