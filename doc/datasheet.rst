@@ -67,8 +67,16 @@ The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in it
 Plots
 -----
 
+The plots are drawn by tools/plots.py (make plots) from the run folders of the clean-clone CI run of commit e033be2. The noise spectra come from a later run of the noise bench alone, once its deck wrote the spectrum, which gave the same vn_uv as the CI run at every corner. Settling and hold are read at the sampling nodes (sp - sn), and the wake-up at the pins (outp - outn).
+
 .. image:: plots/taper.png
+
+.. image:: plots/levels.png
 
 .. image:: plots/settle.png
 
-.. image:: plots/levels.png
+.. image:: plots/wake.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/hold.png
