@@ -1,6 +1,6 @@
-.PHONY: all logic stimulus layout logic-test test tt schematic review crossings mismatch plots clean
+.PHONY: all logic stimulus layout logic-test test tt schematic review crossings mismatch plots model-record clean
 
-BENCHES = settle levels random wake pd hold noise ron bbm outcap stress
+BENCHES = settle levels random wake pd hold noise ron bbm outcap stress model
 
 all: logic stimulus layout
 
@@ -39,13 +39,14 @@ test: logic-test
 tt: all
 	status=0; for bench in $(BENCHES); do signoff sim signoff/hairlineladder.toml $$bench --corner tt --samples 0 || status=1; done; exit $$status
 
-# every bench that holds the core, on the schematic at its rows' corners, beside the sign-off run on
-# the extracted core; tools/core_table.py compares the two
+# every bench that holds the core, on the schematic at its rows' corners, against the extracted core of the
+# last signoff run (RUNS); too long for CI beside sign-off, so its table is recorded
 SCHEMATIC_BENCHES = settle levels random wake pd hold noise ron outcap stress
 
 schematic: all
 	signoff sim signoff/hairlineladder.toml $(SCHEMATIC_BENCHES) --samples 0 --schematic \
 	  --out build/signoff/schematic
+	python3 tools/core_table.py signoff/hairlineladder.toml build/signoff/schematic/spec/values.csv $(RUNS)/values.csv
 
 clean:
 	rm -rf build
@@ -125,3 +126,8 @@ plots: layout stimulus
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/plots.py doc/plots $(RUNS) $(NOISE_RUNS)
 	$(PYTHON_EXE) tools/layout_plot.py build/gds/hll_core.gds doc/plots/layout.png 1600
+
+# the model over 20,000 random codes at each corner, with the parameters of the model bench in RUNS
+model-record: stimulus
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 tools/model_record.py $(RUNS) build/model doc/plots/model_record.png

@@ -142,21 +142,21 @@ def level_run(runner):
     ports = runner.ports["hll_core"]
     body = ["* supplies and references", "vvdda vdda 0 {vdd}", *references(), "",
             "* gates of one code at a time", *gate_sources(ports, runner.vdd), "", core_instance(ports), "",
-            ".control", "alter vonclamp dc=1", "op", 'echo "clamp $&v(outp) $&v(outn)" > levels.txt',
+            ".control", "set wr_singlescale", "alter vonclamp dc=1", "op", "wrdata level_clamp.txt v(outp) v(outn)",
             "alter vonclamp dc=0"]
     for code in range(16):
-        body += [f"alter von{code} dc=1", "op", f'echo "{code} $&v(outp) $&v(outn)" >> levels.txt',
-                 f"alter von{code} dc=0"]
+        body += [f"alter von{code} dc=1", "op", f"wrdata level_{code}.txt v(outp) v(outn)", f"alter von{code} dc=0"]
     body += [".endc"]
     runner.spice("levels", "hairlineladder model bench, settled levels", body)
+
+    # wrdata gives the scale, then outp and outn
     found = {}
-    for line in (runner.folder / "levels.txt").read_text().splitlines():
-        words = line.split()
+    for name in ["clamp", *map(str, range(16))]:
+        path = runner.folder / f"level_{name}.txt"
+        words = path.read_text().split() if path.exists() else []
         if len(words) != 3:
-            raise BenchError(f"levels.txt: can't read {line!r}")
-        found[words[0]] = (float(words[1]), float(words[2]))
-    if set(found) != {"clamp", *map(str, range(16))}:
-        raise BenchError("levels.txt: a code or the clamp is missing")
+            raise BenchError(f"{path.name}: expected the scale, outp and outn")
+        found[name] = (float(words[1]), float(words[2]))
     return found
 
 
