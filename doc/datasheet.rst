@@ -1,82 +1,280 @@
-hairlineladder datasheet
-========================
+hairlineladder
+==============
 
-hairlineladder is a 4-bit differential resistor-string DAC hard macro on SKY130 for the internal DAC of a two-step subranging ADC. A 16-unit poly string between vrefh and vrefl is tapped by one transmission gate per code on each output, so code k gives a differential level of (k - 8) x 125 mV at the nominal references. The switches on taps t3 to t13 (0.59 to 1.21 V) have bootstrapped nfet gates, so their on-resistance stays near 105 ohm at every corner of supply and temperature. The level is read by the next stage at its sampling instant, 4.0 ns after the updating edge. Offset and gain error are absorbed by the ADC and are not specified.
+4-bit differential resistor-string DAC, SKY130 (sky130A, 1.8 V devices)
 
-Ports
------
+hairlineladder is the internal DAC of a two-step subranging ADC. It puts one of 16 differential levels on the ADC's subtractor, and the level must be the same at every sampling instant of the next stage, 4.0 ns after the updating clock edge, at 200 MS/s. A 16-unit poly string between vrefh (1.4 V) and vrefl (0.4 V) is tapped by one transmission gate per code on each output. Code k connects outp to tap k and outn to tap 16 - k, so the differential level is (k - 8) x 125 mV at the nominal references, from -1000 mV at code 0 to +875 mV at code 15. Offset and gain error are taken out by the ADC and are not specified.
+
+Each switch is sized for the voltage of its own tap: wide nfets near vrefl, wide pfets near vrefh, and small switches across the middle, where the nfets of taps t3 to t13 have bootstrapped gates at about the tap plus 0.9 vdda. The on-resistance therefore stays flat over the taps at every corner with a fraction of the output capacitance that uniform switches would need.
+
+Block diagram
+-------------
+
+::
+
+              vrefh (t16)
+                |
+               R16      P bank, taps 0..15          N bank, taps 1..16
+                |                                   t16 -- TG(code 0) --+
+                t15 ----- TG(code 15) --+           t15 -- TG(code 1) --+
+                ...                     +-- outp    ...                 +-- outn
+                t1  ----- TG(code 1)  --+           t1  -- TG(code 15) -+
+               R1                       |
+                t0  ----- TG(code 0)  --+     hll_clamp ties outp, outn to vmid in power-down
+                |
+             foot switch (str_en)
+                |
+              vrefl
+
+   clk, pd, code[3:0] -> hll_ctrl (sky130_fd_sc_hd) -> sel[15:0], str_en, clamp, ready
+   clk                -> refresh pulse (kit cells)  -> keep
+   sel[15:0], clamp, keep -> 33 hll_bbm break-before-make drivers -> en, enb
+   en, enb, tap       -> 22 hll_boot on taps t3 to t13 of both banks -> nfet gate at tap + about 0.9 vdda
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Block
+     - Contents
+   * - hll_core
+     - String with its dummies and foot switch, both switch banks and the two clamps. Drawn (layout/hll_core.py).
+   * - hll_bbm
+     - Break-before-make driver of one switch, sel to en and enb. Schematic.
+   * - hll_boot
+     - Bootstrapped gate of one mid-tap nfet. Schematic.
+   * - hll_ctrl
+     - Code register with one-hot decode, power-down and wake-up sequencing, ready and the clamp interlock. Synthesisable SystemVerilog, placed and routed by the OpenROAD flow on sky130_fd_sc_hd.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
      - Direction
      - Function
    * - clk
      - input
-     - 200 MHz update clock. The code is registered on the rising edge (the updating edge).
+     - Update clock, 200 MHz. The code is registered on the rising edge (the updating edge).
    * - pd
      - input
-     - Power-down, active high. Asserts asynchronously and must be at least one clock period wide. Must be high at power-up. Must be released 2.0 to 4.0 ns after a rising clk edge.
+     - Power-down, active high. Asserted asynchronously. Must be high at power-up.
    * - code3 to code0
      - input
-     - Offset binary. Must change at least 1.0 ns after the rising edge and be stable 1.0 ns before the next.
+     - Code, offset binary.
    * - ready
      - output
-     - Low in power-down, high from the 8th rising edge after the release of pd.
+     - Low in power-down, high from the 8th rising clk edge after pd is released.
    * - outp, outn
      - output
-     - DAC outputs, each loaded by one sampling switch and 300 fF.
+     - DAC outputs, each to one sampling switch and its capacitor.
    * - vrefh, vrefl
      - input
-     - String references, 1.4 V and 0.4 V.
+     - String references from the chip's reference buffers.
    * - vmid
      - input
-     - 0.9 V, used only by the power-down clamps.
+     - Midscale, used only by the power-down clamps.
    * - vdda
      - supply
-     - Driver and clamp-gate supply, 1.62 to 1.98 V.
+     - Drivers, bootstrapped gates and clamp gates.
    * - vddd
      - supply
-     - Logic supply, same range and level as vdda.
+     - Control logic, same level as vdda.
    * - vss
      - supply
      - Ground and substrate.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdda, vddd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - vrefh
+     -
+     - 1.4
+     -
+     - V
+   * - vrefl
+     -
+     - 0.4
+     -
+     - V
+   * - vmid
+     -
+     - 0.9
+     -
+     - V
+   * - Source resistance of vrefh and vrefl, as characterised
+     -
+     - 20
+     -
+     - ohm
+   * - Source resistance of vmid, as characterised
+     -
+     - 200
+     -
+     - ohm
+   * - Load per output, as characterised: bootstrapped nfet sampling switch (about 100 ohm at tt) and cap_mim_m3_1
+     -
+     - 300
+     -
+     - fF
+
+The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - clk period
+     - 5.0
+     -
+     - ns
+   * - code change after a rising clk edge
+     - 1.0
+     -
+     - ns
+   * - code stable before the next rising clk edge
+     - 1.0
+     -
+     - ns
+   * - pd width
+     - one clk period
+     -
+     -
+   * - pd release after a rising clk edge (launched on the falling edge)
+     - 2.0
+     - 4.0
+     - ns
+   * - ready after pd release, 8th rising edge
+     - 37.0
+     - 40.0
+     - ns
+   * - sampling instant after the updating edge (clk pin, 50 %)
+     - 4.0
+     -
+     - ns
+
+The register loads the code on each rising edge, and the switch of the new code closes 0.6 to 1.4 ns later, depending on the corner (clock-to-switch delay, row switch_on). The output is within 0.25 mV of its final level 4.0 ns after the edge (row settle). The next stage may sample from that instant until the next rising edge.
+
 Operation
 ---------
 
-After pd is released, two flops synchronise it. The string turns on at the 2nd rising edge, the clamps open and the first code reaches the switches at the 3rd, and ready rises at the 8th, which leaves five periods for the output to settle before ready. Every switch driver turns its switch off at once and on only after a delay of at least 100 ps, so the old switch is open before the new one closes, and the clamps are break-before-make against the banks in the same way. The clamp can close only while no select line is high.
+Each updating edge opens the switch of the old code before the switch of the new code closes, since every driver turns its switch off at once and on only after at least 100 ps. The clamps are break-before-make against the banks in the same way, and a clamp can close only while no select line is high. Every bootstrapped switch is reopened and reclosed at every updating edge, whether its code changes or not, so that its boost capacitor is recharged every period. The output therefore moves between sampling instants, which the ADC does not see.
 
-Every bootstrapped switch is reopened and reclosed at every updating edge, whether its code changes or not, so that its boost capacitor is recharged every period. The output moves between sampling instants as a result, which the ADC does not see.
+Power-down and wake-up
+----------------------
 
-While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. pd must be at least one clock period wide and high at power-up. pd reaches the flops through one internal reset, so a shorter pulse resets every flop or none, and the clamp interlock keeps it from shorting a selected tap to vmid. In the runt review run at ss_cold, a 0.1 ns pulse reset no flop and pulses of 0.2 to 1.0 ns reset every flop. After a 0.2 ns pulse ready rose at the 7th rising edge after the release instead of the 8th, which leaves the output four periods to settle instead of five.
+While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. The supply and reference current is then the leakage of the analog macro (row pd_current), and the register leaks as given in row pd_register.
 
-Performance
------------
+pd is released through two synchroniser flops. The string turns on at the 2nd rising edge after the release, the clamps open and the registered code reaches the switches at the 3rd, and ready rises at the 8th. That leaves five periods for the output to settle before ready, and the output is within 0.25 mV of its settled level when ready rises (row wake). With pd released 2.0 to 4.0 ns after a rising edge, ready comes 37 to 40 ns after the release.
 
-The figures at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) are in the results table of the README, from ngspice with the core drawn and extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics, beside the same rows on the schematic. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. Every transistor row of the specification that is built is met at the three corners, and the short benches meet their rows at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
+pd must be at least one clock period wide. It reaches the flops through one internal reset, so a shorter pulse resets every flop or none, and the clamp interlock keeps it from shorting a selected tap to vmid. In a review run at ss_cold a 0.1 ns pulse reset no flop and pulses of 0.2 to 1.0 ns reset every flop, and after the 0.2 ns pulse ready rose at the 7th rising edge after the release instead of the 8th.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The figures are the signoff run of signoff/hairlineladder.toml named in the table's first line.
+
+.. include:: characteristics.rst
+
+The short benches meet their rows also at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Over 10 mismatch samples at tt settle and hold stay within their rows.
+
+Curves
+------
+
+The curves are drawn by tools/plots.py (make plots) from the run folders of the same signoff run.
+
+.. image:: plots/levels.png
+
+The 16 levels and their INL over the 30 mismatch samples and at the three corners.
+
+.. image:: plots/settle.png
+
+Settling into a mid code and across full scale at each corner, at the sampling node.
+
+.. image:: plots/wake.png
+
+Wake-up from the release of pd at each corner, with ready's rise.
+
+.. image:: plots/noise.png
+
+Output noise density at code 8, sampling switch closed.
+
+.. image:: plots/hold.png
+
+Level of code 9 held for 20 periods, at each sampling instant, against the first.
+
+.. image:: plots/taper.png
+
+Switch widths along the taps and the selected switch's on-resistance.
+
+Real-number model
+-----------------
+
+model/hairlineladder_model.sv is a SystemVerilog model of the macro with its pins, for chip-level simulation in place of the transistors. It contains hll_ctrl itself, so the register, the sequencing and ready behave as the logic does, and it gives outp and outn as real voltages:
+
+* Each output approaches the settled level of its code exponentially, with one time constant for a rising and one for a falling pin, from delay_ns after the updating edge.
+* In power-down both outputs go to the clamped level.
+* Each pin carries white noise, so the differential output has noise_uv rms at any instant.
+* While pd, clk or code (code only while pd is low) is unknown at a clock edge, outp and outn are NaN and ready is x, until pd is driven high.
+
+The parameters of one corner are a file of "name value" lines (level_p_0 to level_p_15, level_n_0 to level_n_15, clamp_p, clamp_n, delay_ns, tau_rise_ns, tau_fall_ns, noise_uv) given as +hll_params=FILE. +hll_seed=N sets the noise seed and +hll_noise=0 turns the noise off. The model bench (tools/model_bench.py, bench model of the signoff run) writes that file at each corner as params.txt in its run folder, from block runs of the transistors at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - level_p_k, level_n_k, clamp_p, clamp_n
+     - Operating point of the extracted core with the references through 20 ohm, each code's switches on in turn, then the clamps on with the string off.
+   * - tau_rise_ns, tau_fall_ns
+     - Full-scale steps both ways through two drivers, the extracted core and both loads, fitted from each pin's 50 % and 90 % crossings.
+   * - delay_ns
+     - Clock pin to select line through the routed logic loaded by its drivers, plus select line to the start of the fitted step.
+   * - noise_uv
+     - .noise at code 8 on the extracted core and both loads, 1 kHz to 10 GHz.
+
+The same bench runs the whole macro in ngspice and the model in Icarus over one code sequence (both full-scale steps, every code one period after the code below it, then code 9 held for three periods), and prints err_mv, the largest difference of the differential level at the sampling instants, with the model's noise off (row model). The model does not show the movement of the outputs between sampling instants, mismatch, or the supply current.
+
+To use it in Icarus::
+
+   iverilog -g2012 -o sim.vvp model/hairlineladder_model.sv rtl/hll_ctrl.sv YOUR_BENCH.sv
+   vvp sim.vvp +hll_params=build/signoff/hairlineladder/spec/model/tt/params.txt
+
+model/hairlineladder_replay.sv plays a code list into the model with the benches' clock and power-down timing and writes the outputs at each sampling instant. `make model-record` uses it for a record of 20,000 random codes at each corner.
 
 Layout
 ------
 
 .. image:: plots/layout.png
 
-The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in its bounding box (hll_core.area_um2 in signoff run of signoff/hll_core.toml). The string's 16 units and two dummies stand in one row; the P bank is the row above it and the N bank the same row turned 180 degrees below it, so outp and outn see the same wiring at the same code. The drivers, hll_boot and the control logic are not drawn yet.
+The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in its bounding box (row area). The string's 16 units and two dummies stand in one row; the P bank is the row above it and the N bank the same row turned 180 degrees below it, so outp and outn see the same wiring at the same code. The drivers, hll_boot and the control logic are not drawn into the macro yet. The control logic is placed and routed on its own by the OpenROAD flow (flow/).
 
-Plots
------
+Limitations
+-----------
 
-The plots are drawn by tools/plots.py (make plots) from the run folders of the clean-clone CI run of commit e033be2. The noise spectra come from a later run of the noise bench alone, once its deck wrote the spectrum, which gave the same vn_uv as the CI run at every corner. Settling and hold are read at the sampling nodes (sp - sn), and the wake-up at the pins (outp - outn).
-
-.. image:: plots/taper.png
-
-.. image:: plots/levels.png
-
-.. image:: plots/settle.png
-
-.. image:: plots/wake.png
-
-.. image:: plots/noise.png
-
-.. image:: plots/hold.png
+The open items are listed in signoff/pending, which CI prints. At the time of the signoff run named above they were:
