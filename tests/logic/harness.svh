@@ -19,6 +19,24 @@ int  onehot_errors = 0;
 bit  interlock_bad = 1'b0;
 bit  onehot_bad = 1'b0;
 
+`ifdef HARNESS_MODEL
+// the macro's model, with the lines of its hll_ctrl probed inside it
+real outp;
+real outn;
+
+hairlineladder_model dut (
+  .clk  (clk),
+  .pd   (pd),
+  .code (code),
+  .outp (outp),
+  .outn (outn),
+  .ready(ready)
+);
+
+assign sel    = dut.sel;
+assign str_en = dut.str_en;
+assign clamp  = dut.clamp;
+`else
 hll_ctrl dut (
   .clk    (clk),
   .pd     (pd),
@@ -28,6 +46,7 @@ hll_ctrl dut (
   .clamp  (clamp),
   .ready  (ready)
 );
+`endif
 
 always #(PERIOD / 2) clk = ~clk;
 
