@@ -39,7 +39,8 @@ module hairlineladder_model #(
   logic        unknown = 1'b0;
 
   real start_p, start_n, target_p, target_n;
-  realtime since;
+  realtime since = 0;
+  integer epoch = 0;
 
   function automatic real nan();
     return $bitstoreal(64'h7ff8_0000_0000_0000);
@@ -49,12 +50,16 @@ module hairlineladder_model #(
   initial begin
     string path, key;
     real value;
-    integer file, count, index, found;
-    found = 0;
+    integer file, count, index;
+    string seen [$];
     for (index = 0; index < 16; index++) begin
       level_p[index] = nan();
       level_n[index] = nan();
     end
+    start_p = nan();
+    start_n = nan();
+    target_p = nan();
+    target_n = nan();
     if (!$value$plusargs("hll_params=%s", path))
       $fatal(1, "hairlineladder_model: no +hll_params=FILE");
     file = $fopen(path, "r");
@@ -64,7 +69,10 @@ module hairlineladder_model #(
       count = $fscanf(file, "%s %f\n", key, value);
       if (count != 2)
         $fatal(1, "hairlineladder_model: %s: expected name and value on every line", path);
-      found++;
+      foreach (seen[index])
+        if (seen[index] == key)
+          $fatal(1, "hairlineladder_model: %s: %s given twice", path, key);
+      seen.push_back(key);
       if ($sscanf(key, "level_p_%d", index) == 1 && index >= 0 && index < 16) level_p[index] = value;
       else if ($sscanf(key, "level_n_%d", index) == 1 && index >= 0 && index < 16) level_n[index] = value;
       else if (key == "clamp_p") clamp_p = value;
@@ -73,11 +81,11 @@ module hairlineladder_model #(
       else if (key == "tau_rise_ns") tau_rise_ns = value;
       else if (key == "tau_fall_ns") tau_fall_ns = value;
       else if (key == "noise_uv") noise_uv = value;
-      else found--;
+      else $fatal(1, "hairlineladder_model: %s: unknown parameter %s", path, key);
     end
     $fclose(file);
-    if (found != 38)
-      $fatal(1, "hairlineladder_model: %s holds %0d of the 38 parameters", path, found);
+    if (seen.size() != 38)
+      $fatal(1, "hairlineladder_model: %s holds %0d of the 38 parameters", path, seen.size());
     void'($value$plusargs("hll_seed=%d", seed));
     void'($value$plusargs("hll_noise=%d", noise_on));
   end
@@ -118,62 +126,65 @@ module hairlineladder_model #(
     return target + (start - target) * $exp(-elapsed / tau);
   endfunction
 
-  // selected level
-  task automatic targets(output real pin_p, output real pin_n);
+  // target of each pin for one switch state
+  // a pin on neither a tap of a live string nor the clamp holds its level, and the clamp on a selected
+  // tap gives no defined level
+  task automatic targets(input logic [15:0] lines, input logic clamped, input logic string_on,
+                         output real pin_p, output real pin_n);
     integer index, selected;
     selected = -1;
     pin_p = nan();
     pin_n = nan();
-    if (unknown || $isunknown({sel, clamp, str_en}))
+    if ($isunknown({lines, clamped, string_on}))
       return;
     for (index = 0; index < 16; index++)
-      if (sel[index])
+      if (lines[index])
         selected = selected < 0 ? index : 16;
     if (selected > 15)
       return;
-    if (selected >= 0 && !clamp && str_en) begin
+    if (selected >= 0 && !clamped && string_on) begin
       pin_p = level_p[selected];
       pin_n = level_n[selected];
-    end else if (selected < 0 && clamp) begin
+    end else if (selected < 0 && clamped) begin
       pin_p = clamp_p;
       pin_n = clamp_n;
-    end else if (selected < 0) begin
+    end else if (!clamped) begin
       pin_p = approach(start_p, target_p, $realtime - since);
       pin_n = approach(start_n, target_n, $realtime - since);
     end
   endtask
 
-  // switch change
-  initial begin
-    #0;
-    targets(target_p, target_n);
-    start_p = target_p;
-    start_n = target_n;
-    since = $realtime;
-  end
-
-  always @(sel or clamp or str_en or unknown) begin
+  // move to a switch state delay_ns after it was set, unless the inputs were lost meanwhile
+  task automatic settle_to(input logic [15:0] lines, input logic clamped, input logic string_on, input integer set_in);
     real next_p, next_n;
+    #(delay_ns);
+    if (set_in != epoch)
+      return;
+    targets(lines, clamped, string_on, next_p, next_n);
+    start_p = approach(start_p, target_p, $realtime - since);
+    start_n = approach(start_n, target_n, $realtime - since);
+
+    // out of an unknown state the pins start at their new targets
+    if (start_p != start_p) start_p = next_p;
+    if (start_n != start_n) start_n = next_n;
+    target_p = next_p;
+    target_n = next_n;
+    since = $realtime;
+  endtask
+
+  // switch change
+  always @(sel or clamp or str_en or unknown)
     if (unknown || $isunknown({sel, clamp, str_en})) begin
+      epoch++;
       start_p = nan();
       start_n = nan();
       target_p = nan();
       target_n = nan();
       since = $realtime;
-    end else begin
-      #(delay_ns);
-      targets(next_p, next_n);
-      start_p = approach(start_p, target_p, $realtime - since);
-      start_n = approach(start_n, target_n, $realtime - since);
-
-      // out of an unknown state the pins start at their new targets
-      if (start_p != start_p) start_p = next_p;
-      if (start_n != start_n) start_n = next_n;
-      target_p = next_p;
-      target_n = next_n;
-      since = $realtime;
-    end
-  end
+    end else
+      fork
+        settle_to(sel, clamp, str_en, epoch);
+      join_none
 
   // outputs on a fixed time step
   initial begin

@@ -82,3 +82,25 @@ def test_model_replay_reaches_each_level(tmp_path):
     # 3.0 ns of approach at 0.15 ns leaves exp(-20) of the step
     assert differential == pytest.approx(expected, abs=1e-6)
     assert math.isclose(readings[0, 0], 34.0)
+
+
+@pytest.mark.parametrize("change", ["duplicate", "unknown", "missing"])
+def test_model_refuses_a_wrong_parameter_file(tmp_path, change):
+    lines = [f"level_p_{k} {0.4 + 0.0625 * k}" for k in range(16)] + [f"level_n_{k} {1.4 - 0.0625 * k}" for k in range(16)]
+    lines += ["clamp_p 0.9", "clamp_n 0.9", "delay_ns 1.0", "tau_rise_ns 0.15", "tau_fall_ns 0.15", "noise_uv 125"]
+    if change == "duplicate":
+        lines[-1] = "level_p_3 0.5"
+    elif change == "unknown":
+        lines[-1] = "noise 125"
+    else:
+        del lines[-1]
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    codes = tmp_path / "codes"
+    codes.write_text("start_ns = 29\n0\n")
+    compiled = tmp_path / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *model_bench.MODEL_SOURCES], cwd=ROOT, check=True)
+    run = subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes}",
+                          f"+out={tmp_path / 'out.txt'}"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "hairlineladder_model" in run.stdout + run.stderr
