@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - pd released 0.1 ns after an edge puts ready at 40.9 ns at ss_cold, and the wake figure still passes.
      - breaks and mis-measures wake-up
      - pd is released 2.0 to 4.0 ns after a rising edge. wake releases at 2.0, 2.5 and 4.0 ns, prints t_ready_ns and gives no err_mv if ready comes later than 40 ns.
-     - The wake bench (three release phases) gives t_ready_ns of 38.33 to 38.62 over the three corners. The Icarus sequence testbench checks ready at the 8th edge for each of those phases, on the RTL and on the synthesised netlist.
+     - The wake bench (three release phases) gives t_ready_ns of 38.33 to 38.62 over the three corners. The Icarus testbench around the model (tb_macro, bench logic) releases pd at every phase from 2.0 to 4.0 ns in 0.1 ns steps and checks ready from the 8th edge, the clamp until the 3rd and the code's level from the 3rd sampling instant, on the RTL and on the synthesised netlist, with no failed check. The planted fault ready_early (ready from the 7th edge) gives 198 failed checks.
    * - DR6
      - An undriven pd raises ready through the usual reset code, and a 0.40 ns pd pulse can close the clamp on a selected tap.
      - risk, mis-measures the reset test
      - The clamp's driver input is the clamp flop AND no sel high. The first synchroniser flop loads the inverse of pd, so an undriven pd leaves the outputs unknown. The datasheet states the pd pulse width.
-     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd with code 15 selected, after ready has risen. At tt every flop resets: ready is low 5 and 30 ns after the pulse (an earlier version of the run, before the foot switch buffer, saw it rise again 37.2 ns after the pulse), and vmid carries 0.19 uA on average 5 to 10 ns after the pulse, where a tap held against the clamp would draw about 1 mA. At ss_cold the pulse is too short for some flops: ready stays high while the differential output moves by 18.4 mV within 20 ns, and vmid carries no current, so the interlock holds but the ready rule does not. That case stays open in signoff/pending.
+     - Icarus reset testbench: pd undriven for 100 ns, then code undriven for three cycles, both reported as unknown, and clean after a pd pulse, on the RTL and on the netlist with the kit's cell models. The reset test around the model (tb_macro_reset, bench logic) requires NaN on outp and outn and x on ready at every sampling instant of those cases, and counts every output that is unknown or NaN after the clean pulse (row logic_reset, 0 on both views). Icarus runt testbench: the clamp never rises while a sel is high. The review run runt puts a 0.40 ns pulse on pd with code 15 selected, after ready has risen. At tt every flop resets: ready is low 5 and 30 ns after the pulse (an earlier version of the run, before the foot switch buffer, saw it rise again 37.2 ns after the pulse), and vmid carries 0.19 uA on average 5 to 10 ns after the pulse, where a tap held against the clamp would draw about 1 mA. At ss_cold the pulse is too short for some flops: ready stays high while the differential output moves by 18.4 mV within 20 ns, and vmid carries no current, so the interlock holds but the ready rule does not. That case stays open in signoff/pending.
    * - DR7
      - With clk and the sampling clock running, the register's clock power is read as leakage, and a window that cuts a period adds about 100 nA of switch charge.
      - mis-measures power-down current
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - About 51 transistor runs of about 1,700 devices and 12 us of transient put CI past 30 minutes.
      - risk to CI time
      - The final level is taken after 3 held periods, and every bench is kept short.
-     - The run time of each bench at tt and of the whole CI are recorded in the README. The first whole `signoff run` of the configuration took 14.8 minutes on 8 cores.
+     - The run time of each bench at tt and of the whole CI are recorded in the README. The first whole `signoff run` of the configuration took 14.8 minutes on 8 cores. The model bench takes 4.0 to 4.5 minutes a corner on one core (signoff sim at tt, ss_cold and ff_hot), most of it the whole-macro run of 21 codes, and the model's long record of 20,000 random codes a corner runs outside CI (make model-record). The comparison of every bench on the schematic left CI for the same reason (make schematic).
    * - R1
      - Settling is judged only at the end codes, where the switches are strongest, so a slow step into a mid code would pass.
      - mis-measures settling
