@@ -148,11 +148,21 @@ Run the macro's main benches at the typical corner:
 
     make tt
 
-Run the tests (the sampling-instant measurement, the device-voltage measurement, the netlist writers, the table of schematic against extracted figures, and the logic testbenches in Icarus):
+Run the tests (the sampling-instant measurement, the device-voltage measurement, the netlist writers, the model bench's fit, the table of schematic against extracted figures, and the logic testbenches in Icarus, alone and around the real-number model):
 
     make test
 
-`.ci/run` installs what it uses, builds everything (`make all`: the logic netlist, the bench stimulus and the core's GDS), runs `make test`, then `signoff run` on every configuration in signoff/ and, beside it, `make schematic`, which runs every bench that holds the core on the schematic at its rows' corners. It prints the table of schematic against extracted figures (tools/core_table.py) and signoff/pending. Runs outside CI have their own targets: `make review` repeats the design-review runs of doc/design_review.rst, `make crossings` and `make mismatch` the runs of doc/crossings.rst, and `make plots` draws doc/plots/ from the run folders of the last `signoff run` and the core's GDS (it installs matplotlib with pip). NOISE_RUNS can name the spec folder of another run of the noise bench, whose deck writes its spectrum to noise.dat, and the target fails when a folder or data file is missing.
+`.ci/run` installs what it uses, builds everything (`make all`: the logic, the bench stimulus and the core's GDS), runs `make test` and, beside it, `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI have their own targets, each recorded in the documents:
+
+| Target | Runs |
+|---|---|
+| `make schematic` | every bench that holds the core, on the schematic at its rows' corners, and the table of schematic against extracted figures (tools/core_table.py) against the last `signoff run` (RUNS) |
+| `make review` | the design-review runs of doc/design_review.rst |
+| `make crossings`, `make mismatch` | the runs of doc/crossings.rst |
+| `make model-record` | the real-number model over 20,000 random codes at each corner, with the parameters of the last `signoff run`'s model bench |
+| `make plots` | doc/plots/ from the run folders of the last `signoff run` and the core's GDS |
+
+`make plots` and `make model-record` install matplotlib with pip. NOISE_RUNS can name the spec folder of another run of the noise bench, and `make plots` fails when a folder or data file is missing.
 
 ## Design
 
@@ -232,6 +242,8 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
 | outcap | every switch open, small signal on each output | cap_ff |
 | stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, t_over_ps |
+| model | command (tools/model_bench.py): block runs for the model's parameters at the corner, the whole macro over both full-scale steps, every code one period after the code below it and code 9 held three periods, and the model in Icarus over the same codes | err_mv, delay_ns, clock_to_select_ns, select_to_move_ns, tau_rise_ns, tau_fall_ns, noise_uv, worst_code |
+| logic | command (tests/logic/run.sh), no corners: the Icarus testbenches of hll_ctrl alone and around the model, on the RTL and on the synthesised netlist with the kit's cell models | failures, unknown_outputs |
 
 The other long benches run their transient with a 100 ps step ceiling, and all of them with the KLU solver, which gave the same figures as the default solver on levels at tt and settle at ss_cold and took about 20 % less time.
 
@@ -239,7 +251,11 @@ In the noise deck each bootstrapped gate that is on is set through 100 Mohm from
 
 stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
 
-Three planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses.
+Four planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches.
+
+The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The time constants come from full-scale steps both ways through two drivers, the core and both loads, fitted from each pin's 50 % and 90 % crossings, and the delay from the clock pin to a select line through the logic plus the select line to the start of the fitted step. The noise comes from .noise at code 8 on the core and both loads. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient.
+
+The logic testbenches around the model (tests/logic/tb_macro.sv and tb_macro_reset.sv) read a parameter file of the architecture's nominal levels (tests/cases/logic/nominal_params.txt), since they check the logic and not a corner's accuracy. tb_macro releases pd at every phase from 2.0 to 4.0 ns after an edge in 0.1 ns steps, steps through all 240 ordered pairs of different codes, applies 18 runt pd pulses, and checks the clamp interlock, one-hot selection, ready from the 8th edge and every code at its sampling instant within 0.25 mV plus six times the model's noise. tb_macro_reset drives pd undriven, then code undriven, and requires the model to show NaN and x there, then counts every output that is unknown or NaN after a clean pd pulse.
 
 The crossings of the specification's ranges and the mismatch runs of settle and hold are recorded in doc/crossings.rst.
 
