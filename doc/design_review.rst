@@ -116,7 +116,7 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
      - At ss_cold a 0.40 ns pd pulse resets some flops and not others, so ready stays high while the output moves.
      - breaks the defined wake-up state
      - pd reaches the reset pin of one flop alone, and the second synchroniser flop is the one reset of every other flop (doc/failures/runt-pd-ss-cold.rst). The datasheet states the least pd width.
-     - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. The review run runt on the whole macro at ss_cold applies the same pulses with code 15 selected: the 0.1 ns pulse resets no flop, and every pulse from 0.2 to 1.0 ns resets every flop, so no pulse leaves a mixed state. vmid carries at most 14 uA on average 5 to 10 ns after a pulse (21 uA in the repeat of the run after taps t3 and t4 were bootstrapped, with the core extracted, which gave the same flop states and ready edges), the outputs being pulled from the code-15 levels, where a tap held against the clamp would draw about 1 mA. After the 0.2 ns pulse ready comes back at the 7th rising edge instead of the 8th, because that pulse pulls the first synchroniser flop's output low without flipping the flop, so the internal reset is released one edge early. That case stays open in signoff/pending.
+     - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. The review run runt on the whole macro at ss_cold applies the same pulses with code 15 selected: the 0.1 ns pulse resets no flop, and every pulse from 0.2 to 1.0 ns resets every flop, so no pulse leaves a mixed state. vmid carries at most 14 uA on average 5 to 10 ns after a pulse (21 uA in the repeat of the run after taps t3 and t4 were bootstrapped, with the core extracted, which gave the same flop states and ready edges), the outputs being pulled from the code-15 levels, where a tap held against the clamp would draw about 1 mA. After the 0.2 ns pulse ready comes back at the 7th rising edge instead of the 8th, because that pulse pulls the first synchroniser flop's output low without flipping the flop, so the internal reset is released one edge early. That pulse is five times shorter than the least pd width of the datasheet (one period), every flop is reset as this case requires, and ready at the 7th edge still leaves four periods for an output that is within 0.25 mV 4.0 ns after a full-scale step (row settle), so the case is closed by this analysis and stated in the datasheet.
 
 
 Layout of the core
