@@ -144,4 +144,4 @@ The bootstrap capacitors and the small mid-tap switches add mismatch of their ow
      - 0.895 (lowest)
      - 0.895 to 1.597
 
-Every sample meets both rows. The lowest boosted drive of the held code spreads far more than before the core was drawn: the first run of this record, on the schematic with estimated wire loads and with plain switches on taps t3 and t4, gave at most 0.00034 mV of drift, and the nominal drive at tt has moved from 1.337 V (CI run of cb3393c) to 1.600 V (CI run of fa12b10). The cause is not found yet, and the case stands open in signoff/pending (review-hold-drive-mismatch). The specification's own mismatch row, INL over 30 samples, runs in CI.
+Every sample meets both rows. The lowest boosted drive of the held code spreads far more than before the core was drawn: the first run of this record, on the schematic with estimated wire loads and with plain switches on taps t3 and t4, gave at most 0.00034 mV of drift, and the nominal drive at tt has moved from 1.337 V (CI run of cb3393c) to 1.600 V (CI run of fa12b10). The cause is the refresh pulse, which does not swing fully low (doc/failures/refresh-pulse-runt.rst), and the case stands open in signoff/pending (review-hold-drive-mismatch) until its fix is in the product and every bench has run with it. The specification's own mismatch row, INL over 30 samples, runs in CI.
