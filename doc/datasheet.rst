@@ -197,9 +197,7 @@ pd must be at least one clock period wide. It reaches the flops through one inte
 Electrical characteristics
 --------------------------
 
-Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The figures are the signoff run of signoff/hairlineladder.toml named in the table's first line.
-
-.. include:: characteristics.rst
+Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of a signoff run of signoff/hairlineladder.toml, and names that run in its first line. It has not yet been written from a run that holds the model and logic benches, so the figures of the README's results table (clean-clone CI run of fa12b10) stand until then. The model bench met its row in runs of that bench alone at tt, ss_cold and ff_hot (err_mv of 0.0060, 0.0097 and 0.0051 mV), and the logic testbenches gave no failed check and no unknown output on the RTL and on the synthesised netlist.
 
 The short benches meet their rows also at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Over 10 mismatch samples at tt settle and hold stay within their rows.
 
@@ -277,4 +275,9 @@ The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in it
 Limitations
 -----------
 
-The open items are listed in signoff/pending, which CI prints. At the time of the signoff run named above they were:
+The open items are listed in signoff/pending, which CI prints. They are:
+
+* The logic has not yet been through the stock OpenROAD flow, so the flow rows (route violations, setup and hold slack) are not measured, the transistor benches run the Yosys netlist with a clkbuf_8 clock root and estimated wire loads, and t_on_ns has not been compared with OpenSTA's arrival at sel.
+* The enb edge of hll_bbm into a 40 um pfet gate takes 109 ps at ss_cold against its 0.1 ns share of the clock-to-switch budget. The clock-to-switch delay as a whole is within 1.45 ns.
+* The held drive of a bootstrapped switch spreads widely under mismatch because the refresh pulse does not swing fully low (doc/failures/refresh-pulse-runt.rst). The held level stays within its row.
+* The drivers, hll_boot and the control logic are not drawn into the macro.
