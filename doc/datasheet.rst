@@ -197,7 +197,9 @@ pd must be at least one clock period wide. It reaches the flops through one inte
 Electrical characteristics
 --------------------------
 
-Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of a signoff run of signoff/hairlineladder.toml, and names that run in its first line. It has not yet been written from a run that holds the model and logic benches, so the figures of the README's results table (clean-clone CI run of fa12b10) stand until then. The model bench met its row in runs of that bench alone at tt, ss_cold and ff_hot (err_mv of 0.0060, 0.0097 and 0.0051 mV), and the logic testbenches gave no failed check and no unknown output on the RTL and on the synthesised netlist.
+Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of the clean-clone CI run of 8fd1e03, which names it in its first line. The logic rows come from Icarus and the flow rows were not measured in that run.
+
+.. include:: characteristics.rst
 
 The short benches meet their rows also at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Over 10 mismatch samples at tt settle and hold stay within their rows.
 

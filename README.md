@@ -37,7 +37,7 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | register leakage | pd.ireg_na | reported | 3.5 | 1.3 | 14.6 | reported |
 | 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.03 worst | - | - | met |
 | 6. active power | random.p_mw | at most 2.6 mW | 2.15 | - | - | met |
-| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0060 | 0.0097 | 0.0051 | met in runs of the model bench alone (signoff sim), not yet in a whole run |
+| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0034 | 0.0097 | 0.0051 | met, from the clean-clone CI run of 8fd1e03 (core extracted) |
 | main function | random.spread_mv | at most 0.5 mV | 0.0029 | - | - | met |
 | levels in order | levels.dnl_lsb | at most 0.1 LSB | 7.5e-6 | 3.2e-5 | 1.5e-5 | met |
 | clock to switch | settle.t_on_ns | at most 1.45 ns | 0.888 | 1.415 | 0.712 | met |
@@ -56,7 +56,7 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | time above 1.98 V | stress.t_over_ps | reported | 14 | 0 | 1736 | reported |
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0019 | 0.016 | 0.0017 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
-| logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met in a run of the logic bench alone, not yet in a whole run |
+| logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met, from the clean-clone CI run of 8fd1e03 (Icarus, RTL and synthesised netlist) |
 | flow | flow.* | | | | | not built |
 
 The rows from clock to switch down are the design's own budgets, judged beside the specification's rows. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
