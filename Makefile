@@ -1,8 +1,8 @@
-.PHONY: all logic stimulus layout logic-test test tt schematic review crossings mismatch plots model-record clean
+.PHONY: all logic flow stimulus layout logic-test test tt schematic review crossings mismatch plots model-record clean
 
 BENCHES = settle levels random wake pd hold noise ron bbm outcap stress model
 
-all: logic stimulus layout
+all: logic flow stimulus layout
 
 # layout: the drawn core, written by a KLayout script (PYTHON_EXE is a Python with the klayout module)
 PYTHON_EXE ?= python3
@@ -12,15 +12,29 @@ layout: build/gds/hll_core.gds
 build/gds/hll_core.gds: layout/hll_core.py blocks/hll_bank_p.sp blocks/hll_bank_n.sp blocks/hll_clamp.sp blocks/hll_string.sp
 	$(PYTHON_EXE) layout/hll_core.py $@
 
-# logic: synthesised control logic as a SPICE netlist of kit cells
-logic: build/logic/hll_ctrl.sp
+# logic: synthesised control logic, for the Icarus benches and the flow
+logic: build/logic/hll_ctrl.v
 
-build/logic/hll_ctrl.json: rtl/hll_ctrl.sv flow/synth.tcl
+build/logic/hll_ctrl.v: rtl/hll_ctrl.sv flow/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
 
-build/logic/hll_ctrl.sp: build/logic/hll_ctrl.json tools/netlist_spice.py
-	python3 tools/netlist_spice.py build/logic/hll_ctrl.json $@
+# flow: the logic placed and routed by the stock OpenROAD flow, written as a SPICE netlist of kit cells with
+# its extracted wiring for the transistor benches
+FLOW_RESULTS = build/flow/results/sky130hd/hll_ctrl/base
+LIBERTY_TT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+flow: build/logic/hll_ctrl.sp
+
+$(FLOW_RESULTS)/6_final.spef: build/logic/hll_ctrl.v flow/config.mk flow/constraint.sdc flow/clock_root.tcl flow/run.sh
+	rm -rf build/flow
+	flow/run.sh build/flow
+
+build/logic/hll_ctrl_routed.json: $(FLOW_RESULTS)/6_final.spef
+	TMPDIR=/tmp yosys -q -p 'read_liberty -lib $(LIBERTY_TT); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -check -top hll_ctrl; write_json $@'
+
+build/logic/hll_ctrl.sp: build/logic/hll_ctrl_routed.json $(FLOW_RESULTS)/6_final.spef tools/netlist_spice.py
+	python3 tools/netlist_spice.py build/logic/hll_ctrl_routed.json $(FLOW_RESULTS)/6_final.spef $@
 
 # bench stimulus and code lists
 stimulus: build/stimulus/settle.sp

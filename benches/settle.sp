@@ -4,7 +4,7 @@ hairlineladder settling after long code steps
 .include hll_fixture.sp
 .include ../build/stimulus/settle.sp
 
-.save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(xdut.xanalog.pen15) v(xdut.xanalog.pboost13) v(xdut.xanalog.t13) v(vbench) v(full_scale_from) v(boosted_from)
+.save v(clk) v(xdut.sel15) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(xdut.xanalog.pen15) v(xdut.xanalog.pboost13) v(xdut.xanalog.t13) v(vbench) v(full_scale_from) v(boosted_from)
 * a 100 ps step ceiling costs 0.006 mV of settling error against 10 ps, at a third of the run time
 * KLU solves this deck about 20 % faster than the default solver, with the same figures
 .options klu
@@ -29,6 +29,9 @@ let high = 0.9*v(vbench)[0]
 meas tran clk_edge when v(clk)=$&half rise=1 td=$&from
 meas tran gate_on when v(xdut.xanalog.pen15)=$&high rise=1 td=$&from
 let t_plain_ns = (gate_on - clk_edge)*1e9
+* clk pin to the select line, beside the flow's static timing of the same path
+meas tran sel_on when v(xdut.sel15)=$&half rise=1 td=$&from
+let t_sel_ns = (sel_on - clk_edge)*1e9
 let from = v(boosted_from)[0]
 meas tran clk_boosted when v(clk)=$&half rise=1 td=$&from
 let settled = clk_boosted + 3.9n
@@ -42,6 +45,7 @@ let t_on_ns = t_plain_ns
 if t_boosted_ns > t_plain_ns
   let t_on_ns = t_boosted_ns
 end
+echo "t_sel_ns = $&t_sel_ns"
 echo "t_plain_ns = $&t_plain_ns"
 echo "t_boosted_ns = $&t_boosted_ns"
 echo "t_on_ns = $&t_on_ns"

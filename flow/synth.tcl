@@ -21,7 +21,7 @@ synth -top hll_ctrl -flatten
 set excluded {}
 foreach pattern $dont_use { lappend excluded -dont_use $pattern }
 dfflibmap -liberty $lib {*}$excluded
-abc -liberty $lib -D 5000 -constr $out/abc.constr {*}$excluded
+abc -liberty $lib -D 400 -constr $out/abc.constr {*}$excluded
 opt_clean -purge
 
 # select flops
@@ -37,4 +37,3 @@ opt_clean -purge
 check -assert
 stat -liberty $lib
 write_verilog -noattr -noexpr $out/hll_ctrl.v
-write_json $out/hll_ctrl.json

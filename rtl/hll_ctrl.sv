@@ -14,6 +14,9 @@ module hll_ctrl (
   logic [8:3]  wake;
   logic        clamp_set;
   logic [15:0] sel_reg;
+  (* keep *) logic [3:0] code_low;
+  (* keep *) logic [3:0] code_high;
+  logic [15:0] sel_next;
 
   // reset bridge
   // pd reaches the reset pin of sync1 alone, and rst_n, the second synchroniser flop, is the one reset of
@@ -48,12 +51,22 @@ module hll_ctrl (
     else
       clamp_set <= ~rst_n;
 
-  // code register, decoded before the flops
+  // code decoded before the flops, in two halves
+  // each code pin then drives a few gates only, so its edge reaches the flops within the 1.0 ns setup
+  // window at the slow corner; the kept halves stop synthesis from merging them into one level of nor4
+  assign code_low  = 4'b1 << code[1:0];
+  assign code_high = 4'b1 << code[3:2];
+
+  always_comb
+    for (int k = 0; k < 16; k++)
+      sel_next[k] = code_high[k / 4] & code_low[k % 4];
+
+  // code register
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       sel_reg <= '0;
     else
-      sel_reg <= rst_n ? 16'b1 << code : '0;
+      sel_reg <= sel_next;
 
   // outputs
   // a select flop still high when the clamp flop sets keeps the clamp open until the line drops

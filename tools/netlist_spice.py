@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthesised hll_ctrl as a SPICE subcircuit of sky130_fd_sc_hd cells."""
+"""Write the routed hll_ctrl as a SPICE subcircuit of sky130_fd_sc_hd cells, with its wiring capacitance."""
 
 import argparse
 import json
@@ -9,15 +9,9 @@ import sys
 
 TOP = "hll_ctrl"
 CLOCK = "clk"
-CLOCK_ROOT = "sky130_fd_sc_hd__clkbuf_8"
 PORT_BUFFER = "sky130_fd_sc_hd__buf_2"
 SUPPLY = {"VGND": "vss", "VNB": "vss", "VPWR": "vddd", "VPB": "vddd"}
 PORT_ORDER = ["clk", "pd", "code3", "code2", "code1", "code0"] + [f"sel{k}" for k in range(16)] + ["str_en", "clamp", "ready", "vddd", "vss"]
-
-# wire estimates until a routed netlist exists
-WIRE_OUTPUT_F = 10e-15
-WIRE_CLOCK_F = 15e-15
-WIRE_NET_F = 2e-15
 
 
 def kit_pins(path):
@@ -31,11 +25,34 @@ def kit_pins(path):
     return pins
 
 
+def spef_capacitance(text):
+    """Total capacitance of each net in farads, by its Verilog name"""
+    units = re.search(r"^\*C_UNIT\s+(\S+)\s+(FF|PF|NF)\s*$", text, re.M)
+    if not units:
+        raise SystemExit("SPEF: no *C_UNIT line")
+    scale = float(units.group(1)) * {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}[units.group(2)]
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*D_NET", 1)[0], re.M))
+    nets = re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if not nets:
+        raise SystemExit("SPEF: no *D_NET lines")
+    capacitance = {}
+    for name, value in nets:
+        name = names.get(name, name).replace("\\", "")
+        capacitance[name] = float(value) * scale
+    return capacitance
+
+
 def port_net(name, index, width):
     return name if width == 1 else f"{name}{index}"
 
 
-def convert(netlist, pins):
+def verilog_name(name, entry, index):
+    if len(entry["bits"]) == 1 and "offset" not in entry:
+        return name
+    return f"{name}[{index + entry.get('offset', 0)}]"
+
+
+def convert(netlist, pins, wiring):
     module = netlist["modules"][TOP]
     names = {}
     drivers = {}
@@ -53,10 +70,14 @@ def convert(netlist, pins):
     if missing:
         raise SystemExit(f"ports missing from the netlist: {sorted(missing)}")
 
-    # internal nets, by their RTL name where Yosys kept one
+    # internal nets, by their netlist name
+    verilog = {}
     for name, entry in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
         for index, bit in enumerate(entry["bits"]):
-            if isinstance(bit, int) and bit not in names:
+            if not isinstance(bit, int):
+                continue
+            verilog.setdefault(verilog_name(name, entry, index), bit)
+            if bit not in names:
                 clean = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
                 names[bit] = f"n_{clean}{index if len(entry['bits']) > 1 else ''}" if not entry.get("hide_name") else f"n{bit}"
 
@@ -66,20 +87,28 @@ def convert(netlist, pins):
         return names[bit]
 
     # cells
+    # tap, fill and decap cells have supply pins alone and no part in the function
     clock_bit = module["ports"][CLOCK]["bits"][0]
     flops = 0
-    sinks = {}
+    physical = 0
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in pins:
             raise SystemExit(f"{kind} is not a cell of the kit")
+        if all(pin in SUPPLY for pin in pins[kind]):
+            physical += 1
+            continue
         connections = {}
         for pin in pins[kind]:
             if pin in SUPPLY:
                 connections[pin] = SUPPLY[pin]
                 continue
             if pin not in cell["connections"]:
-                raise SystemExit(f"{name}: pin {pin} of {kind} is unconnected")
+                # the clock tree's dummy loads leave their outputs open
+                if netlist["modules"].get(kind, {}).get("ports", {}).get(pin, {}).get("direction") != "output":
+                    raise SystemExit(f"{name}: pin {pin} of {kind} is unconnected")
+                connections[pin] = f"n_open_{index}"
+                continue
             bits = cell["connections"][pin]
             if len(bits) != 1:
                 raise SystemExit(f"{name}: pin {pin} has {len(bits)} bits")
@@ -88,18 +117,14 @@ def convert(netlist, pins):
                 if bit in drivers:
                     raise SystemExit(f"net {net(bit)} has two drivers")
                 drivers[bit] = name
-            else:
-                sinks[bit] = sinks.get(bit, 0) + 1
-            if bit == clock_bit:
-                if pin != "CLK":
-                    raise SystemExit(f"{name}: clk reaches pin {pin}, not a flop clock")
-                flops += 1
-                connections[pin] = "clk_root"
-            else:
-                connections[pin] = net(bit)
+            connections[pin] = net(bit)
+        if "CLK" in pins[kind]:
+            flops += 1
         lines.append(f"x{index} " + " ".join(connections[pin] for pin in pins[kind]) + f" {kind}")
+    if not any(clock_bit in cell["connections"].get(pin, []) for cell in module["cells"].values() for pin in cell["connections"]):
+        raise SystemExit("clk reaches no cell")
     if flops == 0:
-        raise SystemExit("no flop is clocked by clk")
+        raise SystemExit("no flop in the netlist")
 
     # every output port leaves a cell of its own
     buffers = []
@@ -114,23 +139,19 @@ def convert(netlist, pins):
         ends = {"A": source, "X": target}
         lines.append(f"xportbuf{number} " + " ".join(ends.get(pin, SUPPLY.get(pin)) for pin in pins[PORT_BUFFER]) + f" {PORT_BUFFER}")
 
-    # clock root
-    root = {"A": CLOCK, "X": "clk_root"}
-    lines.append("xclkroot " + " ".join(root.get(pin, SUPPLY.get(pin)) for pin in pins[CLOCK_ROOT]) + f" {CLOCK_ROOT}")
+    # extracted wiring, each net's total to vss
+    for number, (name, value) in enumerate(sorted(wiring.items())):
+        if name not in verilog:
+            raise SystemExit(f"SPEF net {name} is not in the netlist")
+        lines.append(f"cwire{number} {net(verilog[name])} vss {value * 1e15:.4g}f")
 
-    # wire estimates
-    outputs = {port_net(name, index, len(port["bits"])) for name, port in module["ports"].items() if port["direction"] == "output" for index in range(len(port["bits"]))}
-    internal = sorted({names[bit] for bit in drivers if names[bit] not in outputs})
-    loads = [("clk_root", WIRE_CLOCK_F)] + [(name, WIRE_OUTPUT_F) for name in sorted(outputs)] + [(name, WIRE_NET_F) for name in internal]
-    for number, (node, value) in enumerate(loads):
-        lines.append(f"cwire{number} {node} vss {value * 1e15:g}f")
-
-    return lines, flops, len(buffers)
+    return lines, flops, len(buffers), physical
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("netlist", help="Yosys JSON netlist of hll_ctrl")
+    parser.add_argument("netlist", help="Yosys JSON of the routed hll_ctrl")
+    parser.add_argument("spef", help="wiring extracted from the routed layout")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
     args = parser.parse_args()
@@ -140,15 +161,19 @@ def main():
         sys.exit(f"no .subckt lines in {args.kit}")
     with open(args.netlist) as handle:
         netlist = json.load(handle)
-    lines, flops, buffers = convert(netlist, pins)
+    with open(args.spef) as handle:
+        wiring = spef_capacitance(handle.read())
+    lines, flops, buffers, physical = convert(netlist, pins, wiring)
 
     with open(args.output, "w") as handle:
-        handle.write(f"* generated by tools/netlist_spice.py from the Yosys netlist {os.path.basename(args.netlist)}, do not edit\n")
-        handle.write("* wire capacitors are estimates until the routed netlist replaces this file\n\n")
+        handle.write(f"* generated by tools/netlist_spice.py from {os.path.basename(args.netlist)} and "
+                     f"{os.path.basename(args.spef)}, do not edit\n")
+        handle.write("* each net's extracted capacitance, coupling included, is lumped to vss\n\n")
         handle.write(f".subckt {TOP} " + " ".join(PORT_ORDER) + "\n")
         handle.write("\n".join(lines) + "\n")
         handle.write(f".ends {TOP}\n")
-    print(f"{args.output}: {len(lines)} lines, {flops} flops on the clock root, {buffers} port buffers")
+    print(f"{args.output}: {len(lines)} lines, {flops} flops, {buffers} port buffers, {len(wiring)} wired nets, "
+          f"{physical} physical cells left out")
 
 
 if __name__ == "__main__":
