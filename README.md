@@ -153,7 +153,7 @@ Run the tests (the sampling-instant measurement, the device-voltage measurement,
 
     make test
 
-`.ci/run` installs what it uses, builds everything (`make all`: the logic, the bench stimulus and the core's GDS), runs `make test` and, beside it, `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI have their own targets, each recorded in the documents:
+`.ci/run` installs what it uses, builds everything (`make all`: the logic, its routed layout from the stock OpenROAD flow, the bench stimulus and the core's GDS), runs `make test` and, beside it, `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI have their own targets, each recorded in the documents:
 
 | Target | Runs |
 |---|---|
@@ -214,7 +214,20 @@ Leakage would drain a held boost, so every bootstrapped switch is reopened and r
 
 ### Control logic
 
-The control logic is synthesised by Yosys to sky130_fd_sc_hd (flow/synth.tcl) and written as a SPICE netlist of kit cells by tools/netlist_spice.py, with a clkbuf_8 as the root of the clock, so every transistor bench runs the real gates. The 16 select flops are dfrtp_4. pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, whose output is the one internal reset of every other flop, so a pd pulse resets all of them or none (doc/failures/runt-pd-ss-cold.rst). The string turns on at the 2nd rising edge after release, the clamps open and the first code reaches the banks at the 3rd, and ready rises at the 8th. The clamp driver's input is the clamp flop AND no sel high, so a short pd pulse can never close a clamp on a selected tap.
+The control logic is synthesised by Yosys to sky130_fd_sc_hd (flow/synth.tcl), placed and routed by the stock OpenROAD flow on sky130hd (`make flow`, which runs flow/run.sh with flow/config.mk and flow/constraint.sdc), and written as a SPICE subcircuit of kit cells by tools/netlist_spice.py, with each net's extracted capacitance lumped to vss. Every transistor bench runs that routed netlist. The flow's clock tree synthesis would put two levels of clkbuf_16 between the clk pin and the 25 flops, so flow/clock_root.tcl places one clkbuf_16 on clk before it and the tree builder leaves that net alone (doc/failures/flow-clock-tree.rst). Ports are not buffered, so each select line runs from its dfrtp_4 straight to its two drivers. The code is decoded in two halves, a one-hot word of code[1:0] and one of code[3:2], ANDed before the 16 select flops, so that each code pin drives a few gates only and meets its setup window at the slow corner (doc/failures/code-setup-slow-corner.rst).
+
+pd reaches the reset pin of one flop only, the first of the two that synchronise its release. That flop's output resets the second, whose output is the one internal reset of every other flop, so a pd pulse resets all of them or none (doc/failures/runt-pd-ss-cold.rst). The string turns on at the 2nd rising edge after release, the clamps open and the first code reaches the banks at the 3rd, and ready rises at the 8th. The clamp driver's input is the clamp flop AND no sel high, so a short pd pulse can never close a clamp on a selected tap.
+
+The flow times the logic at a slow corner (the kit's ss_n40C_1v60 Liberty) and a fast one (ff_100C_1v95) with a 5 % derate on every delay, and flow/timing.tcl repeats that on the routed layout with its extracted wiring. The constraints are these:
+
+| Path | Constraint |
+|---|---|
+| clk | 5.0 ns period, driven by a buf_2 |
+| code[3:0] | changes 1.0 ns after a rising edge at the earliest and settles 1.0 ns before the next |
+| pd | asserts asynchronously, so only its release is timed, 2.0 to 4.0 ns after a rising edge, by the recovery and removal checks of the first synchroniser flop |
+| sel rising | at most 1.46 ns after the clk pin, which leaves 8.9 time constants of 0.24 ns after the driver's 0.40 ns before the 4.0 ns read instant |
+| sel falling, str_en, clamp, ready | within the period |
+| every output | 15 fF of load, two driver inputs and their wiring |
 
 ### Layout
 
@@ -232,7 +245,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 
 | Bench | Runs | Prints |
 |---|---|---|
-| settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each; the step back to code 0 or 15 between them is held one period and not measured, since the full-scale step into the same end is measured | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns (the slower of a plain and a bootstrapped switch, to 90 % of its final drive), drive_top_v |
+| settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each; the step back to code 0 or 15 between them is held one period and not measured, since the full-scale step into the same end is measured | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns (the slower of a plain and a bootstrapped switch, to 90 % of its final drive), t_sel_ns (clk pin to sel15 at half the supply), drive_top_v |
 | levels | codes 0 to 15 up, one period each, each read at its first sampling instant, one LSB after the code below, as the ADC reads it (code 0 is selected from the wake-up) | inl_mv, dnl_lsb |
 | random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv |
 | wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release | err_mv, t_ready_ns |
@@ -245,6 +258,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, t_over_ps |
 | model | command (tools/model_bench.py): block runs for the model's parameters at the corner, the whole macro over both full-scale steps, every code one period after the code below it and code 9 held three periods, and the model in Icarus over the same codes | err_mv, delay_ns, clock_to_select_ns, select_to_move_ns, tau_rise_ns, tau_fall_ns, noise_uv, worst_code |
 | logic | command (tests/logic/run.sh), no corners: the Icarus testbenches of hll_ctrl alone and around the model, on the RTL and on the synthesised netlist with the kit's cell models | failures, unknown_outputs |
+| flow | command (flow/figures.sh), no corners: the routed layout of `make flow`, its detailed router's last violation count and flow/timing.tcl at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, sel_arrival_ns (latest rising select line at the slow corner) |
 
 The other long benches run their transient with a 100 ps step ceiling, and all of them with the KLU solver, which gave the same figures as the default solver on levels at tt and settle at ss_cold and took about 20 % less time.
 
