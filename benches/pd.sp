@@ -7,6 +7,9 @@ hairlineladder power-down current
 .save v(outp) v(outn) v(vmid) v(window_from) v(window_to) i(vvdda) i(vvddd) i(vvrefh) i(vvrefl) i(vvmid)
 * KLU solves this deck about 20 % faster than the default solver, with the same figures
 .options klu
+* the trapezoidal rule rings on the supply nodes once the macro is still, about 100 uA from step to step
+* in vddd at ss_cold, and the window's average keeps a few tenths of a nA of it; gear damps the ringing
+.options method=gear
 * after the last edge the macro sits still for 200 ns, so the step ceiling is 1 ns
 .tran 20p {tstop} 0 1n
 

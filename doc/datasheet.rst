@@ -180,6 +180,8 @@ Timing
 
 The register loads the code on each rising edge, and the switch of the new code closes 0.6 to 1.4 ns later, depending on the corner (clock-to-switch delay, row switch_on). The output is within 0.25 mV of its final level 4.0 ns after the edge (row settle). The next stage may sample from that instant until the next rising edge.
 
+The control logic is timed by the stock OpenROAD flow with the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty and a 5 % derate on every delay (rows flow_setup and flow_hold). The code window above and the pd release window are its input constraints, and each select line must rise within 1.46 ns of the clk pin, which leaves 8.9 time constants of 0.24 ns before the sampling instant. The transistors are faster than that Liberty: at ss_cold the clk pin reaches a select line in 0.69 ns where the slow Liberty gives 1.40 ns.
+
 Operation
 ---------
 
@@ -272,14 +274,15 @@ Layout
 
 .. image:: plots/layout.png
 
-The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in its bounding box (row area). The string's 16 units and two dummies stand in one row; the P bank is the row above it and the N bank the same row turned 180 degrees below it, so outp and outn see the same wiring at the same code. The drivers, hll_boot and the control logic are not drawn into the macro yet. The control logic is placed and routed on its own by the OpenROAD flow (flow/).
+The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in its bounding box (row area). The string's 16 units and two dummies stand in one row; the P bank is the row above it and the N bank the same row turned 180 degrees below it, so outp and outn see the same wiring at the same code. The drivers, hll_boot and the control logic are not drawn into the macro yet. The control logic is placed and routed on its own by the stock OpenROAD flow (flow/) in a block of 55.4 x 55.4 um (3,066 um2).
 
 Limitations
 -----------
 
-The open items are listed in signoff/pending, which CI prints. They are:
+The open items of the sign-off are listed in signoff/pending, which CI prints. The known limitations are these, the last three found by the third round of the design review of the architecture (Design review of the architecture, Third round: the built circuit), whose figures come from the reviewer's nominal simulations:
 
-* The logic has not yet been through the stock OpenROAD flow, so the flow rows (route violations, setup and hold slack) are not measured, the transistor benches run the Yosys netlist with a clkbuf_8 clock root and estimated wire loads, and t_on_ns has not been compared with OpenSTA's arrival at sel.
-* The enb edge of hll_bbm into a 40 um pfet gate takes 109 ps at ss_cold against its 0.1 ns share of the clock-to-switch budget. The clock-to-switch delay as a whole is within 1.45 ns.
 * The held drive of a bootstrapped switch spreads widely under mismatch because the refresh pulse does not swing fully low (doc/failures/refresh-pulse-runt.rst). The held level stays within its row.
 * The drivers, hll_boot and the control logic are not drawn into the macro.
+* The refresh pulse keep comes from one nand2_4 into the 22 driver inputs. At ff_hot and at ff, 1.62 V, 85 C it does not swing low enough to reopen a held bootstrapped switch, so the boost of a code held for many periods decays by leakage, about 3.7 mV/us at ff_hot. The hold row reads the level over 20 periods only, which that decay does not move.
+* At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips about 0.19 V below vss for some tens of picoseconds, which puts up to 2.22 V across the release pfet at ff_hot (stress.vpeak_v, reported).
+* The model's time constants are fitted from the full-scale steps alone, where the slowest steps land on taps 2 and 14, and its noise is the 1 kHz to 10 GHz figure of row noise, below the sampled kT/C noise. Its comparison with the transistors is read at 4.0 ns only.

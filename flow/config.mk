@@ -15,6 +15,11 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# no delay cells for hold repair, as in synthesis
+# with two dlygate4sd3_1 of the first routed netlist the register leaked 37 nA in power-down at ss_cold,
+# against 1.1 nA with buf_1 in their place
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* sky130_fd_sc_hd__clkdlybuf*
+
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 

@@ -5,9 +5,10 @@ define_corners slow fast
 read_liberty -corner slow $liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib
 read_liberty -corner fast $liberty/sky130_fd_sc_hd__ff_100C_1v95.lib
 read_db $results/6_final.odb
-read_sdc $results/6_final.sdc
+read_sdc flow/constraint.sdc
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
+# the clock tree is built, so its delay counts
 set_propagated_clock [all_clocks]
 
 # the worst path of each kind at each corner, for the log

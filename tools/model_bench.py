@@ -306,6 +306,14 @@ def write_params(path, levels, fitted):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def replay_command(compiled, params, codes_path, out, *options):
+    """vvp command of the model's replay driver with the benches' clock, release and read timing"""
+    release = stimulus.edge(1) + stimulus.RELEASE_DELAY
+    return ["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes_path}", f"+out={out}", *options,
+            f"+period_ns={stimulus.PERIOD}", f"+first_edge_ns={stimulus.FIRST_EDGE}", f"+release_ns={release}",
+            f"+read_ns={sampling.READ_DELAY * 1e9}"]
+
+
 def model_run(runner, params, codes_path, count):
     """The model in Icarus over a code list, noise off; returns outp - outn at each read instant."""
     folder = runner.folder
@@ -314,11 +322,7 @@ def model_run(runner, params, codes_path, count):
     if build.returncode != 0:
         raise BenchError(f"iverilog: {build.stdout}{build.stderr}")
     out = folder / "model_readings.txt"
-    release = stimulus.edge(1) + stimulus.RELEASE_DELAY
-    run = subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes_path}", f"+out={out}",
-                          "+hll_noise=0", f"+period_ns={stimulus.PERIOD}", f"+first_edge_ns={stimulus.FIRST_EDGE}",
-                          f"+release_ns={release}", f"+read_ns={sampling.READ_DELAY * 1e9}"],
-                         capture_output=True, text=True)
+    run = subprocess.run(replay_command(compiled, params, codes_path, out, "+hll_noise=0"), capture_output=True, text=True)
     (folder / "model_run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout or "fatal" in run.stderr.lower():
         raise BenchError(f"vvp: model run failed, see {folder / 'model_run.log'}")

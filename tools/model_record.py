@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).parent))
-import sampling  # noqa: E402
+import model_bench  # noqa: E402
 import stimulus  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -34,10 +34,7 @@ def read_params(path):
 
 
 def replay(compiled, params, codes_path, out):
-    release = stimulus.edge(1) + stimulus.RELEASE_DELAY
-    run = subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes_path}", f"+out={out}",
-                          f"+hll_seed={SEED}", f"+period_ns={stimulus.PERIOD}", f"+first_edge_ns={stimulus.FIRST_EDGE}",
-                          f"+release_ns={release}", f"+read_ns={sampling.READ_DELAY * 1e9}"],
+    run = subprocess.run(model_bench.replay_command(compiled, params, codes_path, out, f"+hll_seed={SEED}"),
                          capture_output=True, text=True)
     if run.returncode != 0:
         sys.exit(f"vvp failed: {run.stdout}{run.stderr}")
