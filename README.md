@@ -237,7 +237,7 @@ hll_core (the string, both switch banks and the clamps) is drawn by layout/hll_c
 
 ### Netlists
 
-hll_string, both banks, hll_clamp, hll_bbm, hll_boot and hll_load are SPICE subcircuits written by hand, with diffusion areas and perimeters from tools/mos_geometry.py. hll_core, hll_analog, hairlineladder and the noise and stress benches are regular netlists typed out by tools/netlists.py, which a test compares with the committed files. The plots in doc/plots/ come from tools/plots.py.
+hll_string, both banks, hll_clamp, hll_bbm, hll_boot and hll_load are SPICE subcircuits written by hand, with diffusion areas and perimeters from tools/mos_geometry.py. hll_core, hll_analog, hairlineladder and the noise and stress benches are regular netlists typed out by tools/netlists.py, which a test compares with the committed files. hll_ctrl's SPICE subcircuit is generated into build/logic by tools/netlist_spice.py from the flow's routed netlist and its extracted wiring, and is not committed. The plots in doc/plots/ come from tools/plots.py.
 
 ## Verification
 
