@@ -114,6 +114,7 @@ review: all $(REVIEW_DECKS)
 	$(REVIEW) runt --corner ss_cold
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot
+	$(REVIEW) pd_boosted --corner ff_hot
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
 CROSSINGS = signoff sim tests/cases/crossings/crossings.toml

@@ -200,6 +200,9 @@ def main():
     # pd with its window half a period later, to show that the window does not cut a period
     write(outdir, "pd_shift", waves, quiet + 112.5, window=(quiet + PERIOD / 2, quiet + 100 + PERIOD / 2))
 
+    # pd entered from code 9, bootstrapped in both banks, for the clamp's dead time at power-down entry
+    write(outdir, "pd_boosted", bench_sources(last + 1, pd_changes, {first: 9}, range(last)), edge(last) + 20)
+
     # runt: pd pulses of 0.1 to 1.0 ns while code 15 is selected, each launched on a falling edge and
     # followed by time for a full wake-up
     spacing = 12

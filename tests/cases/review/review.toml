@@ -21,3 +21,7 @@ post = "python3 tools/sampling.py noise"
 [[bench]]
 name = "pd_clamp_dead"
 deck = "build/review/pd_clamp_dead.sp"
+
+[[bench]]
+name = "pd_boosted"
+deck = "tests/cases/review/pd_boosted.sp"
