@@ -112,6 +112,7 @@ def test_known_vds_at_steady_instant(tmp_path):
     assert figures["vmax_steady_v"] == pytest.approx(1.5, abs=1e-12)
     assert figures["vpeak_v"] == pytest.approx(1.5, abs=1e-12)
     assert figures["junction_fwd_v"] == 0
+    assert figures["junction_peak_v"] == 0
     assert figures["t_over_ps"] == 0
 
 
@@ -146,7 +147,7 @@ def test_peak_between_steady_instants(tmp_path):
     figures, _ = judge(tmp_path, bench, judged)
     assert figures["vmax_steady_v"] == pytest.approx(1.0, abs=1e-12)
     assert figures["vpeak_v"] == pytest.approx(2.3, abs=1e-12)
-    assert figures["t_over_ps"] == pytest.approx(400 + 2 * 100 * 0.32 / 1.3, abs=1e-6)
+    assert figures["t_over_ps"] == pytest.approx(400 + 2 * 100 * 0.31 / 1.3, abs=1e-6)
 
 
 @pytest.mark.parametrize("gate", [3.3, -1.3])
@@ -156,7 +157,7 @@ def test_time_over_either_polarity(tmp_path, gate):
     bench.set("xa.g", pulse(bench.time, (INSTANTS[1] + INSTANTS[2]) / 2, 1.0, gate, 0.2e-9))
     figures, notes = judge(tmp_path, bench, judged)
     assert figures["vpeak_v"] == pytest.approx(2.3, abs=1e-12)
-    assert figures["t_over_ps"] == pytest.approx(200 + 2 * 100 * 0.32 / 2.3, abs=1e-6)
+    assert figures["t_over_ps"] == pytest.approx(200 + 2 * 100 * 0.31 / 2.3, abs=1e-6)
     assert any(note.startswith("t_over_ps from xa vgs") for note in notes)
 
 
@@ -166,6 +167,36 @@ def test_peak_before_release_is_left_out(tmp_path):
     figures, _ = judge(tmp_path, bench, judged)
     assert figures["vpeak_v"] == pytest.approx(1.0, abs=1e-12)
     assert figures["t_over_ps"] == 0
+
+
+@pytest.mark.parametrize("level", [1.981, 1.989])
+def test_time_over_ignores_the_first_10_mv(tmp_path, level):
+    bench = Bench()
+    judged = [vds_nfet(bench, "xa", shape(bench.time, [(RELEASE, 1.0), (RELEASE + 1e-9, level)]))]
+    figures, _ = judge(tmp_path, bench, judged)
+    assert figures["vpeak_v"] == pytest.approx(level, abs=1e-12)
+    assert figures["t_over_ps"] == 0
+
+
+# time over, per turn-on: windows from one updating edge to the next (25.05 to 30.05 ns here)
+
+@pytest.mark.parametrize("second, expected", [(28e-9, 2 * 300.0), (31e-9, 300.0)])
+def test_time_over_adds_up_within_one_turn_on(tmp_path, second, expected):
+    bench = Bench()
+    ramp_part = 2 * 100 * 0.11 / 1.1
+    vds = pulse(bench.time, 26e-9, 1.0, 2.1, 0.3e-9 - ramp_part * 1e-12) + pulse(bench.time, second, 0.0, 1.1,
+                                                                                  0.3e-9 - ramp_part * 1e-12)
+    figures, notes = judge(tmp_path, bench, [vds_nfet(bench, "xa", vds)])
+    assert figures["t_over_ps"] == pytest.approx(expected, abs=1e-6)
+    assert any(note.startswith("t_over_ps from xa vds") and "from 25.050 ns" in note for note in notes)
+
+
+def test_time_over_takes_one_device_at_a_time(tmp_path):
+    bench = Bench()
+    judged = [vds_nfet(bench, name, pulse(bench.time, start, 1.0, 2.1, 0.3e-9))
+              for name, start in (("xa", 26e-9), ("xb", 28e-9))]
+    figures, _ = judge(tmp_path, bench, judged)
+    assert figures["t_over_ps"] == pytest.approx(300 + 2 * 100 * 0.11 / 1.1, abs=1e-6)
 
 
 # gate to bulk
@@ -222,8 +253,37 @@ def test_junction_forward_between_instants_is_left_out(tmp_path):
     bench.set("xa.g", VDD)
     bench.set("xa.s", 1.0)
     bench.set("xa.d", pulse(bench.time, (INSTANTS[1] + INSTANTS[2]) / 2, 1.0, 2.4, 0.1e-9))
-    figures, _ = judge(tmp_path, bench, judged)
+    figures, notes = judge(tmp_path, bench, judged)
     assert figures["junction_fwd_v"] == 0
+    assert figures["junction_peak_v"] == pytest.approx(0.6, abs=1e-12)
+    assert any(note.startswith("junction_peak_v from xa db, 0.6000 V") for note in notes)
+
+
+@pytest.mark.parametrize("kind, low, expected", [
+    ("n", -0.15, 0.15),    # source below the substrate
+    ("n", 0.15, 0.0),
+    ("p", -0.15, 0.0),     # below the n-well is reverse for a pfet
+    ("p", 1.15, 0.15),
+])
+def test_junction_peak_sign(tmp_path, kind, low, expected):
+    bench = Bench()
+    bench.set("well", 1.0)
+    bench.set("xa.d", 1.0)
+    bench.set("xa.g", 0.5)
+    bench.set("xa.s", pulse(bench.time, (INSTANTS[1] + INSTANTS[2]) / 2, 0.5, low, 0.1e-9))
+    body = "0" if kind == "n" else "well"
+    figures, _ = judge(tmp_path, bench, [device("xa", kind, "xa.d", "xa.g", "xa.s", body)])
+    assert figures["junction_peak_v"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_junction_peak_before_release_is_left_out(tmp_path):
+    bench = Bench()
+    bench.set("xa.s", pulse(bench.time, 6e-9, 0.5, -0.3, 0.4e-9))
+    bench.set("xa.d", 1.0)
+    bench.set("xa.g", 0.5)
+    figures, notes = judge(tmp_path, bench, [device("xa", "n", "xa.d", "xa.g", "xa.s", "0")])
+    assert figures["junction_peak_v"] == 0
+    assert any(note.startswith("junction_peak_v: every source and drain junction reverse-biased") for note in notes)
 
 
 # the worst of several
@@ -242,6 +302,21 @@ def test_worst_device_in_either_order(tmp_path, order, figure, sources, worst):
 
 
 @pytest.mark.parametrize("order", [("xa", "xb"), ("xb", "xa")])
+def test_junction_peak_in_either_order(tmp_path, order):
+    bench = Bench()
+    middle = (INSTANTS[1] + INSTANTS[2]) / 2
+    lows = {"xa": -0.08, "xb": -0.21}
+    for name in order:
+        bench.set(f"{name}.d", 1.0)
+        bench.set(f"{name}.g", 0.5)
+        bench.set(f"{name}.s", pulse(bench.time, middle, 0.5, lows[name], 0.1e-9))
+    judged = [device(name, "n", f"{name}.d", f"{name}.g", f"{name}.s", "0") for name in order]
+    figures, notes = judge(tmp_path, bench, judged)
+    assert figures["junction_peak_v"] == pytest.approx(0.21, abs=1e-12)
+    assert any(note.startswith("junction_peak_v from xb sb") for note in notes)
+
+
+@pytest.mark.parametrize("order", [("xa", "xb"), ("xb", "xa")])
 def test_longest_time_over_in_either_order(tmp_path, order):
     bench = Bench()
     middle = (INSTANTS[1] + INSTANTS[2]) / 2
@@ -249,7 +324,7 @@ def test_longest_time_over_in_either_order(tmp_path, order):
     judged = [vds_nfet(bench, name, pulses[name]) for name in order]
     figures, notes = judge(tmp_path, bench, judged)
     assert figures["vpeak_v"] == pytest.approx(2.3, abs=1e-12)
-    assert figures["t_over_ps"] == pytest.approx(600 + 2 * 100 * 0.12 / 1.1, abs=1e-6)
+    assert figures["t_over_ps"] == pytest.approx(600 + 2 * 100 * 0.11 / 1.1, abs=1e-6)
     assert any(note.startswith("vpeak_v from xa vds") for note in notes)
     assert any(note.startswith("t_over_ps from xb vds") for note in notes)
 
@@ -322,7 +397,7 @@ def test_command_prints_every_figure(tmp_path):
     result = run(tmp_path, tiny_bench())
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"vmax_steady_v", "junction_fwd_v", "vpeak_v", "t_over_ps"}
+    assert set(figures) == {"vmax_steady_v", "junction_fwd_v", "vpeak_v", "junction_peak_v", "t_over_ps"}
     # xcharge, gate at 0 against vdda
     assert float(figures["vmax_steady_v"]) == pytest.approx(VDD)
     assert figures["junction_fwd_v"] == "0"

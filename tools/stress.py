@@ -28,6 +28,10 @@ TERMINALS = ("d", "g", "s", "b")
 GROUND = "0"
 LIMIT = 1.98
 
+# time over the limit is counted from 10 mV above it, so millivolts of supply ringing on an idle
+# driver do not read as overstress
+OVER_LEVEL = LIMIT + 0.01
+
 # a channel counts as off while both Vgs and Vgd stay below a fixed 0.3 V in the sense of its type,
 # whatever the threshold of the device at the corner
 OFF_LEVEL = 0.3
@@ -146,23 +150,20 @@ def column(net):
 
 # measurement
 
-def longest_above(time, values, level):
-    """Longest stretch of a piecewise-linear trace above level, and where it begins."""
-    above = values > level
-    if not above.any():
-        return 0.0, None
-    padded = np.concatenate([[False], above, [False]])
-    first = np.nonzero(~padded[:-1] & padded[1:])[0]
-    last = np.nonzero(padded[:-1] & ~padded[1:])[0] - 1
-    before = np.maximum(first - 1, 0)
-    after = np.minimum(last + 1, len(time) - 1)
+def time_above(time, values, level):
+    """Time that a piecewise-linear trace has spent above level, at every sample."""
+    first, second = values[:-1], values[1:]
+    step = np.diff(time)
     with np.errstate(divide="ignore", invalid="ignore"):
-        begin = np.where(first > 0, time[before] + (level - values[before]) / (values[first] - values[before])
-                         * (time[first] - time[before]), time[first])
-        end = np.where(last < len(time) - 1, time[last] + (values[last] - level) / (values[last] - values[after])
-                       * (time[after] - time[last]), time[last])
-    index = int(np.argmax(end - begin))
-    return float(end[index] - begin[index]), float(begin[index])
+        crossing = np.where(first > level, (first - level) / (first - second), (second - level) / (second - first))
+    fraction = np.where((first > level) & (second > level), 1.0,
+                        np.where((first > level) | (second > level), crossing, 0.0))
+    return np.concatenate([[0.0], np.cumsum(fraction * step)])
+
+
+def per_window(time, cumulative, bounds):
+    """Time above counted in each window between consecutive bounds."""
+    return np.diff(np.interp(bounds, time, cumulative))
 
 
 def stress_figures(wave, judged, start, codes):
@@ -180,6 +181,10 @@ def stress_figures(wave, judged, start, codes):
     after = wave.time >= releases[0]
     time = wave.time[after]
 
+    # one window for each turn-on, from each updating edge to the next
+    bounds = np.concatenate([[time[0]], updating_edges(wave), [time[-1]]])
+    bounds = np.unique(np.clip(bounds, time[0], time[-1]))
+
     # every net once, at the steady instants and over the transient after release
     steady, trace = {GROUND: np.zeros(len(instants))}, {GROUND: np.zeros(len(time))}
     for net in nets(judged):
@@ -190,7 +195,8 @@ def stress_figures(wave, judged, start, codes):
         drain, gate, source = (values[device.nets[terminal]] for terminal in "dgs")
         return {"vgs": gate - source, "vgd": gate - drain, "vds": drain - source}
 
-    worst = {"steady": (-1.0,), "junction": (-np.inf,), "peak": (-1.0,), "over": (-1.0,)}
+    worst = {"steady": (-1.0,), "junction": (-np.inf,), "peak": (-1.0,), "over": (-1.0,),
+             "junction_peak": (-np.inf,)}
     for device in judged:
         sign = 1.0 if device.kind == "n" else -1.0
         body = steady[device.nets["b"]]
@@ -212,20 +218,29 @@ def stress_figures(wave, judged, start, codes):
                 worst["junction"] = (forward[index], device.path, f"{terminal}b", index)
 
         # whole transient after release
+        over = {}
         for pair, value in pairs(trace, device).items():
             index = int(np.argmax(np.abs(value)))
             if abs(value[index]) > worst["peak"][0]:
                 worst["peak"] = (abs(value[index]), device.path, pair, time[index])
-            for polarity in (1.0, -1.0):
-                length, begin = longest_above(time, polarity * value, LIMIT)
-                if length > worst["over"][0]:
-                    worst["over"] = (length, device.path, pair, begin)
+            over[pair] = per_window(time, time_above(time, np.abs(value), OVER_LEVEL), bounds)
+        for pair, counted in over.items():
+            window = int(np.argmax(counted))
+            if counted[window] > worst["over"][0]:
+                worst["over"] = (counted[window], device.path, pair, bounds[window])
+
+        for terminal in "sd":
+            forward = sign * (trace[device.nets["b"]] - trace[device.nets[terminal]])
+            index = int(np.argmax(forward))
+            if forward[index] > worst["junction_peak"][0]:
+                worst["junction_peak"] = (forward[index], device.path, f"{terminal}b", time[index])
 
     junction = round(max(float(worst["junction"][0]), 0.0), STEADY_DIGITS)
     figures = {
         "vmax_steady_v": round(float(worst["steady"][0]), STEADY_DIGITS),
         "junction_fwd_v": junction if junction > 0 else 0.0,
         "vpeak_v": float(worst["peak"][0]),
+        "junction_peak_v": max(float(worst["junction_peak"][0]), 0.0),
         "t_over_ps": worst["over"][0] * 1e12,
     }
 
@@ -242,12 +257,17 @@ def stress_figures(wave, judged, start, codes):
                  f"(code {codes[index]})")
     value, path, pair, instant = worst["peak"]
     notes.append(f"vpeak_v from {path} {pair}, {value:.4f} V at {instant * 1e9:.3f} ns")
-    length, path, pair, begin = worst["over"]
-    if begin is None:
-        notes.append(f"t_over_ps: no terminal pair above {LIMIT} V after release")
+    value, path, pair, instant = worst["junction_peak"]
+    if value > 0:
+        notes.append(f"junction_peak_v from {path} {pair}, {value:.4f} V at {instant * 1e9:.3f} ns")
     else:
-        notes.append(f"t_over_ps from {path} {pair}, {length * 1e12:.1f} ps above {LIMIT} V from "
-                     f"{begin * 1e9:.3f} ns")
+        notes.append("junction_peak_v: every source and drain junction reverse-biased after release")
+    length, path, pair, begin = worst["over"]
+    if length > 0:
+        notes.append(f"t_over_ps from {path} {pair}, {length * 1e12:.1f} ps above {OVER_LEVEL:.2f} V in the "
+                     f"turn-on from {begin * 1e9:.3f} ns")
+    else:
+        notes.append(f"t_over_ps: no terminal pair above {OVER_LEVEL:.2f} V after release")
     return figures, notes
 
 
