@@ -284,5 +284,5 @@ The open items of the sign-off are listed in signoff/pending, which CI prints. T
 * The held drive of a bootstrapped switch spreads widely under mismatch because the refresh pulse does not swing fully low (doc/failures/refresh-pulse-runt.rst). The held level stays within its row.
 * The drivers, hll_boot and the control logic are not drawn into the macro.
 * The refresh pulse keep comes from one nand2_4 into the 22 driver inputs. At ff_hot and at ff, 1.62 V, 85 C it does not swing low enough to reopen a held bootstrapped switch, so the boost of a code held for many periods decays by leakage, about 3.7 mV/us at ff_hot. The hold row reads the level over 20 periods only, which that decay does not move.
-* At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips about 0.19 V below vss for some tens of picoseconds, which puts up to 2.22 V across the release pfet at ff_hot (stress.vpeak_v, reported).
+* At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips below vss for some tens of picoseconds, which puts up to 2.22 V across the release pfet at ff_hot, and the source junction of the recharge pfet is forward-biased by up to 0.31 V at turn-on and turn-off (rows stress_peak and stress_junction_peak, open).
 * The model's time constants are fitted from the full-scale steps alone, where the slowest steps land on taps 2 and 14, and its noise is the 1 kHz to 10 GHz figure of row noise, below the sampled kT/C noise. Its comparison with the transistors is read at 4.0 ns only.

@@ -52,14 +52,15 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | driver leakage | bbm.leak33_na | at most 250 nA | 0.66 | 0.28 | 21.9 | met |
 | device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.717 | 1.980 | met |
 | junction forward bias, steady | stress.junction_fwd_v | at most 0 V | 0 | 0 | 0 | met |
-| device voltage, peak | stress.vpeak_v | reported | 2.083 | 1.951 | 2.222 | reported |
-| time above 1.98 V | stress.t_over_ps | reported | 14 | 0 | 1736 | reported |
+| device voltage, peak | stress.vpeak_v | at most 2.05 V | 1.983 | 1.936 | 2.221 | missed at ff_hot (doc/failures/boot-turn-on-undershoot.rst) |
+| junction forward bias, peak | stress.junction_peak_v | at most 0.1 V | 0.241 | 0.418 | 0.307 | missed at every corner |
+| time above 1.99 V in one period | stress.t_over_ps | reported | 0 | 0 | 92.5 | reported |
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0019 | 0.016 | 0.0017 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 | logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met, from the clean-clone CI run of 8fd1e03 (Icarus, RTL and synthesised netlist) |
 | flow | flow.* | | | | | not built |
 
-The rows from clock to switch down are the design's own budgets, judged beside the specification's rows. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
+The last three stress rows come from `signoff sim` runs of the stress bench alone on commit be99d61, with the core extracted (build/signoff/stress_tt_before, stress_ss_cold_before and stress_ff_hot_before), not from the CI run; the table of schematic against extracted figures below predates them. The rows from clock to switch down are the design's own budgets, judged beside the specification's rows. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
 ### Schematic against extracted core
 
@@ -208,7 +209,7 @@ With the core extracted the ron rows move by at most 1 ohm against the schematic
 
 ### Bootstrapped gate
 
-hll_boot holds a 12 x 12 um cap_mim_m3_1 of about 295 fF, ten times the load of the gate node it drives. While its switch is off, the bottom plate sits on vss and a pfet_01v8_hvt charges the top plate to vdda. When en rises, an nfet pulls the gate of the pass pfet down to the bottom plate, the pass pfet joins the top plate to the switch gate, and the gate lifts the bottom plate onto the tap through an nfet_01v8_lvt, so the switch gate rides about 0.9 vdda above its tap. When en falls, a pfet pulls the pass gate to vdda at once, the bottom plate returns to vss and a cascoded pair takes the switch gate to vss with no device above vdda. Both pfets that touch the boosted node have their n-well on it, so no junction is forward-biased (stress bench).
+hll_boot holds a 12 x 12 um cap_mim_m3_1 of about 295 fF, ten times the load of the gate node it drives. While its switch is off, the bottom plate sits on vss and a pfet_01v8_hvt charges the top plate to vdda. When en rises, an nfet pulls the gate of the pass pfet down to the bottom plate, the pass pfet joins the top plate to the switch gate, and the gate lifts the bottom plate onto the tap through an nfet_01v8_lvt, so the switch gate rides about 0.9 vdda above its tap. When en falls, a pfet pulls the pass gate to vdda at once, the bottom plate returns to vss and a cascoded pair takes the switch gate to vss with no device above vdda. Both pfets that touch the boosted node have their n-well on it, so no junction is forward-biased in steady state (stress bench). During each turn-on and turn-off some nodes of hll_boot still leave the rails, which doc/failures/boot-turn-on-undershoot.rst describes.
 
 Leakage would drain a held boost, so every bootstrapped switch is reopened and reclosed at every updating edge. A pulse made from clk by three kit cells (clkdlybuf4s25_1, clkinv_1, nand2_4) takes keep low from each rising edge for about 0.15 ns at ff_hot to 0.57 ns at ss_cold, and ends before the select flops switch. hll_bbm's input is the NAND of sel and keep, so the selected bootstrapped switch opens at once and closes again after the driver's delay, with its capacitor recharged. The drivers of plain switches have keep tied to vdda. Because hll_boot adds its own turn-on delay, the drivers of bootstrapped switches use a 12 um delay resistor instead of 32 um, which keeps at least 100 ps of dead time (bbm bench) and the clock-to-switch delay within 1.45 ns.
 
@@ -255,7 +256,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | ron | selected switch at every code, both banks of hll_core with every tap forced from outside and the string's foot open, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
 | outcap | every switch open, small signal on each output | cap_ff |
-| stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, t_over_ps |
+| stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, junction_peak_v, t_over_ps |
 | model | command (tools/model_bench.py): block runs for the model's parameters at the corner, the whole macro over both full-scale steps, every code one period after the code below it and code 9 held three periods, and the model in Icarus over the same codes | err_mv, delay_ns, clock_to_select_ns, select_to_move_ns, tau_rise_ns, tau_fall_ns, noise_uv, worst_code |
 | logic | command (tests/logic/run.sh), no corners: the Icarus testbenches of hll_ctrl alone and around the model, on the RTL and on the synthesised netlist with the kit's cell models | failures, unknown_outputs |
 | flow | command (flow/figures.sh), no corners: the routed layout of `make flow`, its detailed router's last violation count and flow/timing.tcl at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, sel_arrival_ns (latest rising select line at the slow corner) |
@@ -264,7 +265,7 @@ The other long benches run their transient with a 100 ps step ceiling, and all o
 
 In the noise deck each bootstrapped gate that is on is set through 100 Mohm from a source at its input plus vdd, because a bootstrap capacitor holds no charge at an operating point, and the check compares each such gate with its own source (doc/failures/noise-forcing-leakage.rst).
 
-stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
+stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v, junction_peak_v (the largest forward bias of a source or drain junction, 0 when none) and t_over_ps cover the whole transient after release. t_over_ps is the longest time that one terminal pair of one device spends above 1.99 V within one period, from an updating edge to the next, so that the millivolts of supply ringing on an idle driver at ff_hot do not count and repeated short excursions in one switch event add up.
 
 Four planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches.
 
