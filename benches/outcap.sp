@@ -11,7 +11,7 @@ vstring str_en 0 {vdd}
 * every switch and clamp open, each output held at mid-rail with a small signal on it
 voutp outp 0 dc 0.9 ac 1
 voutn outn 0 dc 0.9 ac 1
-xanalog 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda str_en outp outn vrefh vrefl vmid vdda 0 hll_analog
+xanalog 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda vdda str_en outp outn vrefh vrefl vmid vdda 0 hll_analog
 
 .control
 ac lin 1 100meg 100meg

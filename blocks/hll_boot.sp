@@ -9,8 +9,10 @@ xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * refresh window after each updating edge only restores what the last turn-on shared
 * hvt, because while the switch is on this device holds the boost across its channel with its gate
 * at its source, where a plain pfet_01v8 leaks about 15 nA at ff_hot and drains the capacitor within a period
-* 6 um in 2 or 3 fingers falls in a bin of the kit's hvt model that stops ngspice at ff_hot
-xcharge top gate vdda top sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; well on the boosted node
+* 6 um in 2 or 3 fingers falls in a bin of the kit's hvt model that stops ngspice at ff_hot, so the width
+* grows in 2.5 um fingers
+* 10 um, because 5 um left the top plate 7 % short of vdda when the refresh at ff_hot reclosed the switch
+xcharge top gate vdda top sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; well on the boosted node
 xbottom bottom enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; pulls 300 fF down inside the refresh window
 
 * turn-on, top plate onto the gate and bottom plate onto the tap

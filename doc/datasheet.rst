@@ -279,10 +279,9 @@ The drawn core (hll_core: string, both switch banks, clamps) is 21,613 um2 in it
 Limitations
 -----------
 
-The open items of the sign-off are listed in signoff/pending, which CI prints. The known limitations are these, the last three found by the third round of the design review of the architecture (Design review of the architecture, Third round: the built circuit), whose figures come from the reviewer's nominal simulations:
+The open items of the sign-off are listed in signoff/pending, which CI prints. The known limitations are these, the last two found by the third round of the design review of the architecture (Design review of the architecture, Third round: the built circuit), whose figures come from the reviewer's nominal simulations:
 
-* The held drive of a bootstrapped switch spreads widely under mismatch because the refresh pulse does not swing fully low (doc/failures/refresh-pulse-runt.rst). The held level stays within its row.
+* The held drive of a bootstrapped switch spread widely under mismatch with the refresh pulse first built (doc/failures/refresh-pulse-runt.rst). The pulse now swings to within 0.04 V of vss at every corner, but hold has not yet been rerun over mismatch samples.
 * The drivers, hll_boot and the control logic are not drawn into the macro.
-* The refresh pulse keep comes from one nand2_4 into the 22 driver inputs. At ff_hot and at ff, 1.62 V, 85 C it does not swing low enough to reopen a held bootstrapped switch, so the boost of a code held for many periods decays by leakage, about 3.7 mV/us at ff_hot. The hold row reads the level over 20 periods only, which that decay does not move.
 * At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips about 0.19 V below vss for some tens of picoseconds, which puts up to 2.22 V across the release pfet at ff_hot (stress.vpeak_v, reported).
 * The model's time constants are fitted from the full-scale steps alone, where the slowest steps land on taps 2 and 14, and its noise is the 1 kHz to 10 GHz figure of row noise, below the sampled kT/C noise. Its comparison with the transistors is read at 4.0 ns only.

@@ -105,7 +105,7 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
    * - DR13
      - A held code lets leakage drain the boost until the switch cannot settle the load's kick, and a keeper at vdda passes a hold rule while breaking the main function.
      - breaks the main function for held codes
-     - Every bootstrapped switch is reopened and reclosed through its hll_bbm at each updating edge, so its capacitor is recharged every period. The keep pulse is made from clk by kit cells (clkdlybuf4s25_1, clkinv_1 and nand2_4) and ends before the select flops switch, and hll_bbm's input is a NAND of sel and keep.
+     - Every bootstrapped switch is reopened and reclosed through its hll_bbm at each updating edge, so its capacitor is recharged every period. The keep pulse is made from clk by kit cells (clkdlybuf4s15_1, clkinv_2 and one nand2_8 per bank) and ends before the select lines rise, and hll_bbm's input is a NAND of sel and keep. hold counts the held edges at which a selected switch is not reopened or not recharged (row refresh, and refresh_low_supply at ff, 1.62 V, 85 C).
      - hold, code 9 for 20 periods: drift_mv of 3.9e-5, 4.1e-4 and 5.3e-5 mV at tt, ss_cold and ff_hot (CI run), 8.5e-4 mV at ss, 1.62 V, 85 C and 5.3e-4 mV at ff, 1.62 V, 85 C (crossings), with at least 1.01 V of drive at every read instant. Over 10 mismatch samples at tt the drift stays below 3.4e-4 mV.
    * - DR14
      - With the body on vss a rule on every terminal pair can never be met, while a charging pfet with its n-well on vdda is forward-biased and clamps the boost.

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -680,18 +681,47 @@ def test_random_without_repeated_code_fails(tmp_path):
 
 # hold
 
-HOLD_COLUMNS = COLUMNS + ("drivep", "driven")
+HOLD_COLUMNS = COLUMNS + ("drivep", "driven", "v(vdda)", "enp", "enn", "topp", "topn")
 HELD = 20
+REOPEN = 0.2e-9
+RECLOSE = 0.6e-9
+BOOSTED = 2.3
 
 
-def hold_case(folder, shifts=None, drivep=1.4, driven=1.4, until=None, columns=HOLD_COLUMNS, codes=None):
-    """Code 9 after two leading periods, its level moved by shifts[k] mV at read k, with constant drives."""
+def refresh(bench, bank, low=None, top=None, reclose=RECLOSE, droop=0.0):
+    """en of one bank opened from REOPEN to `reclose` after every edge, down to low[k] at edge k (0 when
+    not given), the top plate recharged to top[k] x vdd until en is back past half, and the drive falling
+    by `droop` V/ns from 0.5 ns after each reclose."""
+    edges = len(bench.rises)
+    low = np.zeros(edges) if low is None else np.asarray(low, dtype=float)
+    top = np.ones(edges) if top is None else np.asarray(top, dtype=float)
+    en = np.full(bench.time.shape, VDD)
+    plate = np.full(bench.time.shape, BOOSTED)
+    drive = bench.columns[f"drive{bank}"].copy()
+    for update, floor, level in zip(bench.updates, low, top):
+        opens, closes = update + REOPEN, update + reclose
+        down = np.clip((bench.time - opens) / EDGE, 0, 1) * np.clip((closes - bench.time) / EDGE + 1, 0, 1)
+        en -= (VDD - floor) * down
+        plate[(bench.time >= opens) & (bench.time <= closes + EDGE / 2)] = level * VDD
+        after = bench.time >= closes + 0.5e-9
+        if droop:
+            drive[after] = drive[0] - droop * 1e9 * (bench.time[after] - closes - 0.5e-9)
+    bench.columns.update({f"en{bank}": en, f"top{bank}": plate, f"drive{bank}": drive})
+
+
+def hold_case(folder, shifts=None, drivep=1.4, driven=1.4, until=None, columns=HOLD_COLUMNS, codes=None,
+              refreshes=None):
+    """Code 9 after two leading periods, its level moved by shifts[k] mV at read k, with the given drives,
+    both switches refreshed at every edge as refreshes[bank] (refresh() keywords) says."""
     bench = Bench(HELD + 3)
     shifts = np.zeros(HELD) if shifts is None else np.asarray(shifts, dtype=float)
     levels = [level(9)] * 2 + list(level(9) + shifts * 1e-3) + [level(9) + shifts[-1] * 1e-3]
     bench.drive(levels, outp=TAU / 4, outn=TAU / 4, sp=TAU / 4, sn=TAU / 4)
     for name, value in (("drivep", drivep), ("driven", driven)):
-        bench.columns[name] = np.broadcast_to(value, bench.time.shape) if np.isscalar(value) else value
+        bench.columns[name] = np.array(np.broadcast_to(value, bench.time.shape), dtype=float)
+    bench.columns["v(vdda)"] = np.full(bench.time.shape, VDD)
+    for bank in "pn":
+        refresh(bench, bank, **(refreshes or {}).get(bank, {}))
     bench.write(folder / "hold.dat", until, columns)
     write_codes(folder / "hold.codes", bench.rises[2] - 1e-9, [9] * HELD if codes is None else codes)
     return bench
@@ -1123,3 +1153,99 @@ def test_command_rejects_unknown_bench(tmp_path):
     assert result.returncode == 2
     assert result.stdout == ""
     assert "usage" in result.stderr
+
+
+# hold: refresh of the held switches
+
+def test_hold_refreshed_every_edge(tmp_path):
+    hold_case(tmp_path)
+    figures = sampling.measure("hold", tmp_path)
+    assert figures["refresh_missed"] == 0
+    assert figures["droop_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bank", "pn")
+def test_hold_switch_not_reopened(tmp_path, bank):
+    # en falls to 30 % of vdd at two held edges only, in one bank
+    low = np.zeros(HELD + 3)
+    low[[4, 9]] = 0.3 * VDD
+    hold_case(tmp_path, refreshes={bank: {"low": low}})
+    assert sampling.measure("hold", tmp_path)["refresh_missed"] == 2
+
+
+def test_hold_reopen_limit(tmp_path):
+    # 9 % of vdd reopens, 11 % does not
+    low = np.zeros(HELD + 3)
+    low[5], low[6] = 0.09 * VDD, 0.11 * VDD
+    hold_case(tmp_path, refreshes={"n": {"low": low}})
+    assert sampling.measure("hold", tmp_path)["refresh_missed"] == 1
+
+
+@pytest.mark.parametrize("bank", "pn")
+def test_hold_capacitor_not_recharged(tmp_path, bank):
+    # top plate 6 % short of vdd at one edge, 4 % at another
+    top = np.ones(HELD + 3)
+    top[7], top[8] = 0.94, 0.96
+    hold_case(tmp_path, refreshes={bank: {"top": top}})
+    assert sampling.measure("hold", tmp_path)["refresh_missed"] == 1
+
+
+def test_hold_missed_edges_counted_once(tmp_path):
+    # both banks miss edge 6, and the n bank misses edge 12 too
+    low = np.zeros(HELD + 3)
+    low[6] = VDD
+    other = low.copy()
+    other[12] = VDD
+    hold_case(tmp_path, refreshes={"p": {"low": low}, "n": {"low": other}})
+    assert sampling.measure("hold", tmp_path)["refresh_missed"] == 2
+
+
+def test_hold_switch_still_open_at_read_missed(tmp_path):
+    # en comes back only after the read instant
+    hold_case(tmp_path, refreshes={"p": {"reclose": READ + 0.2e-9}})
+    assert sampling.measure("hold", tmp_path)["refresh_missed"] == HELD
+
+
+def test_hold_dead_refresh_misses_every_edge(tmp_path):
+    hold_case(tmp_path, refreshes={"p": {"low": np.full(HELD + 3, VDD)}, "n": {"low": np.full(HELD + 3, VDD)}})
+    assert sampling.measure("hold", tmp_path)["refresh_missed"] == HELD
+
+
+def test_hold_droop_known(tmp_path):
+    # 1 mV/ns from 0.5 ns after the reclose at 0.6 ns to the next edge, 3.9 ns later
+    hold_case(tmp_path, refreshes={"p": {"droop": 1e-3}})
+    assert sampling.measure("hold", tmp_path)["droop_mv"] == pytest.approx(3.9, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [(1e-3, 2e-3), (2e-3, 1e-3)], ids=["n-larger", "p-larger"])
+def test_hold_droop_larger_bank(tmp_path, order):
+    hold_case(tmp_path, refreshes={"p": {"droop": order[0]}, "n": {"droop": order[1]}})
+    assert sampling.measure("hold", tmp_path)["droop_mv"] == pytest.approx(7.8, rel=0.02)
+
+
+@pytest.mark.parametrize("column", ["enn", "topp", "v(vdda)"])
+def test_hold_missing_refresh_column_fails(tmp_path, column):
+    hold_case(tmp_path, columns=tuple(name for name in HOLD_COLUMNS if name != column))
+    with pytest.raises(MeasurementError, match=re.escape(column)):
+        sampling.measure("hold", tmp_path)
+
+
+def test_hold_switch_off_at_edge_fails(tmp_path):
+    bench = Bench(HELD + 3)
+    hold_case(tmp_path)
+    data = np.loadtxt(tmp_path / "hold.dat", skiprows=1)
+    names = (tmp_path / "hold.dat").read_text().split("\n")[0].split()
+    data[:, names.index("enp")] = np.where((bench.time > bench.rises[10] - 1e-9) & (bench.time < bench.rises[10] + 0.1e-9), 0.0, data[:, names.index("enp")])
+    np.savetxt(tmp_path / "hold.dat", data, fmt="% .12e", header=" ".join(names), comments="")
+    with pytest.raises(MeasurementError, match="enp is low"):
+        sampling.measure("hold", tmp_path)
+
+
+def test_hold_unpowered_fails(tmp_path):
+    bench = hold_case(tmp_path)
+    data = np.loadtxt(tmp_path / "hold.dat", skiprows=1)
+    names = (tmp_path / "hold.dat").read_text().split("\n")[0].split()
+    data[:, names.index("v(vdda)")] = 0.0
+    np.savetxt(tmp_path / "hold.dat", data, fmt="% .12e", header=" ".join(names), comments="")
+    with pytest.raises(MeasurementError, match="not powered"):
+        sampling.measure("hold", tmp_path)

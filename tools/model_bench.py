@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
+import netlists  # noqa: E402
 import sampling  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -185,13 +186,11 @@ def step_run(runner):
             "xbufclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2",
             "xbufphi phi_src 0 0 vbench vbench phi sky130_fd_sc_hd__buf_2",
             "xbufphib phib_src 0 0 vbench vbench phib sky130_fd_sc_hd__buf_2",
-            "xrefreshdelay clk 0 0 vbench vbench refresh_delayed sky130_fd_sc_hd__clkdlybuf4s25_1",
-            "xrefreshinv refresh_delayed 0 0 vbench vbench refresh_end sky130_fd_sc_hd__clkinv_1",
-            "xrefresh clk refresh_end 0 0 vbench vbench keep sky130_fd_sc_hd__nand2_4",
+            *netlists.refresh_lines("clk", "0", "vbench"),
             "xbufsel0 sel0_src 0 0 vbench vbench sel0 sky130_fd_sc_hd__buf_4",
             "xbufsel15 sel15_src 0 0 vbench vbench sel15 sky130_fd_sc_hd__buf_4", "",
             "* drivers, core and loads, string on and clamps off",
-            f"xanalog {selects} 0 keep vdda outp outn vrefh vrefl vmid vdda 0 hll_analog",
+            f"xanalog {selects} 0 keepp keepn vdda outp outn vrefh vrefl vmid vdda 0 hll_analog",
             "xloadp outp sp phi phib vbench 0 hll_load", "xloadn outn sn phi phib vbench 0 hll_load", "",
             ".options klu", f".tran 10p {stimulus.edge(edges):.1f}n 0 20p", ".control", "run", "set wr_singlescale",
             "set wr_vecnames", "wrdata step.dat v(sel0) v(sel15) v(outp) v(outn)", ".endc"]

@@ -23,6 +23,11 @@ DRIVE_TOLERANCE = 0.07
 GATE_ON = 0.5
 LOAD_GATES = {"v(xloadp.gate)": "v(outp)", "v(xloadn.gate)": "v(outn)"}
 HOLD_DRIVES = ("drivep", "driven")
+# enable, boost capacitor top plate and drive of each selected bootstrapped switch in hold
+HOLD_SWITCHES = (("enp", "topp", "drivep"), ("enn", "topn", "driven"))
+REOPEN_LIMIT = 0.10
+RECHARGE_LIMIT = 0.05
+DROOP_START = 0.5e-9
 SETTLED_LIMIT = 0.02e-3
 READY_LIMIT = 40e-9
 STEP_RANGE = (0.100, 0.130)
@@ -290,15 +295,60 @@ def random_figures(wave, start, codes):
 
 # hold
 
+def supply(wave):
+    vdda = float(np.median(wave.trace("v(vdda)")))
+    if vdda < 1.0:
+        raise MeasurementError(f"v(vdda) sits at {vdda:.3f} V, so the macro is not powered")
+    return vdda
+
+
+def reclosing(wave, enable, edge, vdda):
+    """Instant at which a held switch recloses after its refresh at edge, None when it was not reopened
+    (enable not below REOPEN_LIMIT of vdda) or not closed again before the read instant."""
+    window = (wave.time >= edge) & (wave.time <= edge + READ_DELAY)
+    time, values = wave.time[window], wave.trace(enable)[window]
+    if values[0] < vdda / 2:
+        raise MeasurementError(f"{enable} is low at the held edge at {edge * 1e9:.3f} ns, so its switch was off")
+    opened = crossings(time, values, REOPEN_LIMIT * vdda, rising=False)
+    if not opened.size:
+        return None
+    closed = crossings(time, values, REOPEN_LIMIT * vdda)
+    closed = closed[closed > opened[0]]
+    return closed[0] if closed.size else None
+
+
+def refresh_figures(wave, edges):
+    """Held edges at which a selected switch was not reopened or its capacitor not recharged, and the
+    largest drive lost between one refresh and the next edge."""
+    vdda = supply(wave)
+    following = updating_edges(wave)
+    missed, losses = set(), []
+    for enable, top, drive in HOLD_SWITCHES:
+        for index, edge in enumerate(edges):
+            closed = reclosing(wave, enable, edge, vdda)
+            # the top plate is read as the switch starts to close, before the pass device joins it to the gate
+            if closed is None or wave.at(top, [closed])[0] < (1 - RECHARGE_LIMIT) * vdda:
+                missed.add(index)
+            start = edge if closed is None else closed + DROOP_START
+            later = following[following > edge + READ_DELAY]
+            if later.size:
+                losses.append(wave.at(drive, [start])[0] - wave.at(drive, later[:1])[0])
+    if not losses:
+        raise MeasurementError("no updating edge after the last held edge, so no droop can be read")
+    return {"refresh_missed": len(missed), "droop_mv": mv(max(losses))}
+
+
 def hold_figures(wave, start, codes):
     if len(set(codes)) != 1:
         raise MeasurementError("hold needs one code held at every edge")
-    instants = scheduled_edges(wave, start, len(codes), 1)[:, 0] + READ_DELAY
+    edges = scheduled_edges(wave, start, len(codes), 1)[:, 0]
+    instants = edges + READ_DELAY
     levels = readings(wave, instants)
     drive = min(wave.at(name, instants).min() for name in HOLD_DRIVES)
     if drive <= 0:
         raise MeasurementError(f"boosted drive is {drive:.3f} V at a read instant, so a held switch is off")
-    return {"drift_mv": mv(np.abs(levels - levels[0]).max()), "drive_v": float(drive)}
+    return {"drift_mv": mv(np.abs(levels - levels[0]).max()), "drive_v": float(drive),
+            **refresh_figures(wave, edges)}
 
 
 # wake

@@ -210,7 +210,16 @@ With the core extracted the ron rows move by at most 1 ohm against the schematic
 
 hll_boot holds a 12 x 12 um cap_mim_m3_1 of about 295 fF, ten times the load of the gate node it drives. While its switch is off, the bottom plate sits on vss and a pfet_01v8_hvt charges the top plate to vdda. When en rises, an nfet pulls the gate of the pass pfet down to the bottom plate, the pass pfet joins the top plate to the switch gate, and the gate lifts the bottom plate onto the tap through an nfet_01v8_lvt, so the switch gate rides about 0.9 vdda above its tap. When en falls, a pfet pulls the pass gate to vdda at once, the bottom plate returns to vss and a cascoded pair takes the switch gate to vss with no device above vdda. Both pfets that touch the boosted node have their n-well on it, so no junction is forward-biased (stress bench).
 
-Leakage would drain a held boost, so every bootstrapped switch is reopened and reclosed at every updating edge. A pulse made from clk by three kit cells (clkdlybuf4s25_1, clkinv_1, nand2_4) takes keep low from each rising edge for about 0.15 ns at ff_hot to 0.57 ns at ss_cold, and ends before the select flops switch. hll_bbm's input is the NAND of sel and keep, so the selected bootstrapped switch opens at once and closes again after the driver's delay, with its capacitor recharged. The drivers of plain switches have keep tied to vdda. Because hll_boot adds its own turn-on delay, the drivers of bootstrapped switches use a 12 um delay resistor instead of 32 um, which keeps at least 100 ps of dead time (bbm bench) and the clock-to-switch delay within 1.45 ns.
+Leakage would drain a held boost, so every bootstrapped switch is reopened and reclosed at every updating edge. hll_bbm's input is the NAND of sel and keep, so the selected bootstrapped switch opens at once when keep falls and closes again after the driver's delay, with its capacitor recharged in between. The drivers of plain switches have keep tied to vdda. keep is a pulse made from clk by a clkdlybuf4s15_1 and a clkinv_2, and each bank has its own nand2_8 into the keep inputs of its 11 drivers, so both banks see the same edge. The table gives keepp as measured at the half swing in the hold runs hold_tt_f, hold_ss_cold_f and hold_ff_hot_f (`signoff sim`, extracted core, other blocks on their schematics), with the boost capacitor's top plate at the instant the switch starts to reclose. The N bank's pulse comes from an identical gate into an identical load and was not probed.
+
+| Corner | keep low (V) | Width (ns) | Ends after the clk pin (ns) | Top plate at reclose (of vdda) |
+|---|---|---|---|---|
+| tt | -0.005 | 0.30 | 0.40 | 0.978 |
+| ss_cold | -0.007 | 0.52 to 0.53 | 0.69 | 0.980 |
+| ff_hot | 0.039 | 0.23 | 0.30 | 0.965 |
+| ff, 1.62 V, 85 C | 0.020 | 0.29 to 0.30 | 0.41 | 0.959 |
+
+The width is set by both ends. At ss_cold the pulse must end before a new select line rises (0.78 ns after the clk pin in settle_ss_cold_f, where the clock-to-switch delay is 1.402 ns), since a keep still low holds back that switch's turn-on. At ff_hot it must last until the top plate is back within 5 % of vdda. With the 5 um recharge pfet that hll_boot first had, no delay of the kit's cells met both ends, so the recharge pfet is now 10 um (doc/failures/refresh-pulse-runt.rst). A refresh shares the capacitor's charge with the gate node once more every period, so the held drive settles below the drive of a first turn-on (1.473 V at tt, 1.397 V at ss_cold and 1.580 V at ff_hot in the same runs). Because hll_boot adds its own turn-on delay, the drivers of bootstrapped switches use a 12 um delay resistor instead of 32 um, which keeps at least 100 ps of dead time (bbm bench) and the clock-to-switch delay within 1.45 ns.
 
 ### Control logic
 
@@ -250,7 +259,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv |
 | wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release | err_mv, t_ready_ns |
 | pd | power-down entered from code 15, clocks stopped, currents averaged over 100 ns from 100 ns after the last edge, with a 1 ns step ceiling | i_na, ireg_na |
-| hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v |
+| hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v, refresh_missed (held edges at which a selected bootstrapped switch was not reopened, en below 10 % of vdda, or its capacitor's top plate was not back within 5 % of vdda as the switch started to reclose), droop_mv (largest drive lost from 0.5 ns after a reclose to the next edge) |
 | noise | .noise at code 8 on hll_analog and both loads, after an operating-point check, repeated with the forcing resistors ten times lower and higher | vn_uv |
 | ron | selected switch at every code, both banks of hll_core with every tap forced from outside and the string's foot open, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
@@ -266,7 +275,7 @@ In the noise deck each bootstrapped gate that is on is set through 100 Mohm from
 
 stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v and t_over_ps (the longest time one terminal pair spends above 1.98 V) cover the whole transient after release.
 
-Four planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches.
+Five planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches. The fifth puts back the refresh pulse as it was first built, one nand2_4 after a clkdlybuf4s25_1 and a clkinv_1 into all 22 driver inputs, which the refresh row catches (20 of 20 held edges missed at ff_hot in hold_ff_hot_fault, where keep stops at 0.69 V).
 
 The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The time constants come from full-scale steps both ways through two drivers, the core and both loads, fitted from each pin's 50 % and 90 % crossings, and the delay from the clock pin to a select line through the logic plus the select line to the start of the fitted step. The noise comes from .noise at code 8 on the core and both loads. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient.
 
