@@ -691,7 +691,7 @@ BOOSTED = 2.3
 def refresh(bench, bank, low=None, top=None, reclose=RECLOSE, droop=0.0):
     """en of one bank opened from REOPEN to `reclose` after every edge, down to low[k] at edge k (0 when
     not given), the top plate recharged to top[k] x vdd until en is back past half, and the drive falling
-    by `droop` V/ns from 0.5 ns after each reclose."""
+    by `droop` V/ns from 0.5 ns after each reclose, and at its first level from the reclose until then."""
     edges = len(bench.rises)
     low = np.zeros(edges) if low is None else np.asarray(low, dtype=float)
     top = np.ones(edges) if top is None else np.asarray(top, dtype=float)
@@ -705,6 +705,7 @@ def refresh(bench, bank, low=None, top=None, reclose=RECLOSE, droop=0.0):
         plate[(bench.time >= opens) & (bench.time <= closes + EDGE / 2)] = level * VDD
         after = bench.time >= closes + 0.5e-9
         if droop:
+            drive[(bench.time >= closes) & ~after] = drive[0]
             drive[after] = drive[0] - droop * 1e9 * (bench.time[after] - closes - 0.5e-9)
     bench.columns.update({f"en{bank}": en, f"top{bank}": plate, f"drive{bank}": drive})
 
@@ -1215,6 +1216,12 @@ def test_hold_droop_known(tmp_path):
     # 1 mV/ns from 0.5 ns after the reclose at 0.6 ns to the next edge, 3.9 ns later
     hold_case(tmp_path, refreshes={"p": {"droop": 1e-3}})
     assert sampling.measure("hold", tmp_path)["droop_mv"] == pytest.approx(3.9, rel=0.02)
+
+
+def test_hold_drive_still_rising_is_no_droop(tmp_path):
+    # a drive that keeps rising after the reclose loses nothing before the next edge
+    hold_case(tmp_path, refreshes={"p": {"droop": -1e-3}})
+    assert sampling.measure("hold", tmp_path)["droop_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", [(1e-3, 2e-3), (2e-3, 1e-3)], ids=["n-larger", "p-larger"])

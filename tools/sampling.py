@@ -27,7 +27,6 @@ HOLD_DRIVES = ("drivep", "driven")
 HOLD_SWITCHES = (("enp", "topp", "drivep"), ("enn", "topn", "driven"))
 REOPEN_LIMIT = 0.10
 RECHARGE_LIMIT = 0.05
-DROOP_START = 0.5e-9
 SETTLED_LIMIT = 0.02e-3
 READY_LIMIT = 40e-9
 STEP_RANGE = (0.100, 0.130)
@@ -329,10 +328,12 @@ def refresh_figures(wave, edges):
             # the top plate is read as the switch starts to close, before the pass device joins it to the gate
             if closed is None or wave.at(top, [closed])[0] < (1 - RECHARGE_LIMIT) * vdda:
                 missed.add(index)
-            start = edge if closed is None else closed + DROOP_START
+            # the drive still rises for a while after the switch recloses, so the loss is read from its highest
             later = following[following > edge + READ_DELAY]
             if later.size:
-                losses.append(wave.at(drive, [start])[0] - wave.at(drive, later[:1])[0])
+                begin = edge if closed is None else closed
+                window = (wave.time >= begin) & (wave.time <= later[0])
+                losses.append(wave.trace(drive)[window].max() - wave.at(drive, later[:1])[0])
     if not losses:
         raise MeasurementError("no updating edge after the last held edge, so no droop can be read")
     return {"refresh_missed": len(missed), "droop_mv": mv(max(losses))}
