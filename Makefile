@@ -126,11 +126,13 @@ crossings: all
 	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/signoff/crossings_$$bench \
 	    > build/crossings/$$bench.txt 2>&1 || status=1; grep '^row' build/crossings/$$bench.txt; done; exit $$status
 
-# settle and hold over 10 fixed-seed mismatch samples at tt, recorded in doc/crossings.rst
+# settle over 10 fixed-seed mismatch samples at tt, and hold at tt and ff_hot, recorded in doc/crossings.rst
 mismatch: all
 	mkdir -p build/mismatch
 	signoff sim tests/cases/mismatch/mismatch.toml settle hold --corner tt --samples 10 -j 6 --out build/signoff/mismatch \
-	  > build/mismatch/mismatch.txt 2>&1; status=$$?; cat build/mismatch/mismatch.txt; exit $$status
+	  > build/mismatch/mismatch.txt 2>&1; status=$$?; \
+	signoff sim tests/cases/mismatch/mismatch.toml hold --corner ff_hot --samples 10 -j 6 --out build/signoff/mismatch_ff_hot \
+	  >> build/mismatch/mismatch.txt 2>&1 || status=1; cat build/mismatch/mismatch.txt; exit $$status
 
 # the plots of doc/plots, drawn from the run folders of the last signoff run of signoff/hairlineladder.toml;
 # the noise spectrum can come from another run of the noise bench

@@ -119,6 +119,38 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
      - The Icarus runt testbench applies pulses of 0.1 to 1.0 ns on the RTL and the synthesised netlist, and every one resets every flop. The review run runt on the whole macro at ss_cold applies the same pulses with code 15 selected: the 0.1 ns pulse resets no flop, and every pulse from 0.2 to 1.0 ns resets every flop, so no pulse leaves a mixed state. vmid carries at most 14 uA on average 5 to 10 ns after a pulse (21 uA in the repeat of the run after taps t3 and t4 were bootstrapped, with the core extracted, which gave the same flop states and ready edges), the outputs being pulled from the code-15 levels, where a tap held against the clamp would draw about 1 mA. After the 0.2 ns pulse ready comes back at the 7th rising edge instead of the 8th, because that pulse pulls the first synchroniser flop's output low without flipping the flop, so the internal reset is released one edge early. That pulse is five times shorter than the least pd width of the datasheet (one period), every flop is reset as this case requires, and ready at the 7th edge still leaves four periods for an output that is within 0.25 mV 4.0 ns after a full-scale step (row settle), so the case is closed by this analysis and stated in the datasheet.
 
 
+Third round: the built circuit
+------------------------------
+
+The bootstrapped circuit was built, drawn and extracted, and a reviewer who had the specification, the plan and the project read its netlists, benches and model and ran nominal simulations of its own at ff_hot and at ff, 1.62 V, 85 C. DR16, DR17 and DR19 are covered here. DR18 and DR20 concern the model and are not yet worked. Figures named "signoff sim" come from runs of one bench at one corner with the core extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR16
+     - keep came from one nand2_4 into the 22 driver inputs. With code 9 held at ff_hot it bottomed at 0.63 V (0.46 V at ff, 1.62 V, 85 C), so no held bootstrapped switch was reopened and the boost decayed by leakage, and under mismatch at tt some switches half reopened and lost charge every period.
+     - breaks the main function for long-held codes
+     - keep is made by a clkdlybuf4s15_1 and a clkinv_2, and each bank has its own nand2_8 into its 11 driver inputs. No delay of the kit's cells both ended the pulse before a new select line at ss_cold and recharged the capacitor at ff_hot with the 5 um recharge pfet, so that pfet is now 10 um (doc/failures/refresh-pulse-runt.rst).
+     - signoff sim of hold: keepp falls to -0.005, -0.007, 0.039 and 0.020 V at tt, ss_cold, ff_hot and ff, 1.62 V, 85 C, and refresh_missed is 0 at all four (runs hold_tt_f, hold_ss_cold_f, hold_ff_hot_f). At ss_cold the pulse ends 0.69 ns after the clk pin and the select line rises at 0.78 ns, and t_on_ns is 1.402 ns (settle_ss_cold_f). The planted fault refresh_one_nand puts the single nand2_4 back and misses all 20 held edges at ff_hot.
+   * - DR17
+     - hold read only the level drift and the lowest drive over 20 periods, which a dead refresh does not move (0.0001 mV and 1.1 mV at ff_hot with no switch reopened).
+     - a check that cannot fail
+     - hold counts the held edges at which a selected bootstrapped switch is not reopened (en not below 10 % of vdda) or not recharged (top plate not back within 5 % of vdda as the switch starts to reclose), as row refresh at every corner and refresh_low_supply at ff, 1.62 V, 85 C, and reports droop_mv, the drive lost between two refreshes.
+     - The measurement's tests in tests/test_sampling.py. On the circuit before the fix, hold at ff_hot gave refresh_missed 20 of 20 (run hold_ff_hot_built).
+   * - DR19
+     - At each turn-on the top plate drops when the pass pfet joins it to the gate, the floating bottom plate and the pass gate follow it below vss, and 2.22 V stands across the release pfet at ff_hot. The recharge pfet's source junction, with its n-well on the top plate, is forward-biased whenever the top plate is below vdda.
+     - reliability
+     - Not fixed. Four changes were tried (doc/failures/boot-turn-on-undershoot.rst): the bottom plate held on vss until the gate rises, the gate node precharged from vdda, a wider recharge pfet with a weaker bottom-plate pull-down, and a well switch on the recharge pfet with a pull-up on the cascode's middle node. The best lowered the peak to 2.12 V and the forward bias to 0.18 V, met neither row, and the last broke stress_junction. The rows stress_peak (at most 2.05 V) and stress_junction_peak (at most 0.1 V) stand open in signoff/pending.
+     - stress prints junction_peak_v and counts t_over_ps above 1.99 V per period and device. Before the refresh change, vpeak_v read 1.983, 1.936 and 2.221 V and junction_peak_v 0.241, 0.418 and 0.307 V at tt, ss_cold and ff_hot (signoff sim, runs stress_*_before).
+
+The reviewer left one case to the designers: the dead time between a bootstrapped switch turning off and the clamp closing at power-down entry. The review run pd_boosted (tests/cases/review/pd_boosted.sp, make review) enters power-down from code 9, whose switches are bootstrapped in both banks, and takes a switch as off once its gate is within 0.3 V of its tap and the clamp as on once either of its devices has 0.3 V of gate drive from vmid. The clamp comes on 387 ps after both bootstrapped switches are off at ff_hot, 533 ps at tt and 950 ps at ss_cold (signoff sim, before the refresh change).
+
 Layout of the core
 ------------------
 

@@ -260,7 +260,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv |
 | wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release | err_mv, t_ready_ns |
 | pd | power-down entered from code 15, clocks stopped, currents averaged over 100 ns from 100 ns after the last edge, with a 1 ns step ceiling | i_na, ireg_na |
-| hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v, refresh_missed (held edges at which a selected bootstrapped switch was not reopened, en below 10 % of vdda, or its capacitor's top plate was not back within 5 % of vdda as the switch started to reclose), droop_mv (largest drive lost from 0.5 ns after a reclose to the next edge) |
+| hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v, refresh_missed (held edges at which a selected bootstrapped switch was not reopened, en below 10 % of vdda, or its capacitor's top plate was not back within 5 % of vdda as the switch started to reclose), droop_mv (largest drive lost from its highest after a reclose to the next edge) |
 | noise | .noise at code 8 on hll_analog and both loads, after an operating-point check, repeated with the forcing resistors ten times lower and higher | vn_uv |
 | ron | selected switch at every code, both banks of hll_core with every tap forced from outside and the string's foot open, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
