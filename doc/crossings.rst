@@ -122,26 +122,45 @@ Every row is met at every crossing. Before taps t3 and t4 were bootstrapped, the
 Mismatch
 --------
 
-The bootstrap capacitors and the small mid-tap switches add mismatch of their own, so settle and hold were run over 10 fixed-seed mismatch samples at tt with `make mismatch` (tests/cases/mismatch/mismatch.toml), after the core was drawn and taps t3 and t4 were bootstrapped: hll_core extracted, every other block on its schematic.
+The bootstrap capacitors, the small mid-tap switches and the drivers that the refresh pulse must reopen add mismatch of their own, so settle was run over 10 fixed-seed mismatch samples at tt, and hold at tt and at ff_hot, where the refresh pulse is shortest, with `make mismatch` (tests/cases/mismatch/mismatch.toml): hll_core extracted, every other block on its schematic, with the refresh pulse of one nand2_8 per bank.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
+     - Corner
      - Worst of 10 samples
      - Range
    * - settle (mV)
      - at most 0.25
-     - 0.0068
-     - 0.0025 to 0.0068
+     - tt
+     - 0.0041
+     - 0.0028 to 0.0041
    * - hold (mV)
      - at most 0.25
-     - 0.052
-     - 0.0000023 to 0.052
+     - tt
+     - 4.8e-5
+     - 7.6e-6 to 4.8e-5
+   * - hold (mV)
+     - at most 0.25
+     - ff_hot
+     - 2.2e-5
+     - 1.2e-6 to 2.2e-5
+   * - refresh (held edges missed)
+     - 0
+     - tt and ff_hot
+     - 0
+     - 0 in every sample
    * - hold_drive (V, reported)
      - none
-     - 0.895 (lowest)
-     - 0.895 to 1.597
+     - tt
+     - 1.464 (lowest)
+     - 1.464 to 1.497
+   * - hold_drive (V, reported)
+     - none
+     - ff_hot
+     - 1.566 (lowest)
+     - 1.566 to 1.588
 
-Every sample meets both rows. The lowest boosted drive of the held code spreads far more than before the core was drawn: the first run of this record, on the schematic with estimated wire loads and with plain switches on taps t3 and t4, gave at most 0.00034 mV of drift, and the nominal drive at tt has moved from 1.337 V (CI run of cb3393c) to 1.600 V (CI run of fa12b10). The cause is the refresh pulse, which does not swing fully low (doc/failures/refresh-pulse-runt.rst), and the case stands open in signoff/pending (review-hold-drive-mismatch) until its fix is in the product and every bench has run with it. The specification's own mismatch row, INL over 30 samples, runs in CI.
+Every sample meets every row, and every held edge of every sample reopened and recharged both selected switches. With the refresh pulse first built, one nand2_4 into all 22 driver inputs, the same record at tt had spread the lowest held drive from 0.895 to 1.597 V and let the level drift by up to 0.052 mV, because under mismatch some drivers passed the pulse's runt and others half passed it (doc/failures/refresh-pulse-runt.rst). The specification's own mismatch row, INL over 30 samples, runs in CI.
