@@ -149,7 +149,7 @@ The bootstrapped circuit was built, drawn and extracted, and a reviewer who had 
      - Not fixed. Four changes were tried (doc/failures/boot-turn-on-undershoot.rst): the bottom plate held on vss until the gate rises, the gate node precharged from vdda, a wider recharge pfet with a weaker bottom-plate pull-down, and a well switch on the recharge pfet with a pull-up on the cascode's middle node. The best lowered the peak to 2.12 V and the forward bias to 0.18 V, met neither row, and the last broke stress_junction. The rows stress_peak (at most 2.05 V) and stress_junction_peak (at most 0.1 V) stand open in signoff/pending.
      - stress prints junction_peak_v and counts t_over_ps above 1.99 V per period and device. Before the refresh change, vpeak_v read 1.983, 1.936 and 2.221 V and junction_peak_v 0.241, 0.418 and 0.307 V at tt, ss_cold and ff_hot (signoff sim, runs stress_*_before).
 
-The reviewer left one case to the designers: the dead time between a bootstrapped switch turning off and the clamp closing at power-down entry. The review run pd_boosted (tests/cases/review/pd_boosted.sp, make review) enters power-down from code 9, whose switches are bootstrapped in both banks, and takes a switch as off once its gate is within 0.3 V of its tap and the clamp as on once either of its devices has 0.3 V of gate drive from vmid. The clamp comes on 388 ps after both bootstrapped switches are off at ff_hot (signoff sim with the present refresh pulse and hll_boot; 387 ps before the refresh change, and then 533 ps at tt and 950 ps at ss_cold).
+The reviewer left one case to the designers: the dead time between a bootstrapped switch turning off and the clamp closing at power-down entry. The review run pd_boosted (tests/cases/review/pd_boosted.sp, make review) enters power-down from code 9, whose switches are bootstrapped in both banks, and takes a switch as off once its gate is within 0.3 V of its tap and the clamp as on once either of its devices has 0.3 V of gate drive from vmid. The clamp comes on 395 ps after both bootstrapped switches are off at ff_hot (signoff sim with the present refresh pulse and hll_boot; 387 ps before the refresh change, and then 533 ps at tt and 950 ps at ss_cold).
 
 Layout of the core
 ------------------
