@@ -4,7 +4,7 @@ Runs outside CI
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's supply, temperature and passive ranges, with `make crossings` (tests/cases/crossings/crossings.toml, which adds these corners to signoff/hairlineladder.toml). The figures below come from the run made after the core was drawn and after taps t3 and t4 were bootstrapped: hll_core extracted by Magic, every other block on its schematic. ron covers the banks, bbm the drivers, noise the core with its loads, hold the bootstrapped gates, and settle the whole macro, because the core's rows are set by its steps.
+Each block's shortest bench was run once at the crossings of the specification's supply, temperature and passive ranges, with `make crossings` (tests/cases/crossings/crossings.toml, which adds these corners to signoff/hairlineladder.toml). The figures below come from the run made with the routed logic, the refresh pulse of one nand2_8 per bank and the 10 um recharge pfet in hll_boot: hll_core extracted by Magic, every other block on its schematic. noise was run again at the four crossings after its forcing resistors went from 100 to 30 Mohm (doc/failures/noise-forcing-leakage.rst); at 100 Mohm it had refused its own figure at ff, 1.62 V, 85 C. hold also ran every crossing at 1.62 V, where the refresh pulse is weakest, and missed no refresh there either. ron covers the banks, bbm the drivers, noise the core with its loads, hold the bootstrapped gates, and settle the whole macro, because the core's rows are set by its steps.
 
 .. list-table::
    :header-rows: 1
@@ -64,60 +64,72 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 141.3
    * - dead_time_boosted (ps)
      - at least 100
-     - 213.9
-     - 199.8
-     - 199.1
-     - 141.6
+     - 223.8
+     - 211.5
+     - 212.1
+     - 150.2
    * - driver_leakage (nA)
      - at most 250
      - 2.0
      - 15.9
-     - 0.28
+     - 0.278
      - 21.9
    * - noise (uV rms, an estimate)
      - at most 200
      - 141.4
-     - 149.1
+     - 148.9
      - 114.5
-     - 130.2
+     - 130.1
    * - hold (mV)
      - at most 0.25
-     - 0.000027
-     - 0.000011
-     - 0.000088
-     - 0.000014
+     - 0.0004
+     - 2.7e-05
+     - 5.1e-05
+     - 5.9e-05
+   * - refresh (held edges missed)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - hold_drive (V)
      - reported
-     - 1.454
-     - 1.405
-     - 1.328
-     - 1.768
+     - 1.355
+     - 1.286
+     - 1.364
+     - 1.611
+   * - droop (mV)
+     - reported
+     - 9.82
+     - 9.73
+     - 6.83
+     - 8.97
    * - settle (mV)
      - at most 0.25
-     - 0.108
-     - 0.0031
-     - 0.011
-     - 0.0029
+     - 0.105
+     - 0.0034
+     - 0.012
+     - 0.00306
    * - settle_3ns (mV, stretch)
      - at most 0.25
-     - 4.54
-     - 0.013
-     - 0.829
-     - 0.011
+     - 4.69
+     - 0.0123
+     - 0.939
+     - 0.0118
    * - switch_on (ns)
      - at most 1.45
-     - 1.315
-     - 0.977
-     - 1.410
-     - 0.722
+     - 1.356
+     - 0.972
+     - 1.380
+     - 0.736
    * - drive_top (V)
      - reported
-     - 1.443
-     - 1.394
-     - 1.403
-     - 1.766
+     - 1.438
+     - 1.399
+     - 1.407
+     - 1.763
 
-Every row is met at every crossing. Before taps t3 and t4 were bootstrapped, the same run with the extracted core gave 0.301 mV of settle at ss, 1.62 V, 85 C with the passives high, over the 0.25 mV row, where the schematic with its estimated wire loads had given 0.127 mV; the steps into codes 3, 4, 12 and 13 through the plain nfets on those taps were the slowest (doc/failures/plain-switches-on-taps-3-and-4.rst). ss, 1.62 V, 85 C with the passives high is still the worst case for settling (0.108 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. The clock-to-switch delay is longest at ss, 1.62 V, -40 C with the passives low (1.410 ns against 1.45 ns). The first runs of hold at ff, 1.62 V, 85 C, on the schematic, gave no figure, a fault of the measurement (doc/failures/load-gate-off-level.rst).
+Every row is met at every crossing, and no held edge misses its refresh. Before taps t3 and t4 were bootstrapped, the same run with the extracted core gave 0.301 mV of settle at ss, 1.62 V, 85 C with the passives high, over the 0.25 mV row; the steps into codes 3, 4, 12 and 13 through the plain nfets on those taps were the slowest (doc/failures/plain-switches-on-taps-3-and-4.rst). ss, 1.62 V, 85 C with the passives high is still the worst case for settling (0.105 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. The clock-to-switch delay is longest at ss, 1.62 V, -40 C with the passives low (1.380 ns against 1.45 ns).
 
 Mismatch
 --------

@@ -90,7 +90,7 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
    * - DR10
      - A bootstrapped load gate follows its input, so a rail check on it fails every step, and a boosted gate forced in the noise deck fails a rail check too.
      - rows 1, 2 and 7 give no figure
-     - The measurement judges each load switch by its gate-to-input voltage. The noise deck compares each forced gate with its own source. The forcing resistors are 100 Mohm rather than 1 Tohm, because the boosted node leaks enough to hold a gate forced through 1 Tohm near vdda (doc/failures/noise-forcing-leakage.rst).
+     - The measurement judges each load switch by its gate-to-input voltage. The noise deck compares each forced gate with its own source. The forcing resistors are 30 Mohm rather than 1 Tohm, because the boosted node leaks enough to hold a gate forced through 1 Tohm near vdda, and 100 Mohm stopped being enough once the recharge pfet was widened to 10 um (doc/failures/noise-forcing-leakage.rst).
      - Measurement tests: a load gate turning off 50 ps before the read fails, and a gate that tracks a 0.94 V step at constant drive passes with the known figure. The noise bench gives 126.7, 105.4 and 144.4 uV at tt, ss_cold and ff_hot, and moves by less than 1 % with the resistors ten times lower and higher. The review run noise_boost_vss, with the P bank's code-8 gate forced toward vss, fails its check (2059 mV from its source).
    * - DR11
      - With a boost capacitor of four times the gate node's load, charge sharing leaves only 1.05 V of drive at t13 and 1.62 V, so a 6 um switch reaches 460 ohm at ss, 1.62 V, 85 C.

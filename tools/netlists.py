@@ -118,13 +118,22 @@ def refresh_lines(clock, ground, supply):
 
 NOISE_CODE = 8
 
+# forcing resistor of each boosted gate that is on in the noise deck
+# the 10 um recharge pfet leaks enough at ff, 1.62 V, 85 C that 1 Gohm, the high end of the deck's own
+# check, let its gate sag and moved the figure by 1.07 %
+FORCING_OHM = 3e7
+
+
+def ohm(value):
+    return f"{value:.0e}".replace("e+0", "e")
+
 
 def noise_bench():
     word = ["sel8" if code == NOISE_CODE else "0" for code in CODES]
     forced = [(f"xanalog.{bank}boost{NOISE_CODE}", "0.9") for bank in "pn"]
     forced += [(f"xload{side}.gate", "0.9") for side in "pn"]
     lines = ["hairlineladder output noise at code 8", HEADER.replace("do not edit", "edit the generator"),
-             ".include ../blocks/hll_analog.sp", ".include hll_load.sp", "", ".param rforce = 1e8", "",
+             ".include ../blocks/hll_analog.sp", ".include hll_load.sp", "", f".param rforce = {ohm(FORCING_OHM)}", "",
              "* supplies and references", "vvdda vdda 0 {vdd}", "vbench vbench 0 {vdd}",
              "vvrefh vrefh_src 0 1.4 ac 1", "rvrefh vrefh_src vrefh 20", "vvrefl vrefl_src 0 0.4",
              "rvrefl vrefl_src vrefl 20", "vvmid vmid_src 0 0.9", "rvmid vmid_src vmid 200", "",
@@ -136,9 +145,9 @@ def noise_bench():
              "xloadn outn sn vbench 0 vbench 0 hll_load", "",
              "* bootstrapped gates that are on",
              "* a bootstrap capacitor holds no charge at an operating point, so each such gate is set from its",
-             "* own source at input + vdd through 100 Mohm",
+             "* own source at input + vdd through 30 Mohm",
              "* the boosted node leaks up to about 0.1 nA at ff_hot, so 1 Tohm would leave it near vdda, and",
-             "* 100 Mohm keeps it within a few mV while its corner with the gate load stays far below 1 kHz"]
+             "* 30 Mohm keeps it within a few mV of its source against the leakage of the boosted node"]
     for index, (node, level) in enumerate(forced):
         lines.append(f"vforce{index} force{index} 0 {{{level} + vdd}}")
         lines.append(f"rforce{index} force{index} {node} {{rforce}}")
@@ -169,7 +178,7 @@ def noise_bench():
               "* spectrum of the judged run, for the datasheet's plot", "setplot noise1", "set wr_singlescale",
               "set wr_vecnames", "wrdata noise.dat onoise_spectrum", "",
               "* the same figure with the forcing resistors ten times lower and higher"]
-    for name, value, plot in (("total_low", "1e7", "noise4"), ("total_high", "1e9", "noise6")):
+    for name, value, plot in (("total_low", ohm(FORCING_OHM / 10), "noise4"), ("total_high", ohm(FORCING_OHM * 10), "noise6")):
         lines += [f"alterparam rforce = {value}", "reset", "noise v(sp,sn) vvrefh dec 20 1k 10g",
                   f"setplot {plot}", f'echo "{name} $&onoise_total" >> noise.total']
     lines += [".endc", ".end", ""]

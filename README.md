@@ -272,7 +272,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 
 The other long benches run their transient with a 100 ps step ceiling, and all of them with the KLU solver, which gave the same figures as the default solver on levels at tt and settle at ss_cold and took about 20 % less time.
 
-In the noise deck each bootstrapped gate that is on is set through 100 Mohm from a source at its input plus vdd, because a bootstrap capacitor holds no charge at an operating point, and the check compares each such gate with its own source (doc/failures/noise-forcing-leakage.rst).
+In the noise deck each bootstrapped gate that is on is set through 30 Mohm from a source at its input plus vdd, because a bootstrap capacitor holds no charge at an operating point, and the check compares each such gate with its own source (doc/failures/noise-forcing-leakage.rst).
 
 stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v, junction_peak_v (the largest forward bias of a source or drain junction, 0 when none) and t_over_ps cover the whole transient after release. t_over_ps is the longest time that one terminal pair of one device spends above 1.99 V within one period, from an updating edge to the next, so that the millivolts of supply ringing on an idle driver at ff_hot do not count and repeated short excursions in one switch event add up.
 
