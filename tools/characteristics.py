@@ -37,11 +37,15 @@ def main(config_path, values_path, run, output):
             text += " (stretch)"
         corners = [figures.get(corner) for corner in CORNERS]
         samples = [value for where, value in figures.items() if "sample" in where]
-        every = [value for value in corners if value is not None] + samples
+        # a row judged elsewhere than at a plain corner, such as the layout's area or a corner at another supply
+        others = {where: value for where, value in figures.items() if where not in CORNERS and "sample" not in where}
+        every = [value for value in corners if value is not None] + samples + list(others.values())
         bench = spec["figure"].split(".")[0]
         source = SOURCES.get(bench, EXTRACTED) if every else "not measured in this run"
         if samples:
             source += f", {len(samples)} mismatch samples at tt"
+        for where, value in others.items():
+            source += f", {number(value)} at {where}"
         row = [name, text, spec.get("unit", ""), *map(cell, corners), cell(min(every, default=None)), cell(max(every, default=None)), source]
         lines += ["   * - " + row[0]] + [f"     - {item}" for item in row[1:]]
     Path(output).write_text("\n".join(lines) + "\n")
