@@ -180,7 +180,7 @@ Timing
 
 The register loads the code on each rising edge, and the switch of the new code closes 0.6 to 1.4 ns later, depending on the corner (clock-to-switch delay, row switch_on). The output is within 0.25 mV of its final level 4.0 ns after the edge (row settle). The next stage may sample from that instant until the next rising edge.
 
-The control logic is timed by the stock OpenROAD flow with the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty and a 5 % derate on every delay (rows flow_setup and flow_hold). The code window above and the pd release window are its input constraints, and each select line must rise within 1.46 ns of the clk pin, which leaves 8.9 time constants of 0.24 ns before the sampling instant. The transistors are faster than that Liberty: at ss_cold the clk pin reaches a select line in 0.69 ns where the slow Liberty gives 1.40 ns.
+The control logic is timed by the stock OpenROAD flow with the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty and a 5 % derate on every delay (rows flow_setup and flow_hold). The code window above and the pd release window are its input constraints, and each select line must rise within 1.46 ns of the clk pin, which leaves 8.9 time constants of 0.24 ns before the sampling instant. The transistors are faster than that Liberty: at ss_cold the clk pin reaches a select line in 0.78 ns (settle.t_sel_ns) where the slow Liberty gives 1.39 ns (flow.sel_arrival_ns), both from the clean-clone CI run of b40a60e.
 
 Operation
 ---------
@@ -199,11 +199,11 @@ pd must be at least one clock period wide. It reaches the flops through one inte
 Electrical characteristics
 --------------------------
 
-Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of the clean-clone CI run of 8fd1e03, which names it in its first line. The logic rows come from Icarus and the flow rows were not measured in that run.
+Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of the clean-clone CI run of b40a60e, which names it in its first line. The control logic in the transistor benches is the routed netlist of the stock OpenROAD flow with its extracted wiring capacitance. The logic rows come from Icarus, and the flow rows from OpenSTA on the routed layout. Rows stress_peak and stress_junction_peak are missed and stand open (Limitations).
 
 .. include:: characteristics.rst
 
-The short benches meet their rows also at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Over 10 mismatch samples at tt settle and hold stay within their rows.
+The short benches meet their rows also at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Over 10 mismatch samples settle at tt and hold at tt and ff_hot stay within their rows, and no held edge of any sample misses its refresh.
 
 Curves
 ------
@@ -269,6 +269,34 @@ To use it in Icarus::
 
 model/hairlineladder_replay.sv plays a code list into the model with the benches' clock and power-down timing and writes the outputs at each sampling instant. `make model-record` uses it for a record of 20,000 random codes at each corner.
 
+With the parameters of the model bench in the clean-clone CI run of b40a60e, `make model-record` gave this record (seed 20261224, the model's noise on). The sampled error is the sampled level less the code's settled level, so its rms is the model's noise and its spread shows no settling left at the sampling instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise parameter (uV rms)
+     - Sampled error rms (uV)
+     - Largest error (uV)
+     - Largest spread of one code (mV)
+   * - tt
+     - 125.5
+     - 125.5
+     - 583.4
+     - 0.942
+   * - ss_cold
+     - 104.5
+     - 104.6
+     - 486.0
+     - 0.785
+   * - ff_hot
+     - 142.6
+     - 142.7
+     - 663.2
+     - 1.071
+
+.. image:: plots/model_record.png
+
 Layout
 ------
 
@@ -281,7 +309,6 @@ Limitations
 
 The open items of the sign-off are listed in signoff/pending, which CI prints. The known limitations are these:
 
-* The held drive of a bootstrapped switch spread widely under mismatch with the refresh pulse first built (doc/failures/refresh-pulse-runt.rst). The pulse now swings to within 0.04 V of vss at every corner, but hold has not yet been rerun over mismatch samples.
 * The drivers, hll_boot and the control logic are not drawn into the macro.
-* At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips below vss for some tens of picoseconds, which puts up to 2.22 V across the release pfet at ff_hot, and the source junction of the recharge pfet is forward-biased by up to 0.31 V at turn-on and turn-off (rows stress_peak and stress_junction_peak, open).
+* At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips below vss for some tens of picoseconds, which puts up to 2.18 V across one of its devices at ff_hot, and the source junction of the recharge pfet is forward-biased by up to 0.35 V at turn-on and after each refresh (rows stress_peak and stress_junction_peak, open, clean-clone CI run of b40a60e).
 * The model's time constants are fitted from the full-scale steps alone, where the slowest steps land on taps 2 and 14, and its noise is the 1 kHz to 10 GHz figure of row noise, below the sampled kT/C noise. Its comparison with the transistors is read at 4.0 ns only.

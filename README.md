@@ -25,46 +25,52 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit fa12b10, which took 26.5 minutes on 8 cores. A later clean-clone run of `.ci/run` on commit ea69a2d, after changes to records only, took 23.5 minutes and gave the same figures, value for value. The verdict of that run is SIGNOFF OPEN: the rows it fails are the model, the logic bench and the flow, which are not built yet and are listed in signoff/pending. All three planted faults were caught. signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit b40a60e, which took 17.4 minutes on 8 cores. Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with four recorded attempts. Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0026 | 0.110 | 0.0022 | met |
-| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.017 | 6.43 | 0.0042 | stretch, missed at ss_cold |
-| 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 125.5 | 104.5 | 142.7 | met |
-| 3. wake-up | wake.err_mv | at most 0.25 mV | 4.6e-6 | 1.2e-5 | 3.1e-5 | met |
-| 4. power-down current | pd.i_na | at most 500 nA | 2.16 | 1.69 | 73.3 | met |
-| register leakage | pd.ireg_na | reported | 3.5 | 1.3 | 14.6 | reported |
-| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.03 worst | - | - | met |
-| 6. active power | random.p_mw | at most 2.6 mW | 2.15 | - | - | met |
-| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0034 | 0.0097 | 0.0051 | met, from the clean-clone CI run of 8fd1e03 (core extracted) |
+| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0028 | 0.104 | 0.0023 | met |
+| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.018 | 6.35 | 0.0047 | stretch, missed at ss_cold |
+| 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 125.5 | 104.5 | 142.6 | met |
+| 3. wake-up | wake.err_mv | at most 0.25 mV | 1.1e-7 | 2.1e-6 | 2.3e-7 | met |
+| 4. power-down current | pd.i_na | at most 500 nA | 2.17 | 1.59 | 73.3 | met |
+| register leakage | pd.ireg_na | reported | 2.54 | 1.19 | 17.4 | reported |
+| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.85 worst | - | - | met |
+| 6. active power | random.p_mw | at most 2.6 mW | 2.22 | - | - | met |
+| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0033 | 0.0092 | 0.0050 | met |
 | main function | random.spread_mv | at most 0.5 mV | 0.0029 | - | - | met |
-| levels in order | levels.dnl_lsb | at most 0.1 LSB | 7.5e-6 | 3.2e-5 | 1.5e-5 | met |
-| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.888 | 1.415 | 0.712 | met |
-| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.587 | 1.453 | 1.708 | reported |
-| held code | hold.drift_mv | at most 0.25 mV | 4.5e-5 | 2.2e-4 | 4.4e-6 | met |
-| lowest drive of a held code | hold.drive_v | reported | 1.600 | 1.355 | 1.714 | reported |
+| levels in order | levels.dnl_lsb | at most 0.1 LSB | 7.2e-6 | 3.6e-5 | 1.4e-5 | met |
+| logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met (Icarus, RTL and synthesised netlist) |
+| routing | flow.route_violations | 0 | 0 | - | - | met |
+| setup slack, slow and fast Liberty, 5 % derate | flow.setup_slack_ns | at least 0 ns | 0.069 | - | - | met |
+| hold slack, slow and fast Liberty, 5 % derate | flow.hold_slack_ns | at least 0 ns | 0.118 | - | - | met |
+| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.878 | 1.402 | 0.727 | met |
+| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.584 | 1.455 | 1.709 | reported |
+| held code | hold.drift_mv | at most 0.25 mV | 1.6e-5 | 2.5e-4 | 1.0e-5 | met |
+| refreshes missed by a held code | hold.refresh_missed | 0 | 0 | 0 | 0 | met, and 0 at ff_hot with vdd at 1.62 V |
+| drive lost between refreshes | hold.droop_mv | reported | 6.15 | 7.72 | 7.76 | reported |
+| lowest drive of a held code | hold.drive_v | reported | 1.473 | 1.397 | 1.580 | reported |
 | end switches | ron.ron_end_ohm | at most 170 ohm | 111 | 134 | 94 | met |
 | mid switches | ron.ron_mid_ohm | at most 250 ohm | 153 | 211 | 124 | met |
 | output pin capacitance | outcap.cap_ff | at most 220 fF | 202 | 208 | 195 | met |
 | dead time | bbm.dead_ps | at least 100 ps | 122 | 148 | 111 | met |
-| dead time, bootstrapped switch | bbm.dead_boost_ps | at least 100 ps | 133 | 202 | 133 | met |
+| dead time, bootstrapped switch | bbm.dead_boost_ps | at least 100 ps | 141 | 215 | 141 | met |
 | driver leakage | bbm.leak33_na | at most 250 nA | 0.66 | 0.28 | 21.9 | met |
-| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.717 | 1.980 | met |
+| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.724 | 1.980 | met |
 | junction forward bias, steady | stress.junction_fwd_v | at most 0 V | 0 | 0 | 0 | met |
-| device voltage, peak | stress.vpeak_v | at most 2.05 V | 1.983 | 1.936 | 2.221 | missed at ff_hot (doc/failures/boot-turn-on-undershoot.rst) |
-| junction forward bias, peak | stress.junction_peak_v | at most 0.1 V | 0.241 | 0.418 | 0.307 | missed at every corner |
-| time above 1.99 V in one period | stress.t_over_ps | reported | 0 | 0 | 92.5 | reported |
-| core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0019 | 0.016 | 0.0017 | met |
+| device voltage, peak | stress.vpeak_v | at most 2.05 V | 2.046 | 1.913 | 2.180 | missed at ff_hot, pending (doc/failures/boot-turn-on-undershoot.rst) |
+| junction forward bias, peak | stress.junction_peak_v | at most 0.1 V | 0.346 | 0.354 | 0.336 | missed at every corner, pending |
+| time above 1.99 V in one period | stress.t_over_ps | reported | 5.9 | 0 | 87.5 | reported |
+| core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0022 | 0.016 | 0.0019 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
-| logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met, from the clean-clone CI run of 8fd1e03 (Icarus, RTL and synthesised netlist) |
-| flow | flow.* | | | | | not built |
 
-The last three stress rows come from `signoff sim` runs of the stress bench alone on commit be99d61, with the core extracted (build/signoff/stress_tt_before, stress_ss_cold_before and stress_ff_hot_before), not from the CI run; the table of schematic against extracted figures below predates them. The rows from clock to switch down are the design's own budgets, judged beside the specification's rows. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
+`signoff run --release` was attempted on both configurations in the same clean clone of b40a60e. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut.
+
+The rows from the logic bench down are the design's own budgets, judged beside the specification's rows, except the logic and flow rows, which the specification asks for. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The flow bench printed sel_arrival_ns = 1.391 ns at the slow Liberty corner, where settle at ss_cold read the same path (t_sel_ns) in 0.780 ns on the transistors (0.482 ns at tt, 0.351 ns at ff_hot). The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
 ### Schematic against extracted core
 
-The same CI run printed each row on the schematic of the core (`make schematic`, which runs every bench that holds the core with `--schematic --samples 0`, beside the sign-off run) and on the extracted core (`signoff run`); this table was written by tools/core_table.py from the two runs' spec/values.csv. The schematic no longer carries the estimated wire loads that stood in for the layout. INL is judged over 30 mismatch samples, which run only on the extracted core in CI, so its row appears only in the note under the table.
+This comparison was last made with the clean-clone CI run of fa12b10, before the logic was routed and before the refresh pulse, hll_boot's recharge pfet and the noise deck's forcing resistors were changed, and `make schematic` has not been run since. That run printed each row on the schematic of the core (`make schematic`, which runs every bench that holds the core with `--schematic --samples 0`, beside the sign-off run) and on the extracted core (`signoff run`); this table was written by tools/core_table.py from the two runs' spec/values.csv. The schematic no longer carries the estimated wire loads that stood in for the layout. INL is judged over 30 mismatch samples, which run only on the extracted core in CI, so its row appears only in the note under the table.
 
 | Row | Limit | Unit | Corner | Schematic | Extracted | Difference | Over 10 % of limit |
 |---|---|---|---|---|---|---|---|
