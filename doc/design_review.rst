@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - From the slow Liberty the clock-to-switch path takes 1.40 to 1.55 ns against 1.3 ns, and a Yosys netlist without a clock tree would hide the root buffer.
      - breaks settling at ss_cold
      - A budget of 1.45 ns, a settling time constant of at most 0.24 ns at ss_cold, and a clock root buffer in the transistor netlist of the logic, now the one clkbuf_16 of the routed layout.
-     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns), 0.863 ns at tt and 1.312 ns at ss_cold. The review run of settle at ss, 1.62 V, 85 C with res and cap high gives 1.259 ns and full-scale steps within 0.011 mV at 4.0 ns, but steps into mid codes are far off (0 to 9 by 117 mV, 15 to 1 by 1.5 mV), so that corner stays open with the settle row. The logic is now routed by the stock OpenROAD flow and the transistor benches run the routed netlist, with one clkbuf_16 as the clock root and no port buffers on sel (doc/failures/flow-clock-tree.rst). In a settle run at ss_cold on that netlist (signoff sim, core extracted) the clk pin reaches sel15 in 0.690 ns (t_sel_ns), a plain switch's gate in 1.152 ns and a bootstrapped switch's drive in 1.417 ns (t_on_ns). OpenSTA in the flow bench puts the latest rising select line 1.399 ns after the clk pin at the slow corner (the kit's ss_n40C_1v60 Liberty with a 5 % derate), twice the transistor figure, so the flow's 1.46 ns constraint on sel is the more pessimistic check and switch_on stays the binding one. The clock root and flop use 0.69 ns of their 1.05 ns share at ss_cold, which covers the driver edge's 9 ps over its 0.10 ns share (bbm bench, 109 ps). Each flow row was broken once in a copy: the stock two-level clock tree gave setup_slack_ns -0.16 ns, code's minimum input delay set to 0 with hold repair turned off gave hold_slack_ns -0.081 ns, and the router stopped after its first iteration left route_violations at 2.
+     - settle prints t_on_ns beside err_mv (row switch_on, at most 1.45 ns), 0.863 ns at tt and 1.312 ns at ss_cold. The review run of settle at ss, 1.62 V, 85 C with res and cap high gives 1.259 ns and full-scale steps within 0.011 mV at 4.0 ns, but steps into mid codes are far off (0 to 9 by 117 mV, 15 to 1 by 1.5 mV), so that corner stays open with the settle row. The logic is now routed by the stock OpenROAD flow and the transistor benches run the routed netlist, with one clkbuf_16 as the clock root and no port buffers on sel (doc/failures/flow-clock-tree.rst). In the clean-clone CI run of b40a60e (core extracted, routed logic) settle at ss_cold reads 0.780 ns from the clk pin to sel15 (t_sel_ns) and 1.402 ns to a bootstrapped switch's drive (t_on_ns), and the flow bench puts the latest rising select line 1.391 ns after the clk pin at the slow corner (the kit's ss_n40C_1v60 Liberty with a 5 % derate), 1.8 times the transistor figure, so the flow's 1.46 ns constraint on sel is the more pessimistic check and switch_on stays the binding one. The two nand2_8 of the refresh pulse load the clk pin and added about 0.09 ns to t_sel_ns (0.690 ns before them in a signoff sim run). The clock root and flop use 0.78 ns of their 1.05 ns share at ss_cold, which covers the driver edge's 9 ps over its 0.10 ns share (bbm bench, 109 ps). Each flow row was broken once in a copy: the stock two-level clock tree gave setup_slack_ns -0.16 ns, code's minimum input delay set to 0 with hold repair turned off gave hold_slack_ns -0.081 ns, and the router stopped after its first iteration left route_violations at 2.
    * - DR4
      - .noise solves a DC point with the clock still, so the flops may leave every sel low. Both outputs then float and the integral holds almost no kT/C noise, a false pass.
      - false pass of the noise row
