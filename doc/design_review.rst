@@ -137,7 +137,7 @@ The bootstrapped circuit was built, drawn and extracted, and a reviewer who had 
      - keep came from one nand2_4 into the 22 driver inputs. With code 9 held at ff_hot it bottomed at 0.63 V (0.46 V at ff, 1.62 V, 85 C), so no held bootstrapped switch was reopened and the boost decayed by leakage, and under mismatch at tt some switches half reopened and lost charge every period.
      - breaks the main function for long-held codes
      - keep is made by a clkdlybuf4s15_1 and a clkinv_2, and each bank has its own nand2_8 into its 11 driver inputs. No delay of the kit's cells both ended the pulse before a new select line at ss_cold and recharged the capacitor at ff_hot with the 5 um recharge pfet, so that pfet is now 10 um (doc/failures/refresh-pulse-runt.rst).
-     - signoff sim of hold: keepp falls to -0.005, -0.007, 0.039 and 0.020 V at tt, ss_cold, ff_hot and ff, 1.62 V, 85 C, and refresh_missed is 0 at all four (runs hold_tt_f, hold_ss_cold_f, hold_ff_hot_f). At ss_cold the pulse ends 0.69 ns after the clk pin and the select line rises at 0.78 ns, and t_on_ns is 1.402 ns (settle_ss_cold_f). The planted fault refresh_one_nand puts the single nand2_4 back and misses all 20 held edges at ff_hot.
+     - signoff sim of hold: keepp falls to -0.005, -0.007, 0.039 and 0.020 V at tt, ss_cold, ff_hot and ff, 1.62 V, 85 C, and refresh_missed is 0 at all four (runs hold_tt_f, hold_ss_cold_f, hold_ff_hot_f). At ss_cold the pulse ends 0.69 ns after the clk pin and the select line rises at 0.78 ns, and t_on_ns is 1.402 ns (settle_ss_cold_f). The planted fault refresh_one_nand puts the single nand2_4 back and misses all 20 held edges at ff_hot. In the clean-clone CI run of b40a60e refresh_missed is 0 at tt, ss_cold and ff_hot and at ff_hot with vdd at 1.62 V, with the fault caught, and over 10 mismatch samples at tt and at ff_hot no held edge misses its refresh (make mismatch, doc/crossings.rst).
    * - DR17
      - hold read only the level drift and the lowest drive over 20 periods, which a dead refresh does not move (0.0001 mV and 1.1 mV at ff_hot with no switch reopened).
      - a check that cannot fail
