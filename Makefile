@@ -101,7 +101,16 @@ build/review/pd_clamp_dead.sp: benches/pd.sp blocks/hairlineladder.sp blocks/hll
 	sed -e 's|^\.include \.\./blocks/hairlineladder.sp|.include hairlineladder_clamp_dead.sp|' $(REVIEW_PATHS) $< > $@
 	grep -q '^.include hairlineladder_clamp_dead.sp' $@
 
-REVIEW_DECKS = build/review/noise_all_low.sp build/review/noise_boost_vss.sp build/review/pd_shift.sp build/review/pd_clamp_dead.sp
+# the model bench with every code's step shape taken from the full-scale steps (a deliberate test bug)
+build/review/tools/model_bench.py: tools/model_bench.py tools/netlists.py tools/sampling.py tools/stimulus.py tools/stress.py \
+    tests/cases/review/model_full_scale_shape.patch
+	rm -rf build/review/tools
+	mkdir -p build/review/tools
+	cp tools/model_bench.py tools/netlists.py tools/sampling.py tools/stimulus.py tools/stress.py build/review/tools/
+	patch -d build/review -p1 < tests/cases/review/model_full_scale_shape.patch
+
+REVIEW_DECKS = build/review/noise_all_low.sp build/review/noise_boost_vss.sp build/review/pd_shift.sp build/review/pd_clamp_dead.sp \
+    build/review/tools/model_bench.py
 
 review: all $(REVIEW_DECKS)
 	! $(REVIEW) noise_all_low --corner tt > build/review/noise_all_low.txt 2>&1
@@ -115,6 +124,9 @@ review: all $(REVIEW_DECKS)
 	$(REVIEW) pd_shift --corner tt
 	$(REVIEW) pd_shift --corner ff_hot
 	$(REVIEW) pd_boosted --corner ff_hot
+	$(REVIEW) model_full_scale_shape --corner ss_cold > build/review/model_full_scale_shape.txt 2>&1
+	cat build/review/model_full_scale_shape.txt
+	grep -Eq 'err3_mv=([1-9][0-9]*\.|[1-9]$$)' build/review/model_full_scale_shape.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
 CROSSINGS = signoff sim tests/cases/crossings/crossings.toml

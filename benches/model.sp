@@ -7,7 +7,9 @@ hairlineladder model against transistors, code sequence
 .save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate)
 * KLU solves this deck about 20 % faster than the default solver, with the same figures
 .options klu
-.tran 10p {tstop} 0 100p
+* the time step is bounded at 20 ps: at 100 ps the outputs 3.0 ns after the step from 0 to 14 came out
+* 1.5 mV apart from those of a 20 ps run at ss_cold, and the model bench compares at 3.0 ns
+.tran 10p {tstop} 0 20p
 
 .control
 run

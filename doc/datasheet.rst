@@ -226,6 +226,8 @@ Wake-up from the release of pd at each corner, with ready's rise.
 
 Output noise density at code 8, sampling switch closed.
 
+Row noise integrates the differential output noise at the sampling nodes from 1 kHz to 10 GHz, the band of the specification. The noise bench integrates the same density to 1 THz as well and prints it as vn_full_uv (row noise_full, a stretch row beside it), where the integral has stopped growing: at tt it reads 143.9 uV to 300 GHz and 144.6 uV to 1 THz (signoff sim of noise at tt, the core extracted). The two differ because the sampled node's noise extends past 10 GHz: the load's sampling switch, about 100 ohm at tt, and the DAC's path into the 300 fF sampling capacitor put the noise's corner near 4 GHz, so about a quarter of the noise power lies above 10 GHz (125.5 against 144.4 uV at tt in the same run). A sampled value holds all of it, so the model's noise_uv is the 1 THz figure. Both stay below sqrt(2kT/C) of a 300 fF capacitor on each side (166 uV at 27 C) because the kit's lvt nfet in triode has less channel noise than the thermal noise of its on-resistance: in a scratch run at tt, 27 C, one 8 um lvt nfet into an ideal 300 fF capacitor gives 102.3 uV rms where an ideal or poly resistor gives 117.5 uV, which is sqrt(kT/C).
+
 .. image:: plots/hold.png
 
 Level of code 9 held for 20 periods, at each sampling instant, against the first.
@@ -239,12 +241,16 @@ Real-number model
 
 model/hairlineladder_model.sv is a SystemVerilog model of the macro with its pins, for chip-level simulation in place of the transistors. It contains hll_ctrl itself, so the register, the sequencing and ready behave as the logic does, and it gives outp and outn as real voltages:
 
-* Each output approaches the settled level of its code exponentially, with one time constant for a rising and one for a falling pin, from delay_ns after the updating edge.
-* In power-down both outputs go to the clamped level.
+* When the select lines change at an updating edge to code k, each output leaves the level it is at after a delay and approaches the settled level of code k with the two-pole shape measured on the transistors,
+
+  v(t) = target + (v(t0) - target) (a exp(-(t - t0)/tau1) + (1 - a) exp(-(t - t0)/tau2)),   t0 = edge + delay,
+
+  where delay, tau1, tau2 and a belong to the pin, to code k and to the direction of the step (up into k from a lower code, which raises outp and lowers outn, or down from a higher code). Until t0 a pin goes on with its previous move.
+* In power-down both outputs go to the clamped level, with the shape of the step into the end code in the pin's direction; the clamp's own settling is not measured.
 * Each pin carries white noise, so the differential output has noise_uv rms at any instant.
 * While pd, clk or code (code only while pd is low) is unknown at a clock edge, outp and outn are NaN and ready is x, until pd is driven high.
 
-The parameters of one corner are a file of "name value" lines (level_p_0 to level_p_15, level_n_0 to level_n_15, clamp_p, clamp_n, delay_ns, tau_rise_ns, tau_fall_ns, noise_uv) given as +hll_params=FILE. +hll_seed=N sets the noise seed and +hll_noise=0 turns the noise off. The model bench (tools/model_bench.py, bench model of the signoff run) writes that file at each corner as params.txt in its run folder, from block runs of the transistors at that corner:
+The parameters of one corner are a file of "name value" lines (level_p_k and level_n_k for k = 0 to 15, clamp_p, clamp_n, noise_uv, and delay_D_P_k, tau1_D_P_k, tau2_D_P_k and a_D_P_k for D = up or down and P = p or n), lines starting with # left out, given as +hll_params=FILE. +hll_seed=N sets the noise seed and +hll_noise=0 turns the noise off. The model bench (tools/model_bench.py, bench model of the signoff run) writes that file at each corner as params.txt in its run folder, from block runs of the transistors at that corner:
 
 .. list-table::
    :header-rows: 1
@@ -253,14 +259,14 @@ The parameters of one corner are a file of "name value" lines (level_p_0 to leve
      - Block run
    * - level_p_k, level_n_k, clamp_p, clamp_n
      - Operating point of the extracted core with the references through 20 ohm, each code's switches on in turn, then the clamps on with the string off.
-   * - tau_rise_ns, tau_fall_ns
-     - Full-scale steps both ways through two drivers, the extracted core and both loads, fitted from each pin's 50 % and 90 % crossings.
-   * - delay_ns
-     - Clock pin to select line through the routed logic loaded by its drivers, plus select line to the start of the fitted step.
+   * - delay, tau1, tau2, a of each code, direction and pin
+     - A chain of steps through the drivers, the bootstrap cells, the extracted core and both loads that enters every code from code 0 and from code 15 (0, k, 15, k, 0 for k = 1 to 14, and both full-scale steps), with each select line rising as far after the clk pin as the routed logic drives it (below). Each pin's step is fitted by least squares over its tail, from where it is 30 % of its step away from its final level to 4.1 ns after the clk pin, each point weighted by the inverse of its distance from the final level, and t0 is where the fitted curve leaves the old level. A step up into code 0 or down into code 15 exists only from the clamp, and takes the other direction's shape.
+   * - the select lines' timing in that chain
+     - Clock pin to each select line through the routed logic, every select line loaded by its two drivers and the clk pin by the refresh pulse's cells, as in the macro. A short run of the step deck first measures its clk pin and select buffers at the corner, and the chain checks that every select line rises within 5 ps of the logic's delay.
    * - noise_uv
-     - .noise at code 8 on the extracted core and both loads, 1 kHz to 10 GHz.
+     - .noise at code 8 on the extracted core and both loads, integrated from 1 kHz to 1 THz, where the integral stops growing (below).
 
-The same bench runs the whole macro in ngspice and the model in Icarus over one code sequence (both full-scale steps, every code one period after the code below it, then code 9 held for three periods), and prints err_mv, the largest difference of the differential level at the sampling instants, with the model's noise off (row model). The model does not show the movement of the outputs between sampling instants, mismatch, or the supply current.
+The same bench runs the whole macro in ngspice and the model in Icarus over one code sequence (both full-scale steps, every code one period after the code below it, then 15 to 2, 2 to 0, 0 to 14, 14 to 15, 15 to 6, 6 to 0, 0 to 8, 8 to 15, 15 to 11, 11 to 0, 0 to 9 and code 9 held for three periods), with the model's noise off. It prints err_mv, the largest difference of the differential level at the sampling instants at the pins and at the sampling nodes (row model), and err3_mv, the largest difference at the pins 3.0 ns after each updating edge, where a step into code 14 or 2 still has several millivolts to go at ss_cold (row model_settling). The model does not show mismatch, the kick of the refresh pulse or of the load's sampling switch, or the supply current.
 
 To use it in Icarus::
 
@@ -311,4 +317,4 @@ The open items of the sign-off are listed in signoff/pending, which CI prints. T
 
 * The drivers, hll_boot and the control logic are not drawn into the macro.
 * At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips below vss for some tens of picoseconds, which puts up to 2.18 V across one of its devices at ff_hot, and the source junction of the recharge pfet is forward-biased by up to 0.35 V at turn-on and after each refresh (rows stress_peak and stress_junction_peak, open, clean-clone CI run of b40a60e).
-* The model's time constants are fitted from the full-scale steps alone, where the slowest steps land on taps 2 and 14, and its noise is the 1 kHz to 10 GHz figure of row noise, below the sampled kT/C noise. Its comparison with the transistors is read at 4.0 ns only.
+* The model's step shapes are fitted on the nominal circuit at each corner: it shows no mismatch, neither the kick of the refresh pulse nor that of the load's sampling switch, and no supply current. Its noise is white on each pin at the 1 THz figure of the noise bench, with no spectrum of its own.

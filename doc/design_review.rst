@@ -122,7 +122,7 @@ The first circuit missed at ss_cold because the mid-tap switches had no gate dri
 Third round: the built circuit
 ------------------------------
 
-The bootstrapped circuit was built, drawn and extracted, and a reviewer who had the specification, the plan and the project read its netlists, benches and model and ran nominal simulations of its own at ff_hot and at ff, 1.62 V, 85 C. DR16, DR17 and DR19 are covered here. DR18 and DR20 concern the model and are not yet worked. Figures named "signoff sim" come from runs of one bench at one corner with the core extracted and the other blocks on their schematics.
+The bootstrapped circuit was built, drawn and extracted, and a reviewer who had the specification, the plan and the project read its netlists, benches and model and ran nominal simulations of its own at ff_hot and at ff, 1.62 V, 85 C. DR16, DR17 and DR19 concern the circuit and its checks, DR18 and DR20 the model. Figures named "signoff sim" come from runs of one bench at one corner with the core extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +143,56 @@ The bootstrapped circuit was built, drawn and extracted, and a reviewer who had 
      - a check that cannot fail
      - hold counts the held edges at which a selected bootstrapped switch is not reopened (en not below 10 % of vdda) or not recharged (top plate not back within 5 % of vdda as the switch starts to reclose), as row refresh at every corner and refresh_low_supply at ff, 1.62 V, 85 C, and reports droop_mv, the drive lost between two refreshes.
      - The measurement's tests in tests/test_sampling.py. On the circuit before the fix, hold at ff_hot gave refresh_missed 20 of 20 (run hold_ff_hot_built).
+   * - DR18
+     - The model took one time constant per direction from the full-scale steps (0.185 ns at ss_cold) and one delay for every code, and was compared with the macro only 4.0 ns after each updating edge, where every settling error has died. The slowest steps, from 0 into code 14 and from 15 into code 2, settle with about 0.25 ns at ss_cold and leave several millivolts 3.0 ns after the edge, which the model showed as a few microvolts.
+     - a chip simulation with the model sees a DAC that settles faster than the silicon
+     - The model bench drives steps into every code from code 0 and from code 15 through the routed logic and both banks (the plain end switches and the bootstrapped mid switches), and fits a delay and a two-pole shape to each step, pin and direction; the model moves each pin with the shape of its code and direction (doc/failures/model-step-shape.rst, model-step-timing.rst, model-replay-read-order.rst). The comparison with the macro also reads at 3.0 ns over a sequence that holds 0 to 14, 15 to 2 and steps into bootstrapped codes, as row model_settling (model.err3_mv, at most 1.0 mV, every corner).
+     - signoff sim of model with the core extracted and a largest time step of 20 ps: err3_mv 0.012, 0.236 and 0.014 mV at tt, ss_cold and ff_hot, the worst at code 14 at ss_cold, where the step from 0 leaves 5428 ppm 3.0 ns after the edge. Two earlier versions of the step run, which drove the select lines apart from the logic, read 3.58 and 1.55 mV at ss_cold, both at code 14 (doc/failures/model-step-timing.rst). The review run model_full_scale_shape (tests/cases/review/, make review) gives every code the full-scale step's shape, as the model did before, and reads err3_mv 4.51 mV at ss_cold (signoff sim). The tests of the fit and of the model's equations are in tests/test_model_bench.py.
    * - DR19
      - At each turn-on the top plate drops when the pass pfet joins it to the gate, the floating bottom plate and the pass gate follow it below vss, and 2.22 V stands across the release pfet at ff_hot. The recharge pfet's source junction, with its n-well on the top plate, is forward-biased whenever the top plate is below vdda.
      - reliability
      - Not fixed. Four changes were tried (doc/failures/boot-turn-on-undershoot.rst): the bottom plate held on vss until the gate rises, the gate node precharged from vdda, a wider recharge pfet with a weaker bottom-plate pull-down, and a well switch on the recharge pfet with a pull-up on the cascode's middle node. The best lowered the peak to 2.12 V and the forward bias to 0.18 V, met neither row, and the last broke stress_junction. The rows stress_peak (at most 2.05 V) and stress_junction_peak (at most 0.1 V) stand open in signoff/pending.
      - stress prints junction_peak_v and counts t_over_ps above 1.99 V per period and device. Before the refresh change, vpeak_v read 1.983, 1.936 and 2.221 V and junction_peak_v 0.241, 0.418 and 0.307 V at tt, ss_cold and ff_hot (signoff sim, runs stress_*_before).
+   * - DR20
+     - Row noise integrates from 1 kHz to 10 GHz, and the noise at the sampled node extends past 10 GHz, so the row reads 125.5 uV at tt, below what a sample holds. The model took that figure as its noise.
+     - the model understates a specified quantity
+     - The row keeps its band. The noise bench also integrates to 1 THz, where the integral stops growing, and prints vn_full_uv (row noise_full, beside the row); the model bench takes its noise_uv from the same integral. The datasheet gives both figures and why they differ, and why both stay below sqrt(2kT/C).
+     - signoff sim of noise with the core extracted: vn_uv 125.48, 104.51 and 142.61 uV and vn_full_uv 144.4, 118.87 and 167.1 uV at tt, ss_cold and ff_hot; at tt the integral reads 143.9 uV to 300 GHz. The model bench's noise_uv is 144.39, 118.87 and 167.11 uV (signoff sim of model). The tests in tests/test_sampling.py fail a noise run whose 1 THz integral is missing or below the band's.
+
+The planted fault short_string_unit (tests/faults/, the ninth string unit drawn 12.3 um long for 20.3 um) moves the model's parameters as well as the function row. The model bench run on a copy of the project with that patch applied and the layout drawn again (signoff sim of model at tt, the core extracted) gives these levels against the clean run, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 15
+   * - Clean
+     - -958.83
+     - -838.97
+     - -239.71
+     - -119.85
+     - 0
+     - 119.85
+     - 239.71
+     - 838.97
+   * - short_string_unit
+     - -957.83
+     - -835.08
+     - -221.32
+     - -98.564
+     - 0
+     - 98.564
+     - 221.32
+     - 835.08
+
+Every code but 8 spans the short unit between its P tap and its N tap, so every differential level moves, by 21.3 mV at codes 7 and 9 and by 1.0 mV at code 0, where the whole string lies between the taps. The model's own rows stay met on the faulty copy (err_mv 0.0060 mV, err3_mv 0.013 mV), since the model follows the transistors it was fitted on; the fault is caught by row function. The model's rows are failed instead by the review run model_full_scale_shape (DR18).
 
 The reviewer left one case to the designers: the dead time between a bootstrapped switch turning off and the clamp closing at power-down entry. The review run pd_boosted (tests/cases/review/pd_boosted.sp, make review) enters power-down from code 9, whose switches are bootstrapped in both banks, and takes a switch as off once its gate is within 0.3 V of its tap and the clamp as on once either of its devices has 0.3 V of gate drive from vmid. The clamp comes on 395 ps after both bootstrapped switches are off at ff_hot (signoff sim with the present refresh pulse and hll_boot; 387 ps before the refresh change, and then 533 ps at tt and 950 ps at ss_cold).
 

@@ -74,6 +74,8 @@ module hairlineladder_replay;
       begin
         for (read = 0; read < schedule.size(); read++) begin
           #(first_edge_ns + (first + read) * period_ns + read_ns - $realtime);
+          // after the model's own update at the same instant
+          #0;
           $fwrite(out, "%.4f %.9f %.9f\n", $realtime, outp, outn);
         end
         $fclose(out);

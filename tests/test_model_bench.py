@@ -13,30 +13,79 @@ import model_bench  # noqa: E402
 import sampling  # noqa: E402
 
 TAU = 0.15e-9
+EDGE = 10.0e-9
 START = 10.3e-9
 
 
-def write_step(path, tau=TAU, start=START, low=0.4, high=1.3375):
+def write_step(path, shape, low=0.4, high=1.3375):
+    """outp rising and outn falling from the edge at EDGE, each with the shape r(t) = shape(t - EDGE)."""
     time = np.arange(0, 20e-9, 5e-12)
-    rising = np.where(time > start, high - (high - low) * np.exp(-(time - start) / tau), low)
+    left = np.where(time > EDGE, shape(time - EDGE), 1.0)
+    rising = high - (high - low) * left
     falling = low + high - rising
     lines = ["time v(outp) v(outn)"] + [f"{t:.6e} {p:.9f} {n:.9f}" for t, p, n in zip(time, rising, falling)]
     path.write_text("\n".join(lines) + "\n")
     return sampling.Waveform(path)
 
 
-def test_single_pole_step_gives_its_time_constant_and_start(tmp_path):
-    wave = write_step(tmp_path / "step.dat")
+def single_pole(t, start=START - EDGE, tau=TAU):
+    return np.where(t > start, np.exp(-(t - start) / tau), 1.0)
+
+
+def two_pole(t, start=START - EDGE, a=1.05, tau1=0.1e-9, tau2=0.4e-9):
+    x = np.maximum(t - start, 0)
+    return np.where(t > start, a * np.exp(-x / tau1) + (1 - a) * np.exp(-x / tau2), 1.0)
+
+
+@pytest.mark.parametrize("shape", [single_pole, two_pole], ids=["single-pole", "two-pole-with-overshoot"])
+def test_fitted_shape_follows_the_step_where_the_comparison_reads(tmp_path, shape):
+    wave = write_step(tmp_path / "step.dat", shape)
     for pin in ("v(outp)", "v(outn)"):
-        tau, begin = model_bench.fit_step(wave, pin, START - 0.2e-9)
-        assert tau == pytest.approx(TAU, rel=0.01)
-        assert begin == pytest.approx(START, abs=5e-12)
+        begin, tau1, tau2, a = model_bench.fit_step(wave, pin, EDGE)
+        fitted = (begin - EDGE, tau1, tau2, a)
+        assert begin == pytest.approx(START, abs=20e-12)
+        for after in (2.0e-9, 3.0e-9, 4.0e-9):
+            assert model_bench.left_at(fitted, after) == pytest.approx(float(shape(np.array(after))), abs=2e-5)
 
 
 def test_step_that_never_arrives_fails(tmp_path):
-    wave = write_step(tmp_path / "step.dat", start=30e-9)
+    wave = write_step(tmp_path / "step.dat", lambda t: single_pole(t, start=30e-9))
     with pytest.raises(model_bench.BenchError):
-        model_bench.fit_step(wave, "v(outp)", START)
+        model_bench.fit_step(wave, "v(outp)", EDGE)
+
+
+def test_step_still_moving_at_the_end_of_the_fit_fails(tmp_path):
+    wave = write_step(tmp_path / "step.dat", lambda t: single_pole(t, tau=3e-9))
+    with pytest.raises(model_bench.BenchError, match="not settling"):
+        model_bench.fit_step(wave, "v(outp)", EDGE)
+
+
+def test_every_code_is_entered_from_both_ends():
+    chain = model_bench.step_chain()
+    steps = set(zip([0] + chain[:-1], chain))
+    for code in range(1, 15):
+        assert (0, code) in steps and (15, code) in steps
+    assert (0, 15) in steps and (15, 0) in steps
+
+
+def params_lines(delay=1.0, tau=0.15):
+    lines = [f"level_p_{k} {0.4 + 0.0625 * k}" for k in range(16)] + [f"level_n_{k} {1.4 - 0.0625 * k}" for k in range(16)]
+    lines += ["clamp_p 0.9", "clamp_n 0.9", "noise_uv 125"]
+    for direction, pin, code in model_bench.shape_keys():
+        name = f"{direction}_{pin}_{code}"
+        lines += [f"delay_{name} {delay}", f"tau1_{name} {tau}", f"tau2_{name} {2 * tau}", f"a_{name} 1.0"]
+    return lines
+
+
+def test_written_parameters_are_the_models(tmp_path):
+    levels = {str(k): (0.4 + 0.0625 * k, 1.4 - 0.0625 * k) for k in range(16)}
+    levels["clamp"] = (0.9, 0.9)
+    shapes = {key: (1.0e-9, 0.15e-9, 0.3e-9, 1.0) for key in model_bench.shape_keys()}
+    model_bench.write_params(tmp_path / "params.txt", levels, 125.0, shapes)
+    written = dict(line.split() for line in (tmp_path / "params.txt").read_text().splitlines())
+    expected = dict(line.split() for line in params_lines())
+    assert set(written) == set(expected)
+    assert all(float(written[name]) == pytest.approx(float(expected[name])) for name in expected)
 
 
 def test_n_bank_gates_follow_the_mirror_tap():
@@ -66,9 +115,7 @@ def test_flatten_leaves_out_the_listed_cells(tmp_path):
 
 def test_model_replay_reaches_each_level(tmp_path):
     params = tmp_path / "params.txt"
-    lines = [f"level_p_{k} {0.4 + 0.0625 * k}" for k in range(16)] + [f"level_n_{k} {1.4 - 0.0625 * k}" for k in range(16)]
-    lines += ["clamp_p 0.9", "clamp_n 0.9", "delay_ns 1.0", "tau_rise_ns 0.15", "tau_fall_ns 0.15", "noise_uv 125"]
-    params.write_text("\n".join(lines) + "\n")
+    params.write_text("# a comment line\n" + "\n".join(params_lines()) + "\n")
     codes = tmp_path / "codes"
     codes.write_text("start_ns = 29\n0\n15\n7\n7\n")
     compiled = tmp_path / "replay.vvp"
@@ -86,8 +133,7 @@ def test_model_replay_reaches_each_level(tmp_path):
 
 @pytest.mark.parametrize("change", ["duplicate", "unknown", "missing"])
 def test_model_refuses_a_wrong_parameter_file(tmp_path, change):
-    lines = [f"level_p_{k} {0.4 + 0.0625 * k}" for k in range(16)] + [f"level_n_{k} {1.4 - 0.0625 * k}" for k in range(16)]
-    lines += ["clamp_p 0.9", "clamp_n 0.9", "delay_ns 1.0", "tau_rise_ns 0.15", "tau_fall_ns 0.15", "noise_uv 125"]
+    lines = params_lines()
     if change == "duplicate":
         lines[-1] = "level_p_3 0.5"
     elif change == "unknown":
@@ -104,3 +150,29 @@ def test_model_refuses_a_wrong_parameter_file(tmp_path, change):
                           f"+out={tmp_path / 'out.txt'}"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "hairlineladder_model" in run.stdout + run.stderr
+
+
+def test_model_follows_the_two_pole_shape_of_each_direction(tmp_path):
+    lines = [line for line in params_lines() if not line.split()[0].split("_")[0] in ("delay", "tau1", "tau2", "a")]
+    shapes = {"up": (1.0, 0.1, 0.5, 0.5), "down": (1.5, 0.3, 0.6, 1.0)}
+    for direction, pin, code in model_bench.shape_keys():
+        delay, tau1, tau2, a = shapes[direction]
+        name = f"{direction}_{pin}_{code}"
+        lines += [f"delay_{name} {delay}", f"tau1_{name} {tau1}", f"tau2_{name} {tau2}", f"a_{name} {a}"]
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    codes = tmp_path / "codes"
+    codes.write_text("start_ns = 29\n0\n15\n0\n")
+    compiled = tmp_path / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *model_bench.MODEL_SOURCES], cwd=ROOT, check=True)
+    out = tmp_path / "out.txt"
+    subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes}", f"+out={out}",
+                    "+hll_noise=0", "+read_ns=3.0"], cwd=ROOT, check=True, capture_output=True)
+    readings = np.loadtxt(out)
+    differential = readings[:, 1] - readings[:, 2]
+    # 3.0 ns after the edge: 2.0 ns into the up step, 1.5 ns into the down step
+    left_up = 0.5 * math.exp(-2.0 / 0.1) + 0.5 * math.exp(-2.0 / 0.5)
+    left_down = math.exp(-1.5 / 0.3)
+    expected = [-1.0, 0.875 - 1.875 * left_up, -1.0 + 1.875 * left_down]
+    assert differential == pytest.approx(expected, abs=1e-6)
+    assert math.isclose(readings[0, 0], 33.0)

@@ -958,8 +958,8 @@ def operating_point(vdd=1.8):
     return point
 
 
-def noise_totals(total="1.500000e-04", low="1.500000e-04", high="1.500000e-04"):
-    return f"total {total}\ntotal_low {low}\ntotal_high {high}\n"
+def noise_totals(total="1.500000e-04", low="1.500000e-04", high="1.500000e-04", full="1.800000e-04"):
+    return f"total {total}\ntotal_full {full}\ntotal_low {low}\ntotal_high {high}\n"
 
 
 def noise_case(folder, point=None, totals=None):
@@ -971,6 +971,17 @@ def noise_case(folder, point=None, totals=None):
 def test_noise_good_point(tmp_path):
     noise_case(tmp_path)
     assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(150.0, rel=1e-9)
+
+
+def test_noise_prints_the_integral_to_1_thz(tmp_path):
+    noise_case(tmp_path)
+    assert sampling.measure("noise", tmp_path)["vn_full_uv"] == pytest.approx(180.0, rel=1e-9)
+
+
+def test_noise_integral_to_1_thz_below_the_band_fails(tmp_path):
+    noise_case(tmp_path, totals=noise_totals(full="1.400000e-04"))
+    with pytest.raises(MeasurementError, match="1 THz"):
+        sampling.measure("noise", tmp_path)
 
 
 @pytest.mark.parametrize("name, value", [("penb3_hi", 1.74), ("pen3_lo", 0.06), ("nen0_hi", 1.74), ("nenb8_lo", -0.06),
@@ -1063,14 +1074,14 @@ def test_noise_forcing_moves_figure_fails(tmp_path, low, high):
 
 
 def test_noise_forcing_within_one_percent_passes(tmp_path):
-    noise_case(tmp_path, totals=noise_totals(total="2.000000e-04", low="1.985000e-04", high="2.015000e-04"))
+    noise_case(tmp_path, totals=noise_totals(total="2.000000e-04", low="1.985000e-04", high="2.015000e-04", full="2.400000e-04"))
     assert sampling.measure("noise", tmp_path)["vn_uv"] == pytest.approx(200.0, rel=1e-9)
 
 
 NOISE_TOTALS = {"zero": noise_totals(total="0"), "negative": noise_totals(total="-1.5e-04"),
                 "nan": noise_totals(high="nan"), "text": noise_totals(low="1.5e-04V?"),
-                "two-values": "total 1e-4 2e-4\ntotal_low 1e-4\ntotal_high 1e-4\n",
-                "one-total": "total 1.5e-04\n", "bare-number": "1.5e-04\n", "unknown-name": noise_totals() + "total_mid 1e-4\n",
+                "two-values": "total 1e-4 2e-4\ntotal_full 2e-4\ntotal_low 1e-4\ntotal_high 1e-4\n",
+                "one-total": "total 1.5e-04\n", "no-full": "total 1.5e-04\ntotal_low 1.5e-04\ntotal_high 1.5e-04\n", "bare-number": "1.5e-04\n", "unknown-name": noise_totals() + "total_mid 1e-4\n",
                 "empty": ""}
 
 

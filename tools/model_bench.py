@@ -2,7 +2,9 @@
 """Parameters of the real-number model from block runs at one corner, and the model against the whole macro.
 
 Run as a command bench from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set. Prints err_mv and the fitted parameters, and leaves params.txt for the model.
+SIGNOFF_VDD set. Prints err_mv (at the sampling instant) and err3_mv (3.0 ns after the updating edge), the
+figures of the fitted parameters and the settled differential level of each code, and leaves params.txt for
+the model.
 """
 import math
 import os
@@ -24,12 +26,22 @@ MODEL_SOURCES = ["model/hairlineladder_replay.sv", "model/hairlineladder_model.s
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open|^Undefined parameter|no such command|Too (few|many) parameters", re.M)
 
-# step run: code 0, then 15 from the 3rd edge, then 0 again from the 5th; the select line moves
-# SELECT_DELAY after the edge, as a select flop's output would
-STEP_EDGES = (3, 5)
-SELECT_DELAY = 0.6
-# logic run: code 15 at the 5th edge, code 0 at the 6th, both after the wake-up
-LOGIC_EDGES = (5, 6)
+# step run: released at the 1st edge with code 0, then the step chain from the 5th edge, after the wake-up
+STEP_FIRST = 5
+# fit of one pin's step: the final level is read FINAL_AT after the updating edge at the clk pin, before the
+# load's sampling switch opens (4.7 ns after the clock source's edge, about 4.4 ns after the clk pin); the fit
+# runs from the last instant at which the pin is FIT_FROM of its step away from that level to FIT_END after the
+# edge, each point weighted by 1 / (|r| + FIT_FLOOR), on a grid of time constants
+FINAL_AT = 4.2e-9
+FIT_END = 4.1e-9
+# a pin that still moves by this share of its step in the 0.5 ns before FINAL_AT has no final level
+SETTLED = 1e-3
+FIT_FROM = 0.3
+FIT_FLOOR = 1e-4
+TAU_FIRST = np.geomspace(0.02e-9, 0.6e-9, 60)
+TAU_SECOND = np.geomspace(0.05e-9, 3.0e-9, 70)
+# the comparison with the whole macro reads at the sampling instant and at 3.0 ns after the updating edge
+EARLY_READ = 3.0e-9
 BALANCE_LIMIT = 1e-3
 
 
@@ -165,49 +177,60 @@ def pwl(wave):
     return wave.source()
 
 
-def step_run(runner):
-    """Full-scale steps both ways through the drivers, bootstrap cells and core into both loads."""
-    edges = STEP_EDGES[1] + 3
-    waves = stimulus.bench_sources(edges, [], {})
-    clock, phi, phib = waves[0], waves[-2], waves[-1]
-    low = stimulus.Wave("sel0", 1)
-    high = stimulus.Wave("sel15", 0)
-    up, down = (stimulus.edge(n) + SELECT_DELAY for n in STEP_EDGES)
-    low.set(up, 0)
-    high.set(up, 1)
-    high.set(down, 0)
-    low.set(down, 1)
-    selects = " ".join(["sel0"] + ["0"] * 14 + ["sel15"])
-    body = [*runner.block("benches/hll_load.sp"), *runner.block("blocks/hll_analog.sp"), "",
-            "* supplies and references", "vvdda vdda_src 0 {vdd}", "rvdda vdda_src vdda 1", "vbench vbench 0 {vdd}",
-            *references(), "",
-            "* clock, refresh pulse and select lines through kit cells",
-            *(pwl(wave) for wave in (clock, phi, phib, low, high)),
-            "xbufclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2",
-            "xbufphi phi_src 0 0 vbench vbench phi sky130_fd_sc_hd__buf_2",
-            "xbufphib phib_src 0 0 vbench vbench phib sky130_fd_sc_hd__buf_2",
-            *netlists.refresh_lines("clk", "0", "vbench"),
-            "xbufsel0 sel0_src 0 0 vbench vbench sel0 sky130_fd_sc_hd__buf_4",
-            "xbufsel15 sel15_src 0 0 vbench vbench sel15 sky130_fd_sc_hd__buf_4", "",
-            "* drivers, core and loads, string on and clamps off",
-            f"xanalog {selects} 0 keepp keepn vdda outp outn vrefh vrefl vmid vdda 0 hll_analog",
-            "xloadp outp sp phi phib vbench 0 hll_load", "xloadn outn sn phi phib vbench 0 hll_load", "",
-            ".options klu", f".tran 10p {stimulus.edge(edges):.1f}n 0 20p", ".control", "run", "set wr_singlescale",
-            "set wr_vecnames", "wrdata step.dat v(sel0) v(sel15) v(outp) v(outn)", ".endc"]
-    runner.spice("step", "hairlineladder model bench, full-scale steps", body)
-    wave = sampling.Waveform(runner.folder / "step.dat")
+def step_chain():
+    """Codes of the step run, one an edge: both full-scale steps, then each mid code k entered from code 0
+    and from code 15 (0, k, 15, k, 0), so that every code is reached by a large step from below and from above."""
+    chain = [15, 0]
+    for code in range(1, 15):
+        chain += [code, 15, code, 0]
+    return chain
 
-    rising, falling, delays = [], [], []
-    for select, moved in (("v(sel15)", up), ("v(sel0)", down)):
-        start = first_after(wave.time, wave.trace(select), runner.vdd / 2, (moved - 0.5) * 1e-9)
-        for pin in ("v(outp)", "v(outn)"):
-            tau, begin = fit_step(wave, pin, start)
-            (rising if wave.at(pin, [start + 4e-9])[0] > wave.at(pin, [start])[0] else falling).append(tau)
-            delays.append(begin - start)
-    if len(rising) != 2 or len(falling) != 2:
-        raise BenchError("step run: expected two rising and two falling pins")
-    return {"tau_rise_ns": 1e9 * float(np.mean(rising)), "tau_fall_ns": 1e9 * float(np.mean(falling)),
-            "select_to_move_ns": 1e9 * float(np.mean(delays))}
+
+def step_run(runner):
+    """Steps into every code through the routed logic, the drivers, bootstrap cells and core into both loads.
+
+    The select lines come from the logic, so they rise against the clk pin and the refresh pulse, and with the
+    edge, as in the macro. Code 0 is on the inputs from the start, and the codes of step_chain() reach the banks
+    from edge STEP_FIRST, one an edge. The time step is bounded at 20 ps, as in the macro's run (benches/model.sp).
+    Returns the shape of every pin's step into every code (step_params), its delay taken from the updating
+    edge at the clk pin, and the delay from the clk pin to each select line.
+    """
+    chain = step_chain()
+    edges = STEP_FIRST + len(chain) + 1
+    release = [(stimulus.edge(1) + stimulus.RELEASE_DELAY, 0)]
+    waves = stimulus.bench_sources(edges, release, {STEP_FIRST + number: code for number, code in enumerate(chain)})
+    selects = " ".join(f"sel{code}" for code in range(16))
+    traces = "v(clk) " + " ".join(f"v(sel{code})" for code in range(16)) + " v(outp) v(outn)"
+    body = [*runner.block("build/logic/hll_ctrl.sp"), *runner.block("benches/hll_load.sp"),
+            *runner.block("blocks/hll_analog.sp"), "",
+            "* supplies and references", "vvdda vdda_src 0 {vdd}", "rvdda vdda_src vdda 1",
+            "vvddd vddd_src 0 {vdd}", "rvddd vddd_src vddd 1", "vbench vbench 0 {vdd}", *references(), "",
+            "* inputs and the load's sampling clock through kit cells",
+            *(pwl(wave) for wave in waves),
+            *(f"xbuf{wave.name} {wave.name}_src 0 0 vbench vbench {wave.name} sky130_fd_sc_hd__buf_2" for wave in waves),
+            "", "* the logic, the string enable and the refresh pulse, as in the macro",
+            f"xctrl clk pd code3 code2 code1 code0 {selects} str_wake clamp ready vddd 0 hll_ctrl",
+            "xbufstring str_wake 0 0 vddd vddd str_en sky130_fd_sc_hd__buf_4",
+            *netlists.refresh_lines("clk", "0", "vddd"), "",
+            "* drivers, core and loads",
+            f"xanalog {selects} clamp keepp keepn str_en outp outn vrefh vrefl vmid vdda 0 hll_analog",
+            "xloadp outp sp phi phib vbench 0 hll_load", "xloadn outn sn phi phib vbench 0 hll_load", "",
+            "* only the traces that are read", f".save {traces}",
+            ".options klu", f".tran 10p {stimulus.edge(edges):.1f}n 0 20p", ".control", "run", "set wr_singlescale",
+            "set wr_vecnames", f"wrdata step.dat {traces}", ".endc"]
+    runner.spice("step", "hairlineladder model bench, steps into every code", body)
+    wave = sampling.Waveform(runner.folder / "step.dat")
+    edges_at_pin = sampling.updating_edges(wave)
+    steps, to_select = [], {}
+    for number, code in enumerate(chain):
+        nominal = stimulus.edge(STEP_FIRST + number) * 1e-9
+        edge = float(edges_at_pin[np.argmin(np.abs(edges_at_pin - nominal))])
+        crossing = first_after(wave.time, wave.trace(f"v(sel{code})"), runner.vdd / 2, edge)
+        if crossing - edge > 2e-9:
+            raise BenchError(f"step run: select line {code} follows the clock by {(crossing - edge) * 1e9:.2f} ns")
+        to_select.setdefault(code, crossing - edge)
+        steps.append((code, chain[number - 1] if number else 0, edge))
+    return step_params(wave, steps), to_select
 
 
 def first_after(time, values, level, after, rising=True):
@@ -218,49 +241,98 @@ def first_after(time, values, level, after, rising=True):
     return float(found[0])
 
 
-def fit_step(wave, pin, start):
-    """Time constant and start of a single-pole step, from its 50 % and 90 % crossings."""
-    before, after = wave.at(pin, [start, start + 4e-9])
-    rising = after > before
-    half = first_after(wave.time, wave.trace(pin), before + 0.5 * (after - before), start, rising)
-    most = first_after(wave.time, wave.trace(pin), before + 0.9 * (after - before), start, rising)
-    tau = (most - half) / math.log(5)
-    return tau, half - tau * math.log(2)
+def fit_step(wave, pin, edge):
+    """Shape of one pin's step after the updating edge at `edge`, as the model follows it.
+
+    With r(t) = (v(t) - final) / (v(edge) - final), the final level read FINAL_AT after the edge,
+
+        r(t) = a exp(-(t - t0) / tau1) + (1 - a) exp(-(t - t0) / tau2),   tau1 < tau2,
+
+    fitted over the tail (see FIT_FROM), and t0 the last instant before it at which the fitted r is 1, where
+    the pin leaves its old level. Returns t0, tau1, tau2 and a.
+    """
+    before, late, final = wave.at(pin, [edge, edge + FINAL_AT - 0.5e-9, edge + FINAL_AT])
+    if before == final:
+        raise BenchError(f"{pin} does not move after the edge at {edge * 1e9:.2f} ns")
+    if abs(final - late) > SETTLED * abs(final - before):
+        raise BenchError(f"{pin} is not settling: it still moves {abs(final - late) * 1e3:.3f} mV in the 0.5 ns "
+                         f"before {FINAL_AT * 1e9:.1f} ns after the edge at {edge * 1e9:.2f} ns")
+    window = (wave.time >= edge) & (wave.time <= edge + FIT_END)
+    time = wave.time[window]
+    ratio = (wave.trace(pin)[window] - final) / (before - final)
+    away = np.nonzero(np.abs(ratio) >= FIT_FROM)[0]
+    if not away.size or len(ratio) - away[-1] < 20:
+        raise BenchError(f"{pin} is not settling {FIT_END * 1e9:.1f} ns after the edge at {edge * 1e9:.2f} ns")
+    reference = time[away[-1]]
+    x, y = time[away[-1]:] - reference, ratio[away[-1]:]
+    weight = 1 / (np.abs(y) + FIT_FLOOR) ** 2
+
+    # least squares of the two amplitudes for every pair of time constants, closed form
+    first = np.exp(-x[:, None] / TAU_FIRST[None, :])
+    second = np.exp(-x[:, None] / TAU_SECOND[None, :])
+    a11 = (weight[:, None] * first ** 2).sum(axis=0)[:, None]
+    a22 = (weight[:, None] * second ** 2).sum(axis=0)[None, :]
+    a12 = (first * weight[:, None]).T @ second
+    b1 = (first * (weight * y)[:, None]).sum(axis=0)[:, None]
+    b2 = (second * (weight * y)[:, None]).sum(axis=0)[None, :]
+    det = a11 * a22 - a12 ** 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        c1 = (b1 * a22 - a12 * b2) / det
+        c2 = (a11 * b2 - a12 * b1) / det
+        misfit = (weight * y * y).sum() - c1 * b1 - c2 * b2
+    usable = (TAU_SECOND[None, :] > 1.05 * TAU_FIRST[:, None]) & (det > 0) & np.isfinite(misfit)
+
+    # only a shape that the pin can have left its old level by: followed back from the window, the fitted
+    # curve must reach 1 after the edge
+    back = -np.arange(0, reference - edge, 5e-12)
+    peak = np.full(misfit.shape, -np.inf)
+    for chunk in np.array_split(back, max(1, len(back) // 50)):
+        grow1, grow2 = np.exp(-chunk / TAU_FIRST[:, None]), np.exp(-chunk / TAU_SECOND[:, None])
+        values = c1[:, :, None] * grow1[:, None, :] + c2[:, :, None] * grow2[None, :, :]
+        peak = np.maximum(peak, np.nan_to_num(values, nan=-np.inf).max(axis=2))
+    usable &= peak >= 1
+    if not usable.any():
+        raise BenchError(f"{pin}: no two-pole shape after the edge at {edge * 1e9:.2f} ns leaves the old level")
+    i, j = np.unravel_index(np.argmin(np.where(usable, misfit, np.inf)), misfit.shape)
+    tau1, tau2, c1, c2 = TAU_FIRST[i], TAU_SECOND[j], c1[i, j], c2[i, j]
+
+    # back from the window to where the fitted curve is 1
+    back = -np.arange(0, reference - edge, 1e-13)
+    curve = c1 * np.exp(-back / tau1) + c2 * np.exp(-back / tau2)
+    k = np.nonzero(curve >= 1)[0][0]
+    start = back[k] + (1 - curve[k]) * (back[k - 1] - back[k]) / (curve[k - 1] - curve[k]) if k else 0.0
+    return reference + start, tau1, tau2, c1 * math.exp(-start / tau1)
 
 
-def logic_run(runner):
-    """Clock pin to select line through the logic, each select line loaded by its two drivers."""
-    edges = LOGIC_EDGES[1] + 2
-    release = [(stimulus.edge(1) + stimulus.RELEASE_DELAY, 0)]
-    waves = stimulus.bench_sources(edges, release, {LOGIC_EDGES[0]: 15, LOGIC_EDGES[1]: 0})
-    inputs = [wave for wave in waves if wave.name in ("clk", "pd", "code3", "code2", "code1", "code0")]
-    selects = " ".join(f"sel{k}" for k in range(16))
-    body = [*runner.block("build/logic/hll_ctrl.sp"), *runner.block("blocks/hll_bbm.sp"), "",
-            "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}", "vbench vbench 0 {vdd}", "",
-            "* inputs through kit cells",
-            *(pwl(wave) for wave in inputs),
-            *(f"xbuf{wave.name} {wave.name}_src 0 0 vbench vbench {wave.name} sky130_fd_sc_hd__buf_2" for wave in inputs),
-            "", f"xctrl clk pd code3 code2 code1 code0 {selects} str_en clamp ready vddd 0 hll_ctrl", "",
-            "* the p and n drivers on each select line that moves",
-            "xdrivep0 sel0 vdda pen0 penb0 vdda 0 hll_bbm", "xdriven0 sel0 vdda nen0 nenb0 vdda 0 hll_bbm",
-            "xdrivep15 sel15 vdda pen15 penb15 vdda 0 hll_bbm", "xdriven15 sel15 vdda nen15 nenb15 vdda 0 hll_bbm", "",
-            ".options klu", f".tran 10p {stimulus.edge(edges):.1f}n 0 20p", ".control", "run", "set wr_singlescale",
-            "set wr_vecnames", "wrdata logic.dat v(clk) v(sel0) v(sel15)", ".endc"]
-    runner.spice("logic", "hairlineladder model bench, clock to select line", body)
-    wave = sampling.Waveform(runner.folder / "logic.dat")
-    edges_at_pin = sampling.updating_edges(wave)
-    delays = []
-    for number, select in zip(LOGIC_EDGES, ("v(sel15)", "v(sel0)")):
-        nominal = stimulus.edge(number) * 1e-9
-        clock = float(edges_at_pin[np.argmin(np.abs(edges_at_pin - nominal))])
-        delays.append(first_after(wave.time, wave.trace(select), runner.vdd / 2, clock) - clock)
-    if max(delays) > 2e-9:
-        raise BenchError(f"logic run: a select line follows the clock by {max(delays) * 1e9:.2f} ns")
-    return {"clock_to_select_ns": 1e9 * float(np.mean(delays))}
+def step_params(wave, steps):
+    """The shape of each pin's step into every code in both directions, from its largest step in the chain.
+
+    Returns {(direction, pin, code): (t0 - updating edge, tau1, tau2, a)}; a step up into code 0 or down into
+    code 15 can't happen from another code (only from the clamp), and takes the other direction's shape.
+    """
+    shapes = {}
+    for code, previous, edge in steps:
+        direction = "up" if code > previous else "down"
+        if previous != {"up": 0, "down": 15}[direction] or (direction, "p", code) in shapes:
+            continue
+        for pin in ("p", "n"):
+            begin, tau1, tau2, a = fit_step(wave, f"v(out{pin})", edge)
+            shapes[(direction, pin, code)] = (begin - edge, tau1, tau2, a)
+    for pin in ("p", "n"):
+        shapes[("up", pin, 0)] = shapes[("down", pin, 0)]
+        shapes[("down", pin, 15)] = shapes[("up", pin, 15)]
+    missing = [key for key in shape_keys() if key not in shapes]
+    if missing:
+        raise BenchError(f"step run: no step for {missing[:4]}")
+    return shapes
+
+
+def shape_keys():
+    return [(direction, pin, code) for direction in ("up", "down") for pin in ("p", "n") for code in range(16)]
 
 
 def noise_run(runner):
-    """Differential noise at the sampling nodes with code 8 selected, .noise on the core and both loads."""
+    """Differential noise at the sampling nodes with code 8 selected, .noise on the core and both loads to 1 THz."""
     ports = runner.ports["hll_core"]
     body = [*runner.block("benches/hll_load.sp"), "",
             "vvdda vdda 0 {vdd}", "vbench vbench 0 {vdd}",
@@ -271,7 +343,8 @@ def noise_run(runner):
             "vforcep forcep 0 {0.9 + vdd}", "rforcep forcep xloadp.gate 1e8",
             "vforcen forcen 0 {0.9 + vdd}", "rforcen forcen xloadn.gate 1e8", "",
             ".control", "op", 'echo "balance $&v(sp) $&v(sn)" > noise.txt',
-            "noise v(sp,sn) vvrefh dec 20 1k 10g", "setplot noise2", 'echo "total $&onoise_total" >> noise.txt', ".endc"]
+            "* to 1 THz, where the integral stops growing, as the noise bench's vn_full_uv",
+            "noise v(sp,sn) vvrefh dec 20 1k 1t", "setplot noise2", 'echo "total $&onoise_total" >> noise.txt', ".endc"]
     runner.spice("noise", "hairlineladder model bench, noise at code 8", body)
     values = {}
     for line in (runner.folder / "noise.txt").read_text().splitlines():
@@ -282,49 +355,68 @@ def noise_run(runner):
     positive, negative = values["balance"]
     if abs(positive - negative) > BALANCE_LIMIT:
         raise BenchError(f"noise run: sp - sn is {(positive - negative) * 1e3:.2f} mV at code 8, so a switch is off")
-    return {"noise_uv": 1e6 * values["total"][0]}
+    return 1e6 * values["total"][0]
 
 
 def macro_run(runner):
-    """The whole macro over the model's code sequence, read at each sampling instant."""
+    """The whole macro over the model's code sequence, read at each sampling instant and EARLY_READ after
+    each updating edge: the pins and sampling nodes at the first, the pins at the second."""
     body = runner.block("benches/model.sp")[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     runner.spice("macro", "hairlineladder model bench, whole macro", body)
     wave = sampling.Waveform(runner.folder / "model.dat")
     start, codes, _ = sampling.read_schedule("build/stimulus/model.codes")
     edges = sampling.scheduled_edges(wave, start, len(codes), 1)[:, 0]
-    return codes, sampling.readings(wave, edges + sampling.READ_DELAY)
+    return codes, sampling.readings(wave, edges + sampling.READ_DELAY), sampling.readings(wave, edges + EARLY_READ)[:, 0]
 
 
-def write_params(path, levels, fitted):
+def write_params(path, levels, noise_uv, delays):
+    """The model's parameter file: levels and clamp levels in V, delays and time constants in ns.
+
+    delays maps (direction, pin, code) to (delay from the updating edge, tau1, tau2, a) in s.
+    """
     lines = []
     for code in range(16):
         lines += [f"level_p_{code} {levels[str(code)][0]:.9f}", f"level_n_{code} {levels[str(code)][1]:.9f}"]
-    lines += [f"clamp_p {levels['clamp'][0]:.9f}", f"clamp_n {levels['clamp'][1]:.9f}"]
-    lines += [f"{name} {fitted[name]:.6f}" for name in ("delay_ns", "tau_rise_ns", "tau_fall_ns", "noise_uv")]
+    lines += [f"clamp_p {levels['clamp'][0]:.9f}", f"clamp_n {levels['clamp'][1]:.9f}", f"noise_uv {noise_uv:.3f}"]
+    for key in shape_keys():
+        delay, tau1, tau2, a = delays[key]
+        name = "_".join(map(str, key))
+        lines += [f"delay_{name} {delay * 1e9:.6f}", f"tau1_{name} {tau1 * 1e9:.6f}", f"tau2_{name} {tau2 * 1e9:.6f}",
+                  f"a_{name} {a:.6f}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def replay_command(compiled, params, codes_path, out, *options):
+def left_at(shape, after):
+    """Fraction of a step that the fitted shape leaves `after` the updating edge."""
+    delay, tau1, tau2, a = shape
+    if after <= delay:
+        return 1.0
+    return a * math.exp(-(after - delay) / tau1) + (1 - a) * math.exp(-(after - delay) / tau2)
+
+
+def replay_command(compiled, params, codes_path, out, *options, read=sampling.READ_DELAY):
     """vvp command of the model's replay driver with the benches' clock, release and read timing"""
     release = stimulus.edge(1) + stimulus.RELEASE_DELAY
     return ["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes_path}", f"+out={out}", *options,
             f"+period_ns={stimulus.PERIOD}", f"+first_edge_ns={stimulus.FIRST_EDGE}", f"+release_ns={release}",
-            f"+read_ns={sampling.READ_DELAY * 1e9}"]
+            f"+read_ns={read * 1e9}"]
 
 
-def model_run(runner, params, codes_path, count):
-    """The model in Icarus over a code list, noise off; returns outp - outn at each read instant."""
+def model_run(runner, params, codes_path, count, read=sampling.READ_DELAY):
+    """The model in Icarus over a code list, noise off; returns outp - outn at `read` after each edge."""
     folder = runner.folder
     compiled = folder / "replay.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *MODEL_SOURCES], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog: {build.stdout}{build.stderr}")
-    out = folder / "model_readings.txt"
-    run = subprocess.run(replay_command(compiled, params, codes_path, out, "+hll_noise=0"), capture_output=True, text=True)
-    (folder / "model_run.log").write_text(run.stdout + run.stderr)
+    name = f"model_readings_{read * 1e9:.1f}ns"
+    out = folder / f"{name}.txt"
+    run = subprocess.run(replay_command(compiled, params, codes_path, out, "+hll_noise=0", read=read),
+                         capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout or "fatal" in run.stderr.lower():
-        raise BenchError(f"vvp: model run failed, see {folder / 'model_run.log'}")
+        raise BenchError(f"vvp: model run failed, see {folder / name}.log")
     rows = [line.split() for line in out.read_text().splitlines()]
     if len(rows) != count or any(len(row) != 3 for row in rows):
         raise BenchError(f"{out}: {len(rows)} readings for {count} codes")
@@ -338,25 +430,34 @@ def main():
     try:
         runner = Runner(environment())
         levels = level_run(runner)
-        fitted = step_run(runner)
-        fitted.update(logic_run(runner))
-        fitted.update(noise_run(runner))
-        fitted["delay_ns"] = fitted["clock_to_select_ns"] + fitted["select_to_move_ns"]
+        delays, to_select = step_run(runner)
+        noise_uv = noise_run(runner)
         params = runner.folder / "params.txt"
-        write_params(params, levels, fitted)
+        write_params(params, levels, noise_uv, delays)
 
-        codes, readings = macro_run(runner)
+        codes, settled, early = macro_run(runner)
         model = model_run(runner, params, "build/stimulus/model.codes", len(codes))
-        errors = np.abs(readings - model[:, None]).max(axis=1)
+        model_early = model_run(runner, params, "build/stimulus/model.codes", len(codes), read=EARLY_READ)
+        errors = np.abs(settled - model[:, None]).max(axis=1)
+        errors_early = np.abs(early - model_early)
     except (BenchError, sampling.MeasurementError, OSError) as error:
         sys.exit(f"model bench: {error}")
 
-    worst = int(np.argmax(errors))
+    worst, worst_early = int(np.argmax(errors)), int(np.argmax(errors_early))
+    slowest = max(shape_keys(), key=lambda key: abs(left_at(delays[key], EARLY_READ)))
     print(f"err_mv = {1e3 * errors.max():.6g}")
     print(f"worst_code = {codes[worst]}")
-    for name in ("delay_ns", "clock_to_select_ns", "select_to_move_ns", "tau_rise_ns", "tau_fall_ns"):
-        print(f"{name} = {fitted[name]:.4f}")
-    print(f"noise_uv = {fitted['noise_uv']:.2f}")
+    print(f"err3_mv = {1e3 * errors_early.max():.6g}")
+    print(f"worst_code3 = {codes[worst_early]}")
+    print(f"clock_to_select_min_ns = {1e9 * min(to_select.values()):.4f}")
+    print(f"clock_to_select_max_ns = {1e9 * max(to_select.values()):.4f}")
+    print(f"delay_min_ns = {1e9 * min(delay[0] for delay in delays.values()):.4f}")
+    print(f"delay_max_ns = {1e9 * max(delay[0] for delay in delays.values()):.4f}")
+    print(f"left3_ppm = {1e6 * abs(left_at(delays[slowest], EARLY_READ)):.1f}")
+    print(f"left3_code = {slowest[2]}")
+    print(f"noise_uv = {noise_uv:.2f}")
+    for code in range(16):
+        print(f"level{code}_mv = {1e3 * (levels[str(code)][0] - levels[str(code)][1]) + 0.0:.4f}")
 
 
 if __name__ == "__main__":

@@ -173,12 +173,15 @@ def noise_bench():
     for number, (name, node) in enumerate(checks):
         lines.append(f'echo "{name} $&v({node})" {">" if number == 0 else ">>"} noise.op')
 
-    lines += ["", "noise v(sp,sn) vvrefh dec 20 1k 10g", "setplot noise2",
+    lines += ["", "* the row's band", "noise v(sp,sn) vvrefh dec 20 1k 10g", "setplot noise2",
               'echo "total $&onoise_total" > noise.total', "",
-              "* spectrum of the judged run, for the datasheet's plot", "setplot noise1", "set wr_singlescale",
+              "* the same integral to 1 THz, where it has stopped growing: the sampling pole near 5 to 6 GHz",
+              "* leaves part of the sampled kT/C noise above 10 GHz, and the real-number model takes this figure",
+              "noise v(sp,sn) vvrefh dec 20 1k 1t", "setplot noise4", 'echo "total_full $&onoise_total" >> noise.total', "",
+              "* spectrum to 1 THz, for the datasheet's plot", "setplot noise3", "set wr_singlescale",
               "set wr_vecnames", "wrdata noise.dat onoise_spectrum", "",
-              "* the same figure with the forcing resistors ten times lower and higher"]
-    for name, value, plot in (("total_low", ohm(FORCING_OHM / 10), "noise4"), ("total_high", ohm(FORCING_OHM * 10), "noise6")):
+              "* the row's figure with the forcing resistors ten times lower and higher"]
+    for name, value, plot in (("total_low", ohm(FORCING_OHM / 10), "noise6"), ("total_high", ohm(FORCING_OHM * 10), "noise8")):
         lines += [f"alterparam rforce = {value}", "reset", "noise v(sp,sn) vvrefh dec 20 1k 10g",
                   f"setplot {plot}", f'echo "{name} $&onoise_total" >> noise.total']
     lines += [".endc", ".end", ""]

@@ -202,10 +202,13 @@ def noise(outdir, runs):
     figure, density = plt.subplots(figsize=(6, 3.4))
     for corner, color in CORNERS.items():
         frequency, value = spectrum(runs / corner)
-        total = sampling.read_numbers(runs / corner / "noise.total", pairs=True)["total"]
-        density.semilogx(frequency, value * 1e9, color=color, label=f"{corner}, {total * 1e6:.1f} uV rms in total")
+        totals = sampling.read_numbers(runs / corner / "noise.total", pairs=True)
+        density.semilogx(frequency, value * 1e9, color=color,
+                         label=f"{corner}, {totals['total'] * 1e6:.1f} uV rms to 10 GHz, "
+                               f"{totals['total_full'] * 1e6:.1f} uV rms to 1 THz")
+    density.axvline(1e10, color="grey", linestyle=":", linewidth=1)
     density.set(xlabel="frequency (Hz)", ylabel="sp - sn noise (nV/sqrt(Hz))", ylim=(0, None),
-                title="noise bench, code 8, 1 kHz to 10 GHz")
+                title="noise bench, code 8, 1 kHz to 1 THz; the row's band ends at the dotted line")
     density.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(outdir / "noise.png", dpi=80)

@@ -473,8 +473,8 @@ def check_operating_point(point):
 def noise_figures(folder):
     check_operating_point(read_numbers(folder / "noise.op", pairs=True))
     totals = read_numbers(folder / "noise.total", pairs=True)
-    if set(totals) != {"total", "total_low", "total_high"}:
-        raise MeasurementError("noise.total must hold total, total_low and total_high")
+    if set(totals) != {"total", "total_full", "total_low", "total_high"}:
+        raise MeasurementError("noise.total must hold total, total_full, total_low and total_high")
     if min(totals.values()) <= 0:
         raise MeasurementError("integrated noise is not positive")
 
@@ -483,7 +483,10 @@ def noise_figures(folder):
     if spread >= FORCING_LIMIT:
         raise MeasurementError(f"integrated noise moves by {spread * 100:.2f} % with the forcing resistors "
                                f"ten times lower or higher")
-    return {"vn_uv": totals["total"] * 1e6}
+    # the integral to 1 THz holds the row's band, so it can't be smaller
+    if totals["total_full"] < totals["total"]:
+        raise MeasurementError("the integral to 1 THz is below the integral to 10 GHz")
+    return {"vn_uv": totals["total"] * 1e6, "vn_full_uv": totals["total_full"] * 1e6}
 
 
 def measure(bench, folder, schedule=None):

@@ -159,8 +159,9 @@ def main():
     write(outdir, "levels", bench_sources(edges, release, schedule),
           edge(edges) + 1, steps, edge(first) - 1)
 
-    # model: both full-scale steps, every code one period after the one below, then code 9 held
-    steps = [0, 15, 0] + list(range(1, 16)) + [9] * 3
+    # model: both full-scale steps, every code one period after the one below, the slowest steps (15 to 2,
+    # 0 to 14) and steps into bootstrapped codes from both ends, then code 9 held
+    steps = [0, 15, 0] + list(range(1, 16)) + [2, 0, 14, 15, 6, 0, 8, 15, 11, 0, 9, 9, 9]
     schedule = sequence(steps, 1, first)
     edges = first + len(steps) + 1
     write(outdir, "model", bench_sources(edges, release, schedule),

@@ -36,7 +36,7 @@ task automatic expect_unknown(input string label, input int periods);
 endtask
 
 // a clean pd pulse of two periods, released 2.5 ns after an edge, then a full wake-up and running codes
-// the model's outputs follow a switch change delay_ns (1.0 ns) later, so counting starts 2.0 ns into the pulse
+// the model's outputs follow a switch change 1.0 ns later (every delay of the nominal parameters), so counting starts 2.0 ns into the pulse
 task automatic clean_pulse(input string label, input int periods);
   stream = 1'b0;
   @(posedge clk);

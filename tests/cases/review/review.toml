@@ -25,3 +25,11 @@ deck = "build/review/pd_clamp_dead.sp"
 [[bench]]
 name = "pd_boosted"
 deck = "tests/cases/review/pd_boosted.sp"
+
+# the model bench with the deliberate test bug of tests/cases/review/model_full_scale_shape.patch, to show
+# that model.err3_mv moves past its limit when the model's step shapes are wrong
+[[bench]]
+name = "model_full_scale_shape"
+cell = ["hll_core", "hll_bbm", "hll_boot"]
+command = "python3 build/review/tools/model_bench.py"
+as_printed = ["err_mv", "err3_mv"]

@@ -267,12 +267,12 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release | err_mv, t_ready_ns |
 | pd | power-down entered from code 15, clocks stopped, currents averaged over 100 ns from 100 ns after the last edge, with a 1 ns step ceiling | i_na, ireg_na |
 | hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v, refresh_missed (held edges at which a selected bootstrapped switch was not reopened, en below 10 % of vdda, or its capacitor's top plate was not back within 5 % of vdda as the switch started to reclose), droop_mv (largest drive lost from its highest after a reclose to the next edge) |
-| noise | .noise at code 8 on hll_analog and both loads, after an operating-point check, repeated with the forcing resistors ten times lower and higher | vn_uv |
+| noise | .noise at code 8 on hll_analog and both loads, after an operating-point check, from 1 kHz to 10 GHz (the row's band) and to 1 THz, where the integral stops growing, and the first repeated with the forcing resistors ten times lower and higher | vn_uv, vn_full_uv |
 | ron | selected switch at every code, both banks of hll_core with every tap forced from outside and the string's foot open, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
 | outcap | every switch open, small signal on each output | cap_ff |
 | stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, junction_peak_v, t_over_ps |
-| model | command (tools/model_bench.py): block runs for the model's parameters at the corner, the whole macro over both full-scale steps, every code one period after the code below it and code 9 held three periods, and the model in Icarus over the same codes | err_mv, delay_ns, clock_to_select_ns, select_to_move_ns, tau_rise_ns, tau_fall_ns, noise_uv, worst_code |
+| model | command (tools/model_bench.py): block runs for the model's parameters at the corner, the whole macro over both full-scale steps, every code one period after the code below it, the slowest steps (15 to 2, 0 to 14), steps into bootstrapped codes from both ends and code 9 held three periods, and the model in Icarus over the same codes, read at the sampling instant and 3.0 ns after each updating edge | err_mv, worst_code, err3_mv, worst_code3, clock_to_select_min_ns, clock_to_select_max_ns, delay_min_ns, delay_max_ns, left3_ppm, left3_code, noise_uv, level0_mv to level15_mv |
 | logic | command (tests/logic/run.sh), no corners: the Icarus testbenches of hll_ctrl alone and around the model, on the RTL and on the synthesised netlist with the kit's cell models | failures, unknown_outputs |
 | flow | command (flow/figures.sh), no corners: the routed layout of `make flow`, its detailed router's last violation count and flow/timing.tcl at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, sel_arrival_ns (latest rising select line at the slow corner) |
 
@@ -284,7 +284,7 @@ stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which t
 
 Five planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches. The fifth puts back the refresh pulse as it was first built, one nand2_4 after a clkdlybuf4s25_1 and a clkinv_1 into all 22 driver inputs, which the refresh row catches (20 of 20 held edges missed at ff_hot in hold_ff_hot_fault, where keep stops at 0.69 V).
 
-The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The time constants come from full-scale steps both ways through two drivers, the core and both loads, fitted from each pin's 50 % and 90 % crossings, and the delay from the clock pin to a select line through the logic plus the select line to the start of the fitted step. The noise comes from .noise at code 8 on the core and both loads. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient.
+The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The shape of a step into each code, for each pin and direction, comes from a chain of steps through the routed logic, the drivers, the core and both loads that enters every code from code 0 and from code 15: a delay from the clk pin and two poles, fitted by weighted least squares over each pin's tail (model/hairlineladder_model.sv gives the equation). The noise comes from .noise at code 8 on the core and both loads, integrated to 1 THz. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient, and both transistor runs bound the time step at 20 ps, since at 100 ps the readings 3.0 ns after a slow step moved by 1.5 mV. left3_ppm is the largest share of a step that the fitted shapes leave 3.0 ns after the edge, at left3_code.
 
 The logic testbenches around the model (tests/logic/tb_macro.sv and tb_macro_reset.sv) read a parameter file of the architecture's nominal levels (tests/cases/logic/nominal_params.txt), since they check the logic and not a corner's accuracy. tb_macro releases pd at every phase from 2.0 to 4.0 ns after an edge in 0.1 ns steps, steps through all 240 ordered pairs of different codes, applies 18 runt pd pulses, and checks the clamp interlock, one-hot selection, ready from the 8th edge and every code at its sampling instant within 0.25 mV plus six times the model's noise. tb_macro_reset drives pd undriven, then code undriven, and requires the model to show NaN and x there, then counts every output that is unknown or NaN after a clean pd pulse.
 
