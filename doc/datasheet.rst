@@ -260,9 +260,9 @@ The parameters of one corner are a file of "name value" lines (level_p_k and lev
    * - level_p_k, level_n_k, clamp_p, clamp_n
      - Operating point of the extracted core with the references through 20 ohm, each code's switches on in turn, then the clamps on with the string off.
    * - delay, tau1, tau2, a of each code, direction and pin
-     - A chain of steps through the drivers, the bootstrap cells, the extracted core and both loads that enters every code from code 0 and from code 15 (0, k, 15, k, 0 for k = 1 to 14, and both full-scale steps), with each select line rising as far after the clk pin as the routed logic drives it (below). Each pin's step is fitted by least squares over its tail, from where it is 30 % of its step away from its final level to 4.1 ns after the clk pin, each point weighted by the inverse of its distance from the final level, and t0 is where the fitted curve leaves the old level. A step up into code 0 or down into code 15 exists only from the clamp, and takes the other direction's shape.
-   * - the select lines' timing in that chain
-     - Clock pin to each select line through the routed logic, every select line loaded by its two drivers and the clk pin by the refresh pulse's cells, as in the macro. A short run of the step deck first measures its clk pin and select buffers at the corner, and the chain checks that every select line rises within 5 ps of the logic's delay.
+     - Chains of steps through the routed logic, the drivers, the bootstrap cells, the extracted core and both loads that enter every code from code 0 and from code 15 (both full-scale steps, then 0, k, 15, k, 0 for k = 1 to 7 in one run and k = 8 to 14 in another), with the largest time step 20 ps, the delay taken from the updating edge at the clk pin. Each pin's step is fitted by least squares over its tail, from where it is 30 % of its step away from its final level to 4.1 ns after the clk pin, each point weighted by the inverse of its distance from the final level, and t0 is where the fitted curve leaves the old level. A step up into code 0 or down into code 15 exists only from the clamp, and takes the other direction's shape.
+   * - the select lines' timing in those chains
+     - The routed logic drives the select lines, the refresh pulse's cells load the clk pin and the string enable's buffer the logic's output, as in the macro, so each select line rises as far after the clk pin as in the macro; the bench prints the least and greatest of these delays (clock_to_select_min_ns, clock_to_select_max_ns).
    * - noise_uv
      - .noise at code 8 on the extracted core and both loads, integrated from 1 kHz to 1 THz, where the integral stops growing (below).
 

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - About 51 transistor runs of about 1,700 devices and 12 us of transient put CI past 30 minutes.
      - risk to CI time
      - The final level is taken after 3 held periods, and every bench is kept short.
-     - The run time of each bench at tt and of the whole CI are recorded in the README. The first whole `signoff run` of the configuration took 14.8 minutes on 8 cores. The model bench takes 4.0 to 4.5 minutes a corner on one core (signoff sim at tt, ss_cold and ff_hot), most of it the whole-macro run of 21 codes, and the model's long record of 20,000 random codes a corner runs outside CI (make model-record). The comparison of every bench on the schematic left CI for the same reason (make schematic).
+     - The run time of the whole CI is recorded in the README. The first whole `signoff run` of the configuration took 14.8 minutes on 8 cores. Once the model bench ran steps into every code and both transistor runs took a largest time step of 20 ps, it took 15.5 minutes a corner with its runs one after another, and the clean-clone CI run of 9eb6d0e took 30.4 minutes. The bench now runs its two step runs and the whole macro's run side by side, one ngspice each, and took 5.5 minutes at ss_cold (signoff sim, beside the review run model_full_scale_shape on the same 8 cores). The model's long record of 20,000 random codes a corner runs outside CI (make model-record). The comparison of every bench on the schematic left CI for the same reason (make schematic).
    * - R1
      - Settling is judged only at the end codes, where the switches are strongest, so a slow step into a mid code would pass.
      - mis-measures settling

@@ -61,8 +61,9 @@ def test_step_still_moving_at_the_end_of_the_fit_fails(tmp_path):
 
 
 def test_every_code_is_entered_from_both_ends():
-    chain = model_bench.step_chain()
-    steps = set(zip([0] + chain[:-1], chain))
+    steps = set()
+    for chain in model_bench.step_chains():
+        steps |= set(zip([0] + chain[:-1], chain))
     for code in range(1, 15):
         assert (0, code) in steps and (15, code) in steps
     assert (0, 15) in steps and (15, 0) in steps

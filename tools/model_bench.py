@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +27,10 @@ MODEL_SOURCES = ["model/hairlineladder_replay.sv", "model/hairlineladder_model.s
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open|^Undefined parameter|no such command|Too (few|many) parameters", re.M)
 
-# step run: released at the 1st edge with code 0, then the step chain from the 5th edge, after the wake-up
+# step runs: released at the 1st edge with code 0, then the step chain from the 5th edge, after the wake-up;
+# the chain is shared out over STEP_RUNS runs, which ngspice runs side by side with the whole macro's run
 STEP_FIRST = 5
+STEP_RUNS = 2
 # fit of one pin's step: the final level is read FINAL_AT after the updating edge at the clk pin, before the
 # load's sampling switch opens (4.7 ns after the clock source's edge, about 4.4 ns after the clk pin); the fit
 # runs from the last instant at which the pin is FIT_FROM of its step away from that level to FIT_END after the
@@ -177,25 +180,26 @@ def pwl(wave):
     return wave.source()
 
 
-def step_chain():
-    """Codes of the step run, one an edge: both full-scale steps, then each mid code k entered from code 0
-    and from code 15 (0, k, 15, k, 0), so that every code is reached by a large step from below and from above."""
-    chain = [15, 0]
-    for code in range(1, 15):
-        chain += [code, 15, code, 0]
-    return chain
+def step_chains():
+    """Codes of the step runs, one an edge: each run has both full-scale steps, then the mid codes k of its
+    share, each entered from code 0 and from code 15 (0, k, 15, k, 0), so that over the runs every code is
+    reached by a large step from below and from above."""
+    mids = list(range(1, 15))
+    share = math.ceil(len(mids) / STEP_RUNS)
+    return [[15, 0] + [step for code in mids[first:first + share] for step in (code, 15, code, 0)]
+            for first in range(0, len(mids), share)]
 
 
-def step_run(runner):
-    """Steps into every code through the routed logic, the drivers, bootstrap cells and core into both loads.
+def step_run(runner, name, chain):
+    """Steps into the codes of chain through the routed logic, the drivers, bootstrap cells and core into both
+    loads, in the deck name.
 
     The select lines come from the logic, so they rise against the clk pin and the refresh pulse, and with the
     edge, as in the macro. Code 0 is on the inputs from the start, and the codes of step_chain() reach the banks
     from edge STEP_FIRST, one an edge. The time step is bounded at 20 ps, as in the macro's run (benches/model.sp).
-    Returns the shape of every pin's step into every code (step_params), its delay taken from the updating
-    edge at the clk pin, and the delay from the clk pin to each select line.
+    Returns the shape of each pin's step into each code of the chain (step_shapes), its delay taken from the
+    updating edge at the clk pin, and the delay from the clk pin to each select line.
     """
-    chain = step_chain()
     edges = STEP_FIRST + len(chain) + 1
     release = [(stimulus.edge(1) + stimulus.RELEASE_DELAY, 0)]
     waves = stimulus.bench_sources(edges, release, {STEP_FIRST + number: code for number, code in enumerate(chain)})
@@ -217,9 +221,9 @@ def step_run(runner):
             "xloadp outp sp phi phib vbench 0 hll_load", "xloadn outn sn phi phib vbench 0 hll_load", "",
             "* only the traces that are read", f".save {traces}",
             ".options klu", f".tran 10p {stimulus.edge(edges):.1f}n 0 20p", ".control", "run", "set wr_singlescale",
-            "set wr_vecnames", f"wrdata step.dat {traces}", ".endc"]
-    runner.spice("step", "hairlineladder model bench, steps into every code", body)
-    wave = sampling.Waveform(runner.folder / "step.dat")
+            "set wr_vecnames", f"wrdata {name}.dat {traces}", ".endc"]
+    runner.spice(name, f"hairlineladder model bench, steps into codes {sorted(set(chain))}", body)
+    wave = sampling.Waveform(runner.folder / f"{name}.dat")
     edges_at_pin = sampling.updating_edges(wave)
     steps, to_select = [], {}
     for number, code in enumerate(chain):
@@ -227,10 +231,10 @@ def step_run(runner):
         edge = float(edges_at_pin[np.argmin(np.abs(edges_at_pin - nominal))])
         crossing = first_after(wave.time, wave.trace(f"v(sel{code})"), runner.vdd / 2, edge)
         if crossing - edge > 2e-9:
-            raise BenchError(f"step run: select line {code} follows the clock by {(crossing - edge) * 1e9:.2f} ns")
+            raise BenchError(f"{name}: select line {code} follows the clock by {(crossing - edge) * 1e9:.2f} ns")
         to_select.setdefault(code, crossing - edge)
         steps.append((code, chain[number - 1] if number else 0, edge))
-    return step_params(wave, steps), to_select
+    return step_shapes(wave, steps), to_select
 
 
 def first_after(time, values, level, after, rising=True):
@@ -304,12 +308,9 @@ def fit_step(wave, pin, edge):
     return reference + start, tau1, tau2, c1 * math.exp(-start / tau1)
 
 
-def step_params(wave, steps):
-    """The shape of each pin's step into every code in both directions, from its largest step in the chain.
-
-    Returns {(direction, pin, code): (t0 - updating edge, tau1, tau2, a)}; a step up into code 0 or down into
-    code 15 can't happen from another code (only from the clamp), and takes the other direction's shape.
-    """
+def step_shapes(wave, steps):
+    """The shape of each pin's step into each code of one run in both directions, from its largest step there:
+    {(direction, pin, code): (t0 - updating edge, tau1, tau2, a)}."""
     shapes = {}
     for code, previous, edge in steps:
         direction = "up" if code > previous else "down"
@@ -318,6 +319,19 @@ def step_params(wave, steps):
         for pin in ("p", "n"):
             begin, tau1, tau2, a = fit_step(wave, f"v(out{pin})", edge)
             shapes[(direction, pin, code)] = (begin - edge, tau1, tau2, a)
+    return shapes
+
+
+def step_params(runs):
+    """The shapes of every code from the step runs, the first run's where two runs hold the same step.
+
+    A step up into code 0 or down into code 15 can't happen from another code (only from the clamp), and takes
+    the other direction's shape.
+    """
+    shapes = {}
+    for run in runs:
+        for key, shape in run.items():
+            shapes.setdefault(key, shape)
     for pin in ("p", "n"):
         shapes[("up", pin, 0)] = shapes[("down", pin, 0)]
         shapes[("down", pin, 15)] = shapes[("up", pin, 15)]
@@ -430,12 +444,21 @@ def main():
     try:
         runner = Runner(environment())
         levels = level_run(runner)
-        delays, to_select = step_run(runner)
         noise_uv = noise_run(runner)
+        # the step runs and the whole macro's run are independent, one ngspice each, side by side
+        with ThreadPoolExecutor(max_workers=STEP_RUNS + 1) as pool:
+            runs = [pool.submit(step_run, runner, f"step{number}", chain) for number, chain in enumerate(step_chains())]
+            macro = pool.submit(macro_run, runner)
+            steps = [run.result() for run in runs]
+            codes, settled, early = macro.result()
+        delays = step_params([shapes for shapes, _ in steps])
+        to_select = {}
+        for _, delay in steps:
+            for code, value in delay.items():
+                to_select.setdefault(code, value)
         params = runner.folder / "params.txt"
         write_params(params, levels, noise_uv, delays)
 
-        codes, settled, early = macro_run(runner)
         model = model_run(runner, params, "build/stimulus/model.codes", len(codes))
         model_early = model_run(runner, params, "build/stimulus/model.codes", len(codes), read=EARLY_READ)
         errors = np.abs(settled - model[:, None]).max(axis=1)

@@ -284,7 +284,7 @@ stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which t
 
 Five planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches. The fifth puts back the refresh pulse as it was first built, one nand2_4 after a clkdlybuf4s25_1 and a clkinv_1 into all 22 driver inputs, which the refresh row catches (20 of 20 held edges missed at ff_hot in hold_ff_hot_fault, where keep stops at 0.69 V).
 
-The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The shape of a step into each code, for each pin and direction, comes from a chain of steps through the routed logic, the drivers, the core and both loads that enters every code from code 0 and from code 15: a delay from the clk pin and two poles, fitted by weighted least squares over each pin's tail (model/hairlineladder_model.sv gives the equation). The noise comes from .noise at code 8 on the core and both loads, integrated to 1 THz. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient, and both transistor runs bound the time step at 20 ps, since at 100 ps the readings 3.0 ns after a slow step moved by 1.5 mV. left3_ppm is the largest share of a step that the fitted shapes leave 3.0 ns after the edge, at left3_code.
+The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The shape of a step into each code, for each pin and direction, comes from two chains of steps through the routed logic, the drivers, the core and both loads that enter every code from code 0 and from code 15, which ngspice runs side by side with the whole macro's run: a delay from the clk pin and two poles, fitted by weighted least squares over each pin's tail (model/hairlineladder_model.sv gives the equation). The noise comes from .noise at code 8 on the core and both loads, integrated to 1 THz. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient, and both transistor runs bound the time step at 20 ps, since at 100 ps the readings 3.0 ns after a slow step moved by 1.5 mV. left3_ppm is the largest share of a step that the fitted shapes leave 3.0 ns after the edge, at left3_code.
 
 The logic testbenches around the model (tests/logic/tb_macro.sv and tb_macro_reset.sv) read a parameter file of the architecture's nominal levels (tests/cases/logic/nominal_params.txt), since they check the logic and not a corner's accuracy. tb_macro releases pd at every phase from 2.0 to 4.0 ns after an edge in 0.1 ns steps, steps through all 240 ordered pairs of different codes, applies 18 runt pd pulses, and checks the clamp interlock, one-hot selection, ready from the 8th edge and every code at its sampling instant within 0.25 mV plus six times the model's noise. tb_macro_reset drives pd undriven, then code undriven, and requires the model to show NaN and x there, then counts every output that is unknown or NaN after a clean pd pulse.
 
