@@ -147,7 +147,7 @@ The bootstrapped circuit was built, drawn and extracted, and a reviewer who had 
      - The model took one time constant per direction from the full-scale steps (0.185 ns at ss_cold) and one delay for every code, and was compared with the macro only 4.0 ns after each updating edge, where every settling error has died. The slowest steps, from 0 into code 14 and from 15 into code 2, settle with about 0.25 ns at ss_cold and leave several millivolts 3.0 ns after the edge, which the model showed as a few microvolts.
      - a chip simulation with the model sees a DAC that settles faster than the silicon
      - The model bench drives steps into every code from code 0 and from code 15 through the routed logic and both banks (the plain end switches and the bootstrapped mid switches), and fits a delay and a two-pole shape to each step, pin and direction; the model moves each pin with the shape of its code and direction (doc/failures/model-step-shape.rst, model-step-timing.rst, model-replay-read-order.rst). The comparison with the macro also reads at 3.0 ns over a sequence that holds 0 to 14, 15 to 2 and steps into bootstrapped codes, as row model_settling (model.err3_mv, at most 1.0 mV, every corner).
-     - signoff sim of model with the core extracted and a largest time step of 20 ps: err3_mv 0.012, 0.236 and 0.014 mV at tt, ss_cold and ff_hot, the worst at code 14 at ss_cold, where the step from 0 leaves 5428 ppm 3.0 ns after the edge. Two earlier versions of the step run, which drove the select lines apart from the logic, read 3.58 and 1.55 mV at ss_cold, both at code 14 (doc/failures/model-step-timing.rst). The review run model_full_scale_shape (tests/cases/review/, make review) gives every code the full-scale step's shape, as the model did before, and reads err3_mv 4.51 mV at ss_cold (signoff sim). The tests of the fit and of the model's equations are in tests/test_model_bench.py.
+     - signoff sim of model with the core extracted and a largest time step of 20 ps: err3_mv 0.012, 0.236 and 0.014 mV at tt, ss_cold and ff_hot, the worst at code 14 at ss_cold, where the step from 0 leaves 5428 ppm 3.0 ns after the edge. Two earlier versions of the step run, which drove the select lines apart from the logic, read 3.58 and 1.55 mV at ss_cold, both at code 14 (doc/failures/model-step-timing.rst). The review run model_full_scale_shape (tests/cases/review/, make review) gives every code the full-scale step's shape, as the model did before, and reads err3_mv 4.51 mV at ss_cold (signoff sim). The tests of the fit and of the model's equations are in tests/test_model_bench.py. The clean-clone CI run of 7e4491a gave the same err3_mv at all three corners, and err_mv 0.0049, 0.067 and 0.0059 mV.
    * - DR19
      - At each turn-on the top plate drops when the pass pfet joins it to the gate, the floating bottom plate and the pass gate follow it below vss, and 2.22 V stands across the release pfet at ff_hot. The recharge pfet's source junction, with its n-well on the top plate, is forward-biased whenever the top plate is below vdda.
      - reliability
@@ -157,7 +157,7 @@ The bootstrapped circuit was built, drawn and extracted, and a reviewer who had 
      - Row noise integrates from 1 kHz to 10 GHz, and the noise at the sampled node extends past 10 GHz, so the row reads 125.5 uV at tt, below what a sample holds. The model took that figure as its noise.
      - the model understates a specified quantity
      - The row keeps its band. The noise bench also integrates to 1 THz, where the integral stops growing, and prints vn_full_uv (row noise_full, beside the row); the model bench takes its noise_uv from the same integral. The datasheet gives both figures and why they differ, and why both stay below sqrt(2kT/C).
-     - signoff sim of noise with the core extracted: vn_uv 125.48, 104.51 and 142.61 uV and vn_full_uv 144.4, 118.87 and 167.1 uV at tt, ss_cold and ff_hot; at tt the integral reads 143.9 uV to 300 GHz. The model bench's noise_uv is 144.39, 118.87 and 167.11 uV (signoff sim of model). The tests in tests/test_sampling.py fail a noise run whose 1 THz integral is missing or below the band's.
+     - signoff sim of noise with the core extracted: vn_uv 125.48, 104.51 and 142.61 uV and vn_full_uv 144.4, 118.87 and 167.1 uV at tt, ss_cold and ff_hot; at tt the integral reads 143.9 uV to 300 GHz. The model bench's noise_uv is 144.39, 118.87 and 167.11 uV (signoff sim of model). The tests in tests/test_sampling.py fail a noise run whose 1 THz integral is missing or below the band's. The clean-clone CI run of 7e4491a gave the same figures, and make model-record on its parameters sampled an error of 144.1, 118.8 and 166.7 uV rms at tt, ss_cold and ff_hot with the model's noise on.
 
 The planted fault short_string_unit (tests/faults/, the ninth string unit drawn 12.3 um long for 20.3 um) moves the model's parameters as well as the function row. The model bench run on a copy of the project with that patch applied and the layout drawn again (signoff sim of model at tt, the core extracted) gives these levels against the clean run, in mV:
 

@@ -114,16 +114,23 @@ def test_flatten_leaves_out_the_listed_cells(tmp_path):
     assert lines == ["title", ".subckt other a", ".ends other", "x1 a b cell"]
 
 
-def test_model_replay_reaches_each_level(tmp_path):
+def replay(tmp_path, lines, codes, *options):
+    """The model's replay over codes (one a period from 29 ns) with the parameter lines given; returns the
+    finished vvp run and the path of its readings."""
     params = tmp_path / "params.txt"
-    params.write_text("# a comment line\n" + "\n".join(params_lines()) + "\n")
-    codes = tmp_path / "codes"
-    codes.write_text("start_ns = 29\n0\n15\n7\n7\n")
+    params.write_text("\n".join(lines) + "\n")
+    (tmp_path / "codes").write_text("start_ns = 29\n" + "".join(f"{code}\n" for code in codes))
     compiled = tmp_path / "replay.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *model_bench.MODEL_SOURCES], cwd=ROOT, check=True)
     out = tmp_path / "out.txt"
-    subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes}", f"+out={out}",
-                    "+hll_noise=0"], cwd=ROOT, check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={tmp_path / 'codes'}",
+                          f"+out={out}", *options], cwd=ROOT, capture_output=True, text=True)
+    return run, out
+
+
+def test_model_replay_reaches_each_level(tmp_path):
+    run, out = replay(tmp_path, ["# a comment line", *params_lines()], [0, 15, 7, 7], "+hll_noise=0")
+    assert run.returncode == 0, run.stdout + run.stderr
     readings = np.loadtxt(out)
     differential = readings[:, 1] - readings[:, 2]
     expected = [(code - 8) * 0.125 for code in (0, 15, 7, 7)]
@@ -141,14 +148,7 @@ def test_model_refuses_a_wrong_parameter_file(tmp_path, change):
         lines[-1] = "noise 125"
     else:
         del lines[-1]
-    params = tmp_path / "params.txt"
-    params.write_text("\n".join(lines) + "\n")
-    codes = tmp_path / "codes"
-    codes.write_text("start_ns = 29\n0\n")
-    compiled = tmp_path / "replay.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *model_bench.MODEL_SOURCES], cwd=ROOT, check=True)
-    run = subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes}",
-                          f"+out={tmp_path / 'out.txt'}"], cwd=ROOT, capture_output=True, text=True)
+    run, _ = replay(tmp_path, lines, [0])
     assert run.returncode != 0
     assert "hairlineladder_model" in run.stdout + run.stderr
 
@@ -160,15 +160,8 @@ def test_model_follows_the_two_pole_shape_of_each_direction(tmp_path):
         delay, tau1, tau2, a = shapes[direction]
         name = f"{direction}_{pin}_{code}"
         lines += [f"delay_{name} {delay}", f"tau1_{name} {tau1}", f"tau2_{name} {tau2}", f"a_{name} {a}"]
-    params = tmp_path / "params.txt"
-    params.write_text("\n".join(lines) + "\n")
-    codes = tmp_path / "codes"
-    codes.write_text("start_ns = 29\n0\n15\n0\n")
-    compiled = tmp_path / "replay.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *model_bench.MODEL_SOURCES], cwd=ROOT, check=True)
-    out = tmp_path / "out.txt"
-    subprocess.run(["vvp", "-n", str(compiled), f"+hll_params={params}", f"+codes={codes}", f"+out={out}",
-                    "+hll_noise=0", "+read_ns=3.0"], cwd=ROOT, check=True, capture_output=True)
+    run, out = replay(tmp_path, lines, [0, 15, 0], "+hll_noise=0", "+read_ns=3.0")
+    assert run.returncode == 0, run.stdout + run.stderr
     readings = np.loadtxt(out)
     differential = readings[:, 1] - readings[:, 2]
     # 3.0 ns after the edge: 2.0 ns into the up step, 1.5 ns into the down step

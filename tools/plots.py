@@ -208,7 +208,7 @@ def noise(outdir, runs):
                                f"{totals['total_full'] * 1e6:.1f} uV rms to 1 THz")
     density.axvline(1e10, color="grey", linestyle=":", linewidth=1)
     density.set(xlabel="frequency (Hz)", ylabel="sp - sn noise (nV/sqrt(Hz))", ylim=(0, None),
-                title="noise bench, code 8, 1 kHz to 1 THz; the row's band ends at the dotted line")
+                title="noise bench, code 8; the row's band ends at the dotted line")
     density.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(outdir / "noise.png", dpi=80)

@@ -25,19 +25,21 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit b40a60e, which took 17.4 minutes on 8 cores. Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with four recorded attempts. Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit 7e4491a, which took 24.4 minutes on 8 cores. Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with four recorded attempts. Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0028 | 0.104 | 0.0023 | met |
 | settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.018 | 6.35 | 0.0047 | stretch, missed at ss_cold |
 | 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 125.5 | 104.5 | 142.6 | met |
+| noise to 1 THz, the model's noise | noise.vn_full_uv | reported | 144.4 | 118.9 | 167.1 | reported |
 | 3. wake-up | wake.err_mv | at most 0.25 mV | 1.1e-7 | 2.1e-6 | 2.3e-7 | met |
 | 4. power-down current | pd.i_na | at most 500 nA | 2.17 | 1.59 | 73.3 | met |
 | register leakage | pd.ireg_na | reported | 2.54 | 1.19 | 17.4 | reported |
 | 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.85 worst | - | - | met |
 | 6. active power | random.p_mw | at most 2.6 mW | 2.22 | - | - | met |
-| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0033 | 0.0092 | 0.0050 | met |
+| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0049 | 0.067 | 0.0059 | met |
+| model against transistors, 3.0 ns | model.err3_mv | at most 1.0 mV | 0.012 | 0.236 | 0.014 | met |
 | main function | random.spread_mv | at most 0.5 mV | 0.0029 | - | - | met |
 | levels in order | levels.dnl_lsb | at most 0.1 LSB | 7.2e-6 | 3.6e-5 | 1.4e-5 | met |
 | logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met (Icarus, RTL and synthesised netlist) |
@@ -64,7 +66,7 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0022 | 0.016 | 0.0019 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 
-`signoff run --release` was attempted on both configurations in the same clean clone of b40a60e. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut.
+`signoff run --release` was attempted on both configurations in the same clean clone of 7e4491a, after its CI run. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, model_settling and noise_full among them, and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut.
 
 The rows from the logic bench down are the design's own budgets, judged beside the specification's rows, except the logic and flow rows, which the specification asks for. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The flow bench printed sel_arrival_ns = 1.391 ns at the slow Liberty corner, where settle at ss_cold read the same path (t_sel_ns) in 0.780 ns on the transistors (0.482 ns at tt, 0.351 ns at ff_hot). The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
