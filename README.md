@@ -66,7 +66,7 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0022 | 0.016 | 0.0019 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 
-`signoff run --release` was attempted on both configurations in the same clean clone of 7e4491a, after its CI run. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, model_settling and noise_full among them, and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut.
+`signoff run --release` was attempted on both configurations in the same clean clone of 7e4491a, after its CI run. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, model_settling among them, and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut.
 
 The rows from the logic bench down are the design's own budgets, judged beside the specification's rows, except the logic and flow rows, which the specification asks for. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The flow bench printed sel_arrival_ns = 1.391 ns at the slow Liberty corner, where settle at ss_cold read the same path (t_sel_ns) in 0.780 ns on the transistors (0.482 ns at tt, 0.351 ns at ff_hot). The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
