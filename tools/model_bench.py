@@ -195,7 +195,7 @@ def step_run(runner, name, chain):
     loads, in the deck name.
 
     The select lines come from the logic, so they rise against the clk pin and the refresh pulse, and with the
-    edge, as in the macro. Code 0 is on the inputs from the start, and the codes of step_chain() reach the banks
+    edge, as in the macro. Code 0 is on the inputs from the start, and the codes of chain reach the banks
     from edge STEP_FIRST, one an edge. The time step is bounded at 20 ps, as in the macro's run (benches/model.sp).
     Returns the shape of each pin's step into each code of the chain (step_shapes), its delay taken from the
     updating edge at the clk pin, and the delay from the clk pin to each select line.
@@ -417,13 +417,18 @@ def replay_command(compiled, params, codes_path, out, *options, read=sampling.RE
             f"+read_ns={read * 1e9}"]
 
 
-def model_run(runner, params, codes_path, count, read=sampling.READ_DELAY):
-    """The model in Icarus over a code list, noise off; returns outp - outn at `read` after each edge."""
-    folder = runner.folder
-    compiled = folder / "replay.vvp"
+def compile_model(runner):
+    """The model and its replay driver, compiled by Icarus into the run folder."""
+    compiled = runner.folder / "replay.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *MODEL_SOURCES], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog: {build.stdout}{build.stderr}")
+    return compiled
+
+
+def model_run(runner, compiled, params, codes_path, count, read=sampling.READ_DELAY):
+    """The model in Icarus over a code list, noise off; returns outp - outn at `read` after each edge."""
+    folder = runner.folder
     name = f"model_readings_{read * 1e9:.1f}ns"
     out = folder / f"{name}.txt"
     run = subprocess.run(replay_command(compiled, params, codes_path, out, "+hll_noise=0", read=read),
@@ -459,8 +464,9 @@ def main():
         params = runner.folder / "params.txt"
         write_params(params, levels, noise_uv, delays)
 
-        model = model_run(runner, params, "build/stimulus/model.codes", len(codes))
-        model_early = model_run(runner, params, "build/stimulus/model.codes", len(codes), read=EARLY_READ)
+        compiled = compile_model(runner)
+        model = model_run(runner, compiled, params, "build/stimulus/model.codes", len(codes))
+        model_early = model_run(runner, compiled, params, "build/stimulus/model.codes", len(codes), read=EARLY_READ)
         errors = np.abs(settled - model[:, None]).max(axis=1)
         errors_early = np.abs(early - model_early)
     except (BenchError, sampling.MeasurementError, OSError) as error:
