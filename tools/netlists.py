@@ -175,8 +175,8 @@ def noise_bench():
 
     lines += ["", "* the row's band", "noise v(sp,sn) vvrefh dec 20 1k 10g", "setplot noise2",
               'echo "total $&onoise_total" > noise.total', "",
-              "* the same integral to 1 THz, where it has stopped growing: the sampling pole near 5 to 6 GHz",
-              "* leaves part of the sampled kT/C noise above 10 GHz, and the real-number model takes this figure",
+              "* the same integral to 1 THz, where it has stopped growing: the sampled node's corner, a few GHz,",
+              "* leaves part of the sampled noise above 10 GHz, and the real-number model takes this figure",
               "noise v(sp,sn) vvrefh dec 20 1k 1t", "setplot noise4", 'echo "total_full $&onoise_total" >> noise.total', "",
               "* spectrum to 1 THz, for the datasheet's plot", "setplot noise3", "set wr_singlescale",
               "set wr_vecnames", "wrdata noise.dat onoise_spectrum", "",
