@@ -25,7 +25,7 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit 7e4491a, which took 24.4 minutes on 8 cores. Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with four recorded attempts. Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit 7e4491a, which took 24.4 minutes on 8 cores. A later clean-clone run of 70e1ecd, after the records and two small changes of the model bench's code, passed in 25.4 minutes with every figure of its spec/values.csv the same. Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with four recorded attempts. Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
