@@ -1,4 +1,4 @@
-.PHONY: all logic flow stimulus layout logic-test test tt schematic review crossings mismatch plots model-record clean
+.PHONY: all logic flow stimulus layout logic-test test tt schematic review crossings boot-crossings mismatch plots model-record clean
 
 BENCHES = settle levels random wake pd hold noise ron bbm outcap stress model
 
@@ -137,6 +137,14 @@ crossings: all
 	status=0; for bench in ron bbm noise hold settle; do \
 	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/signoff/crossings_$$bench \
 	    > build/crossings/$$bench.txt 2>&1 || status=1; grep '^row' build/crossings/$$bench.txt; done; exit $$status
+
+# the bootstrap's own crossings, recorded in doc/crossings.rst: stress at ff, 1.98 V, -40 C and hold at ss, 1.62 V, 85 C
+boot-crossings: all
+	mkdir -p build/crossings
+	status=0; \
+	$(CROSSINGS) stress --corner ff_cold --out build/signoff/crossings_stress > build/crossings/stress.txt 2>&1 || status=1; \
+	$(CROSSINGS) hold --corner ss_hot --out build/signoff/crossings_hold > build/crossings/hold.txt 2>&1 || status=1; \
+	grep '^row' build/crossings/stress.txt build/crossings/hold.txt; exit $$status
 
 # settle over 10 fixed-seed mismatch samples at tt, and hold at tt and ff_hot, recorded in doc/crossings.rst
 mismatch: all

@@ -3,6 +3,7 @@ hairlineladder wake-up after power-down
 .include hll_load.sp
 .include hll_fixture.sp
 .include ../build/stimulus/wake.sp
+.include empty_boot.sp
 
 .save v(clk) v(outp) v(outn) v(sp) v(sn) v(xloadp.gate) v(xloadn.gate) v(pd) v(ready)
 * KLU solves this deck about 20 % faster than the default solver, with the same figures

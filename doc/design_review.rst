@@ -196,6 +196,51 @@ Every code but 8 spans the short unit between its P tap and its N tap, so every 
 
 The reviewer left one case to the designers: the dead time between a bootstrapped switch turning off and the clamp closing at power-down entry. The review run pd_boosted (tests/cases/review/pd_boosted.sp, make review) enters power-down from code 9, whose switches are bootstrapped in both banks, and takes a switch as off once its gate is within 0.3 V of its tap and the clamp as on once either of its devices has 0.3 V of gate drive from vmid. The clamp comes on 395 ps after both bootstrapped switches are off at ff_hot (signoff sim with the present refresh pulse and hll_boot; 387 ps before the refresh change, and then 533 ps at tt and 950 ps at ss_cold).
 
+Fourth round: the bootstrap within the device limits
+----------------------------------------------------
+
+A reader of the stress run at ff_hot and of the plan for a new recharge path found DR21 to DR26. The nfet recharge path that DR21, DR22 and DR26 call for was built in five versions and not taken (doc/failures/boot-nfet-recharge.rst), so the hll_boot of the third round stands and these cases stay open where the table says so. Figures named "signoff sim" come from runs of one bench at one corner with the core extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR21
+     - A recharge nfet whose gate is pumped to 2 vdda meets a top plate at the held drive at each refresh, 2.38 V from gate to source at ff_hot. After a long power-down with every node empty the first pumps overstress it, and a drive plate left high in power-down pulls an empty doubler node below vss.
+     - breaks stress_peak and stress_junction_peak, and an unchecked wake case
+     - Planned: a second recharge nfet gated by vdda, a doubler lift of about 0.6 vdda, drive plates low in power-down. Built in the versions of the failure note, with fill nfets that keep both doubler nodes within a threshold of vdda, and not taken, because no version kept switch_on within 1.45 ns at ss_cold. The stress and wake benches now start every boost capacitor at 0 V (benches/empty_boot.sp, written by tools/netlists.py).
+     - Not covered: the circuit is not built. With empty capacitors the present hll_boot keeps stress_steady and stress_junction (signoff sim, 1.98, 1.80 and 1.724 V, 0 V forward at ff_hot, tt and ss_cold), and wake still meets its row.
+   * - DR22
+     - enb's falling edge kicks the cascode's middle node below vss, 2.10 V from gate to source at ff_hot, and with the bottom plate held that cascode became the worst pair.
+     - breaks stress_peak at ff_hot
+     - Planned: the middle node held at vdda by a small hvt pfet gated by enb with about 20 fF to vss. In the versions tried, 2 x 2 um let the node reach 2.06 V and a 3 x 3 um capacitor held it, but slowed the gate's pull-down enough to forward-bias the pass pfet's drain at turn-off.
+     - Not covered: the present hll_boot has no pull-up on the middle node. stress judges the cascode at every corner within stress_peak, which stays open.
+   * - DR23
+     - keep ends before the selects move, so an outgoing switch recloses for about 50 ps next to the incoming one.
+     - breaks the dead-time budget, adds a stress event
+     - keep to end from a replica of the select flops.
+     - Not yet covered: part of the 3.0 ns work.
+   * - DR24
+     - t_on of 1.0 ns and a time constant of 0.22 ns still leave 0.56 mV at 3.0 ns, and 150 fF of pin capacitance is out of reach.
+     - the 3.0 ns stretch would be missed with every budget met
+     - Budget t_on + 0.23 ns + 8.85 tau within 3.0 ns, pin capacitance toward 170 fF, bootstrapped switches on the slowest steps.
+     - Not yet covered: part of the 3.0 ns work.
+   * - DR25
+     - Running a command bench's simulations one after another took CI to 30.4 minutes, and new benches and configurations add to it.
+     - breaks the 30-minute CI aim
+     - The model's runs stay side by side, each new bench states its minutes, and one whole clean-clone .ci/run is timed at each landing.
+     - The README names the clean-clone run, its time and its slowest bench.
+   * - DR26
+     - At every turn-off and refresh the pass pfet is still on when the cascode pulls the gate down, so about 100 fC of the top plate is drained.
+     - wastes the refresh window and sets the turn-off stress
+     - Planned: the pass device off before the pull-down starts. The versions tried released it from a local enable one inverter ahead of the pull-down, which cut the drain (lowest top plate at a turn-off 1.84 V at ff_hot, signoff sim) and met refresh at ff_hot, and were not taken for the reasons of DR21.
+     - stress prints the lowest top plate at a turn-off (row stress_top_turn_off): 1.643, 1.504 and 1.358 V at ff_hot, tt and ss_cold for the present hll_boot (signoff sim). refresh stays met.
+
 Layout of the core
 ------------------
 

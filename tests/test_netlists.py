@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = ["blocks/hll_core.sp", "blocks/hll_analog.sp", "blocks/hairlineladder.sp", "benches/noise.sp",
+             "benches/empty_boot.sp",
              "benches/stress.sp"]
 
 

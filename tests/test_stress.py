@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,23 +27,28 @@ INSTANTS = FIRST_EDGE + PERIOD * (4 + np.arange(len(CODES))) + EDGE / 2 + 4e-9
 STOP = 46e-9
 
 TINY_NETLIST = """stress test netlist
-.subckt hll_boot en gate tap vdda vss
+.subckt hll_boot en enb tap gate vdda vss
 xfollow bottom gate tap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
 xcharge top gate vdda top sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ; well on the boosted node
+xbottom bottom enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends hll_boot
 .subckt hll_driver in out vdda vss
 xinv out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends hll_driver
 .subckt hairlineladder clk pd tap vdda vss
-xdrive pd en vdda vss hll_driver
-xboot1 en
-+ boost tap vdda vss hll_boot
+xdrive pd enb vdda vss hll_driver
+xboot1 en enb
++ tap boost vdda vss hll_boot
 .ends hairlineladder
 xdut clk pd tap vdda 0 hairlineladder
-xload clk gate tap vdda 0 hll_boot
+xload clk pd tap gate vdda 0 hll_boot
 """
-TINY_NETS = {"tap": 1.2, "vdda": VDD, "xdut.boost": 0.0, "xdut.xboot1.bottom": 0.0, "xdut.xboot1.top": VDD}
+TINY_NETS = {"tap": 1.2, "vdda": VDD, "xdut.boost": 0.0, "xdut.xboot1.bottom": 0.0, "xdut.xboot1.top": VDD,
+             "xdut.enb": VDD}
+TINY_DRIVER = stress.Driver("xdut.xboot1", "xdut.enb", "xdut.xboot1.top")
+# enb of a driver low over each span, with turn-ons at 26.05 and 30.85 ns and turn-offs at 30.05 and 35.55 ns
+SPANS = [(26e-9, 30e-9), (30.8e-9, 35.5e-9)]
 
 
 def ramp(time, start, low, high):
@@ -76,6 +82,17 @@ class Bench:
         data = np.column_stack([self.time] + [self.columns[name] for name in names])[keep]
         np.savetxt(path, data, fmt="% .12e", header=" ".join(["time"] + names), comments="")
         return path
+
+
+def switching(bench, name, spans=SPANS, driver=None):
+    """enb of a driver low over each (on, off) span with 100 ps edges, and its top plate at vdda."""
+    driver = driver or stress.Driver(name, f"{name}.enb", f"{name}.top")
+    enb = np.full(bench.time.shape, VDD)
+    for on, off in spans:
+        enb -= ramp(bench.time, on, 0.0, VDD) - ramp(bench.time, off, 0.0, VDD)
+    for net, value in ((driver.enb, enb), (driver.top, VDD), ("vdda", VDD)):
+        bench.set(net, value)
+    return driver
 
 
 def device(path, kind, drain, gate, source, body):
@@ -329,6 +346,68 @@ def test_longest_time_over_in_either_order(tmp_path, order):
     assert any(note.startswith("t_over_ps from xb vds") for note in notes)
 
 
+# hll_boot top plate
+
+def drive(tmp_path, bench, found):
+    wave = Waveform(bench.write(tmp_path / "stress.dat"))
+    return stress.driver_figures(wave, found, START)
+
+
+def test_quiet_drivers(tmp_path):
+    bench = Bench()
+    found = [switching(bench, "xa")]
+    figures, notes = drive(tmp_path, bench, found)
+    assert figures == {"top_off_v": pytest.approx(VDD, abs=1e-12)}
+    assert notes == ["top_off_v from xa, 1.8000 V at 30.050 ns, in its turn-off from 30.050 ns"]
+
+
+@pytest.mark.parametrize("dip, expected", [
+    (30.6e-9, 1.2),     # after the turn-off at 30.05 ns
+    (30.9e-9, VDD),     # after the turn-on at 30.85 ns
+    (36.4e-9, 1.2),     # 0.85 ns after the last turn-off
+    (36.7e-9, VDD),     # 1.15 ns after it
+    (9.3e-9, VDD),      # after a turn-off at 9.05 ns, before release
+])
+def test_top_plate_after_turn_off(tmp_path, dip, expected):
+    bench = Bench()
+    found = [switching(bench, "xa", [(5e-9, 9e-9)] + SPANS)]
+    bench.set("xa.top", pulse(bench.time, dip, VDD, 1.2, 0.05e-9))
+    figures, notes = drive(tmp_path, bench, found)
+    assert figures["top_off_v"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_top_plate_note_names_driver_and_turn_off(tmp_path):
+    bench = Bench()
+    found = [switching(bench, "xa"), switching(bench, "xb")]
+    bench.set("xb.top", pulse(bench.time, 35.8e-9, VDD, 1.3, 0.05e-9))
+    figures, notes = drive(tmp_path, bench, found)
+    assert figures["top_off_v"] == pytest.approx(1.3, abs=1e-12)
+    assert "top_off_v from xb, 1.3000 V at 35.900 ns, in its turn-off from 35.550 ns" in notes
+
+
+@pytest.mark.parametrize("column", ["v(xa.enb)", "v(xa.top)"])
+def test_driver_missing_column_fails(tmp_path, column):
+    bench = Bench()
+    found = [switching(bench, "xa")]
+    wave = Waveform(bench.write(tmp_path / "stress.dat", leave_out=(column,)))
+    with pytest.raises(MeasurementError, match=re.escape(f"no column {column}")):
+        stress.driver_figures(wave, found, START)
+
+
+def test_driver_without_turn_off_fails(tmp_path):
+    bench = Bench()
+    found = [switching(bench, "xa", [])]
+    with pytest.raises(MeasurementError, match="turns off after release"):
+        drive(tmp_path, bench, found)
+
+
+def test_no_driver_fails(tmp_path):
+    bench = Bench()
+    switching(bench, "xa")
+    with pytest.raises(MeasurementError, match="no hll_boot"):
+        drive(tmp_path, bench, [])
+
+
 # netlist
 
 def write_tiny(tmp_path):
@@ -344,8 +423,35 @@ def test_flatten_tiny_netlist(tmp_path):
                       {"d": "xdut.xboot1.bottom", "g": "xdut.boost", "s": "tap", "b": "0"}),
         stress.Device("xdut.xboot1.xcharge", "p", "hll_boot",
                       {"d": "xdut.xboot1.top", "g": "xdut.boost", "s": "vdda", "b": "xdut.xboot1.top"}),
+        stress.Device("xdut.xboot1.xbottom", "n", "hll_boot",
+                      {"d": "xdut.xboot1.bottom", "g": "xdut.enb", "s": "0", "b": "0"}),
     ]
     assert stress.nets(judged) == sorted(TINY_NETS)
+
+
+def test_tiny_netlist_drivers(tmp_path):
+    judged, placed = stress.flatten([write_tiny(tmp_path)])
+    assert stress.drivers(judged, placed) == [TINY_DRIVER]
+
+
+def test_drivers_find_enb_by_name(tmp_path):
+    path = tmp_path / "tiny.sp"
+    path.write_text(TINY_NETLIST.replace(".subckt hll_boot en enb", ".subckt hll_boot enb en")
+                    .replace("xboot1 en enb", "xboot1 enb en"))
+    assert stress.drivers(*stress.flatten([path])) == [TINY_DRIVER]
+
+
+def test_drivers_without_enb_port_fail(tmp_path):
+    path = tmp_path / "tiny.sp"
+    path.write_text(TINY_NETLIST.replace(".subckt hll_boot en enb", ".subckt hll_boot en off"))
+    with pytest.raises(MeasurementError, match="xdut.xboot1: hll_boot has no port enb"):
+        stress.drivers(*stress.flatten([path]))
+
+
+def test_drivers_need_a_judged_hll_boot(tmp_path):
+    judged, placed = stress.flatten([write_tiny(tmp_path)])
+    with pytest.raises(MeasurementError, match="no hll_boot"):
+        stress.drivers([device for device in judged if device.cell != "hll_boot"], placed)
 
 
 def test_flatten_without_macro_fails(tmp_path):
@@ -357,19 +463,25 @@ def test_flatten_without_macro_fails(tmp_path):
 
 def test_flatten_port_count_mismatch_fails(tmp_path):
     path = tmp_path / "tiny.sp"
-    path.write_text(TINY_NETLIST.replace("+ boost tap vdda vss hll_boot", "+ boost tap vdda hll_boot"))
-    with pytest.raises(MeasurementError, match="4 nodes for the 5 ports of hll_boot"):
+    path.write_text(TINY_NETLIST.replace("+ tap boost vdda vss hll_boot", "+ tap boost vdda hll_boot"))
+    with pytest.raises(MeasurementError, match="5 nodes for the 6 ports of hll_boot"):
         stress.devices([path])
 
 
 def test_macro_netlist_holds_every_bootstrapped_driver():
-    judged = stress.devices([PROJECT / name for name in stress.NETLISTS])
+    netlists = [PROJECT / name for name in stress.NETLISTS]
+    judged = stress.devices(netlists)
     boot = {device.path.rsplit(".", 1)[0] for device in judged if device.cell == "hll_boot"}
     expected = {f"xdut.xanalog.xbootp{code}" for code in range(3, 14)}
     expected |= {f"xdut.xanalog.xbootn{code}" for code in range(3, 14)}
     assert boot == expected
     assert sum(device.cell == "hll_bank_p" for device in judged) == 32
     assert sum(device.cell == "hll_bank_n" for device in judged) == 32
+
+    found = {driver.path: driver for driver in stress.drivers(*stress.flatten(netlists))}
+    assert set(found) == expected
+    assert found["xdut.xanalog.xbootn3"] == stress.Driver("xdut.xanalog.xbootn3", "xdut.xanalog.nenb3",
+                                                          "xdut.xanalog.xbootn3.top")
 
 
 def test_committed_deck_matches_generator():
@@ -390,6 +502,7 @@ def tiny_bench():
     bench = Bench()
     for net, value in TINY_NETS.items():
         bench.set(net, value)
+    switching(bench, "xdut.xboot1", driver=TINY_DRIVER)
     return bench
 
 
@@ -397,18 +510,21 @@ def test_command_prints_every_figure(tmp_path):
     result = run(tmp_path, tiny_bench())
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"vmax_steady_v", "junction_fwd_v", "vpeak_v", "junction_peak_v", "t_over_ps"}
+    assert set(figures) == {"vmax_steady_v", "junction_fwd_v", "vpeak_v", "junction_peak_v", "t_over_ps",
+                            "top_off_v"}
+    assert float(figures["top_off_v"]) == pytest.approx(VDD)
     # xcharge, gate at 0 against vdda
     assert float(figures["vmax_steady_v"]) == pytest.approx(VDD)
     assert figures["junction_fwd_v"] == "0"
-    assert "judged 2 devices: 2 in 1 hll_boot, 0 in 0 hll_bank_p, 0 in 0 hll_bank_n" in result.stderr
+    assert "judged 3 devices: 3 in 1 hll_boot, 0 in 0 hll_bank_p, 0 in 0 hll_bank_n" in result.stderr
 
 
-def test_command_missing_column_fails(tmp_path):
-    result = run(tmp_path, tiny_bench(), leave_out=("v(xdut.xboot1.top)",))
+@pytest.mark.parametrize("column", ["v(xdut.xboot1.top)", "v(xdut.enb)"])
+def test_command_missing_column_fails(tmp_path, column):
+    result = run(tmp_path, tiny_bench(), leave_out=(column,))
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "no column v(xdut.xboot1.top)" in result.stderr
+    assert f"no column {column}" in result.stderr
 
 
 def test_command_truncated_waveform_fails(tmp_path):

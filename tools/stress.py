@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Judge the device voltages of the hll_boot drivers and both banks in the stress bench.
+"""Judge the device voltages of the hll_boot drivers and both banks in the stress bench, and read each
+hll_boot's boost capacitor top plate after its turn-offs.
 
 Usage: stress.py SCHEDULE [NETLIST ...]
 
@@ -41,8 +42,12 @@ OFF_LEVEL = 0.3
 # puts across its source junction, and the supply ringing microvolts above 1.98 V at ff_hot.
 STEADY_DIGITS = 3
 
+# top plate after a turn-off is watched until the next turn-on, or this long at most
+TURN_OFF_WINDOW = 1.0e-9
+
 Device = namedtuple("Device", "path kind cell nets")
 Subckt = namedtuple("Subckt", "ports instances")
+Driver = namedtuple("Driver", "path enb top")
 
 
 # netlist
@@ -106,13 +111,14 @@ def library(paths):
     return subckts, top
 
 
-def devices(paths):
-    """Every MOSFET of the judged cells inside the macro, with the simulator's names of its terminal nets."""
+def flatten(paths):
+    """Every MOSFET of the judged cells inside the macro, with the simulator's names of its terminal nets, and
+    the nets on the ports of every instance of a judged cell, by instance path."""
     subckts, top = library(paths)
     macros = [instance for instance in top if instance[2] == MACRO]
     if len(macros) != 1:
         raise MeasurementError(f"expected one instance of {MACRO} outside every subcircuit, found {len(macros)}")
-    found = []
+    found, placed = [], {}
 
     def descend(cell, path, nets, judged):
         for name, nodes, model in subckts[cell].instances:
@@ -122,6 +128,8 @@ def devices(paths):
                 ports = subckts[model].ports
                 if len(ports) != len(mapped):
                     raise MeasurementError(f"{inner}: {len(mapped)} nodes for the {len(ports)} ports of {model}")
+                if model in JUDGED_CELLS:
+                    placed[inner] = (model, dict(zip(ports, mapped)))
                 descend(model, inner, dict(zip(ports, mapped)), model if model in JUDGED_CELLS else judged)
             elif judged and MOSFET.fullmatch(model):
                 if len(mapped) != len(TERMINALS):
@@ -137,6 +145,25 @@ def devices(paths):
     descend(MACRO, name, dict(zip(ports, nodes)), None)
     if not found:
         raise MeasurementError(f"no MOSFET of {', '.join(JUDGED_CELLS)} inside {name}")
+    return found, placed
+
+
+def devices(paths):
+    return flatten(paths)[0]
+
+
+def drivers(judged, placed):
+    """enb and top plate nets of every hll_boot that holds a judged device."""
+    found = []
+    for path, (cell, ports) in placed.items():
+        if cell != "hll_boot" or not any(device.cell == cell and device.path.startswith(f"{path}.")
+                                         for device in judged):
+            continue
+        if "enb" not in ports:
+            raise MeasurementError(f"{path}: hll_boot has no port enb among {', '.join(ports)}")
+        found.append(Driver(path, ports["enb"], ports.get("top", f"{path}.top")))
+    if not found:
+        raise MeasurementError("no hll_boot among the judged devices")
     return found
 
 
@@ -166,6 +193,15 @@ def per_window(time, cumulative, bounds):
     return np.diff(np.interp(bounds, time, cumulative))
 
 
+def release(wave, start):
+    low, high = clock_rails(wave)
+    releases = crossings(wave.time, wave.trace("v(pd)"), (low + high) / 2, rising=False)
+    releases = releases[releases < start]
+    if not releases.size:
+        raise MeasurementError("pd is not released before the first code")
+    return releases[0]
+
+
 def stress_figures(wave, judged, start, codes):
     edges = updating_edges(wave)
     edges = edges[edges > start]
@@ -173,12 +209,7 @@ def stress_figures(wave, judged, start, codes):
         raise MeasurementError(f"waveform holds {len(edges)} updating edges after the start, {len(codes)} needed")
     instants = edges[:len(codes)] + READ_DELAY
 
-    low, high = clock_rails(wave)
-    releases = crossings(wave.time, wave.trace("v(pd)"), (low + high) / 2, rising=False)
-    releases = releases[releases < start]
-    if not releases.size:
-        raise MeasurementError("pd is not released before the first code")
-    after = wave.time >= releases[0]
+    after = wave.time >= release(wave, start)
     time = wave.time[after]
 
     # one window for each turn-on, from each updating edge to the next
@@ -271,13 +302,53 @@ def stress_figures(wave, judged, start, codes):
     return figures, notes
 
 
+def driver_figures(wave, found, start):
+    """Lowest top plate of any hll_boot after each of its turn-offs after release."""
+    if not found:
+        raise MeasurementError("no hll_boot among the judged devices")
+    begin = release(wave, start)
+    after = wave.time >= begin
+    time = wave.time[after]
+    vdda = wave.trace("v(vdda)")
+
+    lowest = (np.inf,)
+    for driver in found:
+        # turn-ons and turn-offs from enb
+        enb, top = (wave.trace(column(net)) for net in (driver.enb, driver.top))
+        ons = crossings(wave.time, enb - vdda / 2, 0.0, rising=False)
+        offs = crossings(wave.time, enb - vdda / 2, 0.0)
+        ons, offs = ons[ons > begin], offs[offs > begin]
+
+        # top plate from each turn-off to the next turn-on, at most TURN_OFF_WINDOW
+        for off in offs:
+            following = ons[ons > off]
+            end = min(following[0] if following.size else time[-1], off + TURN_OFF_WINDOW, time[-1])
+            inside = (time > off) & (time < end)
+            window = np.concatenate([[off], time[inside], [end]])
+            values = np.interp(window, wave.time, top)
+            index = int(np.argmin(values))
+            if values[index] < lowest[0]:
+                lowest = (values[index], driver.path, window[index], off)
+
+    if not np.isfinite(lowest[0]):
+        raise MeasurementError(f"no hll_boot of {len(found)} turns off after release")
+    figures = {"top_off_v": float(lowest[0])}
+
+    value, path, instant, off = lowest
+    notes = [f"top_off_v from {path}, {value:.4f} V at {instant * 1e9:.3f} ns, in its turn-off from "
+             f"{off * 1e9:.3f} ns"]
+    return figures, notes
+
+
 def measure(folder, schedule, netlists):
-    judged = devices(netlists)
+    judged, placed = flatten(netlists)
     wave = Waveform(folder / "stress.dat")
     start, codes, passes = read_schedule(schedule)
     if passes:
         raise MeasurementError("the stress schedule has pass steps, which it does not take")
-    return stress_figures(wave, judged, start, codes)
+    figures, notes = stress_figures(wave, judged, start, codes)
+    more, more_notes = driver_figures(wave, drivers(judged, placed), start)
+    return {**figures, **more}, notes + more_notes
 
 
 def main(argv):

@@ -34,3 +34,12 @@ vdd = 1.98
 temp = 85
 res = "high"
 cap = "high"
+
+# fast and cold at high supply, where the bootstrap's pairs see the most
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "low"
+cap = "low"

@@ -255,7 +255,7 @@ hll_core (the string, both switch banks and the clamps) is drawn by layout/hll_c
 
 ### Netlists
 
-hll_string, both banks, hll_clamp, hll_bbm, hll_boot and hll_load are SPICE subcircuits written by hand, with diffusion areas and perimeters from tools/mos_geometry.py. hll_core, hll_analog, hairlineladder and the noise and stress benches are regular netlists typed out by tools/netlists.py, which a test compares with the committed files. hll_ctrl's SPICE subcircuit is generated into build/logic by tools/netlist_spice.py from the flow's routed netlist and its extracted wiring, and is not committed. The plots in doc/plots/ come from tools/plots.py.
+hll_string, both banks, hll_clamp, hll_bbm, hll_boot and hll_load are SPICE subcircuits written by hand, with diffusion areas and perimeters from tools/mos_geometry.py. hll_core, hll_analog, hairlineladder, the noise and stress benches and the initial conditions that empty the boost capacitors (benches/empty_boot.sp) are regular netlists typed out by tools/netlists.py, which a test compares with the committed files. hll_ctrl's SPICE subcircuit is generated into build/logic by tools/netlist_spice.py from the flow's routed netlist and its extracted wiring, and is not committed. The plots in doc/plots/ come from tools/plots.py.
 
 ## Verification
 
@@ -266,14 +266,14 @@ The benches are plain ngspice decks in benches/, run by `signoff` at tt, ss_cold
 | settle | full-scale steps both ways, steps from code 0 to codes 8 to 14 and from code 15 to codes 1 to 7, 3 periods each; the step back to code 0 or 15 between them is held one period and not measured, since the full-scale step into the same end is measured | err_mv, err3_mv, errp_mv, errn_mv, up_mv, down_mv, t_on_ns (the slower of a plain and a bootstrapped switch, to 90 % of its final drive), t_sel_ns (clk pin to sel15 at half the supply), drive_top_v |
 | levels | codes 0 to 15 up, one period each, each read at its first sampling instant, one LSB after the code below, as the ADC reads it (code 0 is selected from the wake-up) | inl_mv, dnl_lsb |
 | random | 64 fixed-seed random codes at 200 MS/s | p_mw, spread_mv |
-| wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release | err_mv, t_ready_ns |
+| wake | release at 2.0, 2.5 and 4.0 ns after an edge with code 15, and at 2.5 ns with code 9, each case 10 periods from its release, every boost capacitor empty at the start | err_mv, t_ready_ns |
 | pd | power-down entered from code 15, clocks stopped, currents averaged over 100 ns from 100 ns after the last edge, with a 1 ns step ceiling | i_na, ireg_na |
 | hold | code 9 held for 20 periods with both clocks running | drift_mv, drive_v, refresh_missed (held edges at which a selected bootstrapped switch was not reopened, en below 10 % of vdda, or its capacitor's top plate was not back within 5 % of vdda as the switch started to reclose), droop_mv (largest drive lost from its highest after a reclose to the next edge) |
 | noise | .noise at code 8 on hll_analog and both loads, after an operating-point check, from 1 kHz to 10 GHz (the row's band) and to 1 THz, where the integral stops growing, and the first repeated with the forcing resistors ten times lower and higher | vn_uv, vn_full_uv |
 | ron | selected switch at every code, both banks of hll_core with every tap forced from outside and the string's foot open, each bootstrapped switch through its hll_boot | ron_end_ohm, ron_mid_ohm |
 | bbm | one driver into a bank switch's gate, and a driver of a bootstrapped switch with its hll_boot | dead_ps, dead_boost_ps, leak33_na |
 | outcap | every switch open, small signal on each output | cap_ff |
-| stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each | vmax_steady_v, junction_fwd_v, vpeak_v, junction_peak_v, t_over_ps |
+| stress | steps from code 0 to 13 and from code 15 to 3, full-scale steps both ways, 3 periods each, every boost capacitor empty at the start | vmax_steady_v, junction_fwd_v, vpeak_v, junction_peak_v, t_over_ps, top_off_v |
 | model | command (tools/model_bench.py): block runs for the model's parameters at the corner, the whole macro over both full-scale steps, every code one period after the code below it, the slowest steps (15 to 2, 0 to 14), steps into bootstrapped codes from both ends and code 9 held three periods, and the model in Icarus over the same codes, read at the sampling instant and 3.0 ns after each updating edge | err_mv, worst_code, err3_mv, worst_code3, clock_to_select_min_ns, clock_to_select_max_ns, delay_min_ns, delay_max_ns, left3_ppm, left3_code, noise_uv, level0_mv to level15_mv |
 | logic | command (tests/logic/run.sh), no corners: the Icarus testbenches of hll_ctrl alone and around the model, on the RTL and on the synthesised netlist with the kit's cell models | failures, unknown_outputs |
 | flow | command (flow/figures.sh), no corners: the routed layout of `make flow`, its detailed router's last violation count and flow/timing.tcl at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, sel_arrival_ns (latest rising select line at the slow corner) |
@@ -282,7 +282,7 @@ The other long benches run their transient with a 100 ps step ceiling, and all o
 
 In the noise deck each bootstrapped gate that is on is set through 30 Mohm from a source at its input plus vdd, because a bootstrap capacitor holds no charge at an operating point, and the check compares each such gate with its own source (doc/failures/noise-forcing-leakage.rst).
 
-stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v, junction_peak_v (the largest forward bias of a source or drain junction, 0 when none) and t_over_ps cover the whole transient after release. t_over_ps is the longest time that one terminal pair of one device spends above 1.99 V within one period, from an updating edge to the next, so that the millivolts of supply ringing on an idle driver at ff_hot do not count and repeated short excursions in one switch event add up.
+stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v, junction_peak_v (the largest forward bias of a source or drain junction, 0 when none) and t_over_ps cover the whole transient after release. t_over_ps is the longest time that one terminal pair of one device spends above 1.99 V within one period, from an updating edge to the next, so that the millivolts of supply ringing on an idle driver at ff_hot do not count and repeated short excursions in one switch event add up. top_off_v is the lowest top plate of any hll_boot from one of its turn-offs (enb rising through half of vdda) to its next turn-on or 1 ns later, which shows how much of the boost the pull-down drains at a turn-off. Both stress and wake start with both plates of every boost capacitor at 0 V (benches/empty_boot.sp, written by tools/netlists.py), as after a power-down long enough to drain them, so the pd interval before release charges only what the recharge path reaches.
 
 Five planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches. The fifth puts back the refresh pulse as it was first built, one nand2_4 after a clkdlybuf4s25_1 and a clkinv_1 into all 22 driver inputs, which the refresh row catches (20 of 20 held edges missed at ff_hot in hold_ff_hot_fault, where keep stops at 0.69 V).
 
