@@ -131,6 +131,53 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 Every row is met at every crossing, and no held edge misses its refresh. Before taps t3 and t4 were bootstrapped, the same run with the extracted core gave 0.301 mV of settle at ss, 1.62 V, 85 C with the passives high, over the 0.25 mV row; the steps into codes 3, 4, 12 and 13 through the plain nfets on those taps were the slowest (doc/failures/plain-switches-on-taps-3-and-4.rst). ss, 1.62 V, 85 C with the passives high is still the worst case for settling (0.105 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. The clock-to-switch delay is longest at ss, 1.62 V, -40 C with the passives low (1.380 ns against 1.45 ns).
 
+Bootstrap crossings
+-------------------
+
+hll_boot's device voltages are highest with the fastest devices at the high supply, and its refresh is slowest with the slowest devices at the low supply and hot, so stress was run once at ff, 1.98 V, -40 C with the passives low (corner ff_cold) and hold at ss, 1.62 V, 85 C with the passives high (ss_hot), with `make boot-crossings`. Both runs used the present hll_boot, its 10 um recharge pfet, with every boost capacitor empty at the start of the stress bench: hll_core extracted by Magic, every other block on its schematic (signoff sim of commit c209217).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner
+     - Figure
+   * - stress_steady (V)
+     - at most 1.98
+     - ff_cold
+     - 1.980
+   * - stress_junction (V)
+     - at most 0
+     - ff_cold
+     - 0
+   * - stress_peak (V)
+     - at most 2.05
+     - ff_cold
+     - 2.157, missed
+   * - stress_junction_peak (V)
+     - at most 0.1
+     - ff_cold
+     - 0.353, missed
+   * - stress_top_turn_off (V, reported)
+     - none
+     - ff_cold
+     - 1.626
+   * - hold (mV)
+     - at most 0.25
+     - ss_hot
+     - 0.0004
+   * - refresh (held edges missed)
+     - 0
+     - ss_hot
+     - 0
+   * - hold_drive (V, reported)
+     - none
+     - ss_hot
+     - 1.355
+
+The two peak rows miss at ff, 1.98 V, -40 C as they do at ff_hot (2.180 and 0.336 V), and for the same reasons (doc/failures/boot-turn-on-undershoot.rst). The doubler's output, which the plan bounds at ss, 1.62 V, 85 C, was not recorded, because the doubler is not built (doc/failures/boot-nfet-recharge.rst).
+
 Mismatch
 --------
 

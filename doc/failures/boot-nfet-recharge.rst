@@ -3,7 +3,7 @@ An nfet recharge path for hll_boot, tried and not taken
 
 The recharge pfet of hll_boot has its n-well on the top plate, so its source junction is forward-biased whenever the top plate falls below vdda (doc/failures/boot-turn-on-undershoot.rst). The plan replaces it by two nfet_01v8 from vdda to the top plate, one gated by vdda and one by a local doubler, holds the bottom plate on vss until the follower has taken it, and releases the pass pfet before the gate's pull-down starts. Five versions of that circuit were built and run. None kept every row that the present hll_boot meets, so the present hll_boot stays, and stress_peak and stress_junction_peak stay open.
 
-Every figure below comes from `signoff sim` of one bench at one corner, with the core extracted and hll_boot on its schematic. The stress bench started every boost capacitor and doubler capacitor at 0 V.
+Every figure below comes from `signoff sim` of one bench at one corner, with the core extracted and hll_boot on its schematic. From the second version on, the stress bench started every boost capacitor and doubler capacitor at 0 V.
 
 Versions
 --------
@@ -30,7 +30,7 @@ Versions
    * - Doubler lifted at every turn-off and held while the switch stays off, plates from NOR gates so that the second plate falls first, fill nfets on both doubler nodes, hvt pfets where they are off in power-down
      - 2.087, 1.913, 1.858
      - 0.153, 0.121, 0.136
-     - random 2.32 mW at tt, hold met its refresh at ff_hot at 1.98 and 1.62 V, pd 140 nA at ff_hot, and stress_steady and stress_junction were met. switch_on read 1.527 to 1.539 ns at ss_cold against 1.45 ns: the bottom plate is held on vss until a slowly falling node releases it, which delays the last part of the gate's rise. The doubler's output reached 1.76 to 1.87 vdda against the plan's 1.65.
+     - random 2.32 mW at tt, hold met its refresh at ff_hot at 1.98 and 1.62 V, and stress_steady and stress_junction were met. Its plain pfets that are off in power-down leaked 5.2 uA at ff_hot (pd), and with those made hvt pd read 140 nA. Later sizings (a separate local enable for the plates and the hold, a 4 um start nfet, an lvt fill nfet) read 2.113 to 2.118 V and 0.140 to 0.201 V at ff_hot. switch_on read 1.527 to 1.539 ns at ss_cold against 1.45 ns: the bottom plate is held on vss until a slowly falling node releases it, which delays the last part of the gate's rise. The doubler's output reached 1.76 to 1.87 vdda against the plan's 1.65.
    * - The same with the bottom-plate hold falling faster
      - not run at ff_hot, 1.971, 1.925
      - not run at ff_hot, 0.200, 0.244

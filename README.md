@@ -25,7 +25,7 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit 7e4491a, which took 24.4 minutes on 8 cores. A later clean-clone run of 70e1ecd, after the records and two small changes of the model bench's code, passed in 25.4 minutes with every figure of its spec/values.csv the same. Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with four recorded attempts. Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit c209217, which took 21.5 minutes on 8 cores (1040 s for the rows and 151 s for the planted faults). With the stress and wake benches now starting every boost capacitor empty, every figure of the datasheet's table is the same as in the clean-clone run of 7e4491a, and one row is added (the lowest top plate at a turn-off). Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with nine recorded attempts (doc/failures/boot-turn-on-undershoot.rst and doc/failures/boot-nfet-recharge.rst). Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -60,13 +60,14 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | driver leakage | bbm.leak33_na | at most 250 nA | 0.66 | 0.28 | 21.9 | met |
 | device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.724 | 1.980 | met |
 | junction forward bias, steady | stress.junction_fwd_v | at most 0 V | 0 | 0 | 0 | met |
-| device voltage, peak | stress.vpeak_v | at most 2.05 V | 2.046 | 1.913 | 2.180 | missed at ff_hot, pending (doc/failures/boot-turn-on-undershoot.rst) |
+| device voltage, peak | stress.vpeak_v | at most 2.05 V | 2.046 | 1.913 | 2.180 | missed at ff_hot, pending (doc/failures/boot-turn-on-undershoot.rst, doc/failures/boot-nfet-recharge.rst) |
 | junction forward bias, peak | stress.junction_peak_v | at most 0.1 V | 0.346 | 0.354 | 0.336 | missed at every corner, pending |
 | time above 1.99 V in one period | stress.t_over_ps | reported | 5.9 | 0 | 87.5 | reported |
+| lowest top plate at a turn-off | stress.top_off_v | reported | 1.504 | 1.358 | 1.643 | reported |
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0022 | 0.016 | 0.0019 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 
-`signoff run --release` was attempted on both configurations in the same clean clone of 7e4491a, after its CI run. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, model_settling among them, and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut.
+`signoff run --release` was run on both configurations in the same clean clone of c209217, after its CI run. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, model_settling among them, and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut. In that release run, which took 19.7 minutes, the slowest bench was the model bench, about 8 minutes a corner (479 s at ss_cold, from its run folder), ahead of random at tt (432 s).
 
 The rows from the logic bench down are the design's own budgets, judged beside the specification's rows, except the logic and flow rows, which the specification asks for. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The flow bench printed sel_arrival_ns = 1.391 ns at the slow Liberty corner, where settle at ss_cold read the same path (t_sel_ns) in 0.780 ns on the transistors (0.482 ns at tt, 0.351 ns at ff_hot). The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
