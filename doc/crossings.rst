@@ -134,7 +134,7 @@ Every row is met at every crossing, and no held edge misses its refresh. Before 
 Bootstrap crossings
 -------------------
 
-hll_boot's device voltages are highest with the fastest devices at the high supply, and its refresh is slowest with the slowest devices at the low supply and hot, so stress was run once at ff, 1.98 V, -40 C with the passives low (corner ff_cold) and hold at ss, 1.62 V, 85 C with the passives high (ss_hot), with `make boot-crossings`. Both runs used the present hll_boot, its 10 um recharge pfet, with every boost capacitor empty at the start of the stress bench: hll_core extracted by Magic, every other block on its schematic (signoff sim of commit c209217).
+hll_boot's device voltages are highest with the fastest devices at the high supply, and its refresh is slowest with the slowest devices at the low supply and hot, so stress was run once at ff, 1.98 V, -40 C with the passives low (corner ff_cold) and hold at ss, 1.62 V, 85 C with the passives high (ss_hot), with `make boot-crossings`. Both runs used the present hll_boot, with the turn-on fixes of doc/failures/boot-turn-on-kicks.rst, its 14.5 x 14.5 um capacitor and 12.5 um recharge pfet, and every boost capacitor empty at the start of the stress bench: hll_core extracted by Magic, every other block on its schematic (signoff sim in the clean clone of commit 4503049).
 
 .. list-table::
    :header-rows: 1
@@ -154,19 +154,19 @@ hll_boot's device voltages are highest with the fastest devices at the high supp
    * - stress_peak (V)
      - at most 2.05
      - ff_cold
-     - 2.157, missed
+     - 2.055, missed
    * - stress_junction_peak (V)
      - at most 0.1
      - ff_cold
-     - 0.353, missed
+     - 0.333, missed
    * - stress_top_turn_off (V, reported)
      - none
      - ff_cold
-     - 1.626
+     - 1.647
    * - hold (mV)
      - at most 0.25
      - ss_hot
-     - 0.0004
+     - 0.0011
    * - refresh (held edges missed)
      - 0
      - ss_hot
@@ -174,9 +174,9 @@ hll_boot's device voltages are highest with the fastest devices at the high supp
    * - hold_drive (V, reported)
      - none
      - ss_hot
-     - 1.355
+     - 1.323
 
-The two peak rows miss at ff, 1.98 V, -40 C as they do at ff_hot (2.180 and 0.336 V), and for the same reasons (doc/failures/boot-turn-on-undershoot.rst). The doubler's output, which the plan bounds at ss, 1.62 V, 85 C, was not recorded, because the doubler is not built (doc/failures/boot-nfet-recharge.rst).
+stress_junction_peak misses at ff, 1.98 V, -40 C as it does at every corner, on the recharge pfet. stress_peak, met at its three corners (2.041 V at ff_hot), misses at this crossing by 5 mV: during the refresh of a held driver the pass gate rises at the turn-off and carries enb, which hll_bbm holds high only through its small pfet, 75 mV above vdda through the 2 fF capacitor xcpk, which puts 2.055 V from gate to source on xbottom and xoff. It is not fixed in this change (doc/failures/boot-turn-on-kicks.rst). The doubler's output, which the plan bounds at ss, 1.62 V, 85 C, was not recorded, because the doubler is not built (doc/failures/boot-nfet-recharge.rst).
 
 Mismatch
 --------

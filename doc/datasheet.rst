@@ -180,7 +180,7 @@ Timing
 
 The register loads the code on each rising edge, and the switch of the new code closes 0.6 to 1.4 ns later, depending on the corner (clock-to-switch delay, row switch_on). The output is within 0.25 mV of its final level 4.0 ns after the edge (row settle). The next stage may sample from that instant until the next rising edge.
 
-The control logic is timed by the stock OpenROAD flow with the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty and a 5 % derate on every delay (rows flow_setup and flow_hold). The code window above and the pd release window are its input constraints, and each select line must rise within 1.46 ns of the clk pin, which leaves 8.9 time constants of 0.24 ns before the sampling instant. The transistors are faster than that Liberty: at ss_cold the clk pin reaches a select line in 0.78 ns (settle.t_sel_ns) where the slow Liberty gives 1.39 ns (flow.sel_arrival_ns), both from the clean-clone CI run of c209217.
+The control logic is timed by the stock OpenROAD flow with the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty and a 5 % derate on every delay (rows flow_setup and flow_hold). The code window above and the pd release window are its input constraints, and each select line must rise within 1.46 ns of the clk pin, which leaves 8.9 time constants of 0.24 ns before the sampling instant. The transistors are faster than that Liberty: at ss_cold the clk pin reaches a select line in 0.78 ns (settle.t_sel_ns) where the slow Liberty gives 1.39 ns (flow.sel_arrival_ns), both from the clean-clone CI run of 4503049.
 
 Operation
 ---------
@@ -199,7 +199,7 @@ pd must be at least one clock period wide. It reaches the flops through one inte
 Electrical characteristics
 --------------------------
 
-Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of the clean-clone CI run of c209217, which names it in its first line. The control logic in the transistor benches is the routed netlist of the stock OpenROAD flow with its extracted wiring capacitance. The logic rows come from Icarus, and the flow rows from OpenSTA on the routed layout. Rows stress_peak and stress_junction_peak are missed and stand open (Limitations).
+Every figure comes from ngspice with the drawn core extracted (wiring capacitance, no wire resistance) and the other blocks on their schematics with kit devices and junction areas, unless its source says otherwise. The noise figure is an estimate from .noise at code 8, since ngspice has no periodic noise analysis. INL is judged over 30 fixed-seed mismatch samples at tt. The rows below switch_on are the design's own budgets, judged beside the specification's rows. The table is written by tools/characteristics.py from the spec/values.csv of the clean-clone CI run of 4503049, which names it in its first line. The control logic in the transistor benches is the routed netlist of the stock OpenROAD flow with its extracted wiring capacitance. The logic rows come from Icarus, and the flow rows from OpenSTA on the routed layout. Row stress_junction_peak is missed and stands open (Limitations).
 
 .. include:: characteristics.rst
 
@@ -316,5 +316,5 @@ Limitations
 The open items of the sign-off are listed in signoff/pending, which CI prints. The known limitations are these:
 
 * The drivers, hll_boot and the control logic are not drawn into the macro.
-* At each turn-on of a bootstrapped switch the floating bottom plate of hll_boot dips below vss for some tens of picoseconds, which puts up to 2.18 V across one of its devices at ff_hot, and the source junction of the recharge pfet is forward-biased by up to 0.35 V at turn-on and after each refresh (rows stress_peak and stress_junction_peak, open, clean-clone CI run of c209217). An nfet recharge path that removes that junction was built in five versions and not taken, because none kept the clock-to-switch delay within 1.45 ns at ss_cold (doc/failures/boot-nfet-recharge.rst).
+* At each turn-off of a bootstrapped switch the top plate of hll_boot's capacitor comes down to the drive level, below vdda, and the source junction of the recharge pfet, whose n-well is the top plate, is forward-biased by up to 0.33 V until the refresh has recharged it (row stress_junction_peak, open, clean-clone CI run of 4503049). An nfet recharge path that removes that junction was built in five versions and not taken, because none kept the clock-to-switch delay within 1.45 ns at ss_cold, and its doubler must stay up on a driver that is idle for a long time (doc/failures/boot-nfet-recharge.rst, doc/failures/boot-turn-on-kicks.rst).
 * The model's step shapes are fitted on the nominal circuit at each corner: it shows no mismatch, neither the kick of the refresh pulse nor that of the load's sampling switch, and no supply current. Its noise is white on each pin at the 1 THz figure of the noise bench, with no spectrum of its own.

@@ -219,7 +219,7 @@ A reader of the stress run at ff_hot and of the plan for a new recharge path fou
      - enb's falling edge kicks the cascode's middle node below vss, 2.10 V from gate to source at ff_hot, and with the bottom plate held that cascode became the worst pair.
      - breaks stress_peak at ff_hot
      - Planned: the middle node held at vdda by a small hvt pfet gated by enb with about 20 fF to vss. In the versions tried, 2 x 2 um let the node reach 2.06 V and a 3 x 3 um capacitor held it, but slowed the gate's pull-down enough to forward-bias the pass pfet's drain at turn-off.
-     - Covered by another fix: about 8 fF on the middle node (xcstack) and no pull-up, since a pull-up gated by enb meets enb's undershoot of 87 mV at ff_hot. The bottom plate is fed from its tap by an nfet gated by en, and the gate's first rise comes from vdda, rather than the plate being held on vss (doc/failures/boot-turn-on-kicks.rst). stress at every corner: stress_peak 2.031, 1.924 and 1.758 V at ff_hot, tt and ss_cold (signoff sim), every junction on the bottom plate within 0.06 V, and the planted fault kick_cap_on_en is caught by stress_peak.
+     - Covered by another fix: about 8 fF on the middle node (xcstack) and no pull-up, since a pull-up gated by enb meets enb's undershoot of 87 mV at ff_hot. The bottom plate is fed from its tap by an nfet gated by en, and the gate's first rise comes from vdda, rather than the plate being held on vss (doc/failures/boot-turn-on-kicks.rst). stress at every corner: stress_peak 2.041, 1.895 and 1.866 V at ff_hot, tt and ss_cold (clean-clone CI run of 4503049), and 2.055 V at ff, 1.98 V, -40 C (`make boot-crossings`, not yet met), every junction on the bottom plate within 0.06 V (signoff sim), and the planted fault kick_cap_on_en is caught by stress_peak (2.185 V at ff_hot in the same run).
    * - DR23
      - keep ends before the selects move, so an outgoing switch recloses for about 50 ps next to the incoming one.
      - breaks the dead-time budget, adds a stress event
@@ -239,12 +239,12 @@ A reader of the stress run at ff_hot and of the plan for a new recharge path fou
      - At every turn-off and refresh the pass pfet is still on when the cascode pulls the gate down, so about 100 fC of the top plate is drained.
      - wastes the refresh window and sets the turn-off stress
      - Planned: the pass device off before the pull-down starts. The versions tried released it from a local enable one inverter ahead of the pull-down, which cut the drain (lowest top plate at a turn-off 1.84 V at ff_hot, signoff sim) and met refresh at ff_hot, and were not taken for the reasons of DR21.
-     - Not covered: whatever the pass device does, the top plate comes down to the drive level at each turn-off, 0.2 to 0.5 V below vdda, which forward-biases the recharge pfet, so DR26 does not decide stress_junction_peak (doc/failures/boot-turn-on-kicks.rst). stress prints the lowest top plate at a turn-off (row stress_top_turn_off): 1.598, 1.456 and 1.333 V at ff_hot, tt and ss_cold (signoff sim). refresh stays met.
+     - Not covered: whatever the pass device does, the top plate comes down to the drive level at each turn-off, 0.2 to 0.5 V below vdda, which forward-biases the recharge pfet, so DR26 does not decide stress_junction_peak (doc/failures/boot-turn-on-kicks.rst). stress prints the lowest top plate at a turn-off (row stress_top_turn_off): 1.650, 1.501 and 1.353 V at ff_hot, tt and ss_cold (clean-clone CI run of 4503049). refresh stays met.
 
 Fifth round: the turn-on of the bootstrap
 -----------------------------------------
 
-A reader of the stress and settle runs of the changed turn-on found DR27 and DR28.
+A reader of the stress and settle runs of the changed turn-on found DR27.
 
 .. list-table::
    :header-rows: 1
@@ -259,12 +259,7 @@ A reader of the stress and settle runs of the changed turn-on found DR27 and DR2
      - The front end in the benches' load took its bootstrap from hll_boot, so every change to the macro's drivers changed the load as well. With the precharge in it, the load's gate fell from 1.09 to 0.75 V above the output before the read instant, and settle could not be read at ss_cold.
      - makes the settling rows judge a different load after every driver change
      - The load keeps its own copy of the bootstrap as it was before the change (hll_load_boot in benches/hll_load.sp).
-     - settle at ss_cold reads 0.1048 mV and switch_on 1.4165 ns with the changed hll_boot (signoff sim).
-   * - DR28
-     - A code change can leave a runt on enb of an idle driver (down to 0.22 V and back at tt). Through xcpk it kicks the pass gate down, xrelease pulls it back to vdda meanwhile, and enb's return lifts it 0.136 V above vdda.
-     - forward-biases xrelease's drain beyond stress_junction_peak
-     - Not yet fixed: the runt comes from the selects and hll_bbm, and stress_junction_peak stays open on the recharge pfet in any case.
-     - stress at tt prints it within stress_junction_peak (signoff sim).
+     - settle at ss_cold reads 0.1048 mV and switch_on 1.4123 ns with the changed hll_boot (clean-clone CI run of 4503049).
 
 Layout of the core
 ------------------

@@ -1,7 +1,7 @@
 Kicks at the bootstrap's turn-on, and the recharge pfet at its turn-off
 =======================================================================
 
-stress_peak was missed at ff_hot (2.180 V against 2.05 V) by three nodes of hll_boot that float for a moment at each turn-on and are pushed past a rail. Each now has a path or a capacitor that holds it, and stress_peak is met at every corner. stress_junction_peak is still missed, and its cause is in the recharge device itself (below).
+stress_peak was missed at ff_hot (2.180 V against 2.05 V) by three nodes of hll_boot that float for a moment at each turn-on and are pushed past a rail. Each now has a path or a capacitor that holds it, and stress_peak is met at its three corners, though not yet at the crossing of ff, 1.98 V and -40 C (below). stress_junction_peak is still missed, and its cause is in the recharge device itself (below).
 
 Every figure here comes from `signoff sim` of one bench at one corner, with the core extracted and hll_boot on its schematic, the boost capacitors starting empty. Devices and nodes are those of blocks/hll_boot.sp.
 
@@ -48,7 +48,7 @@ The three fixes load the gate and the bottom plate, and the drive at the top boo
      - 1.464
      - 0
 
-With the circuit taken, stress_peak reads 2.041 V at ff_hot, switch_on 1.4123 ns at ss_cold (1.4023 ns before) and settle 0.1048 mV. The planted fault tests/faults/kick_cap_on_en.patch, xcpk drawn onto en, reads 2.181 V at ff_hot.
+With the circuit taken, the clean-clone CI run of 4503049 reads stress_peak 2.041, 1.895 and 1.866 V at ff_hot, tt and ss_cold, switch_on 1.4123 ns at ss_cold (1.4023 ns before) and settle 0.1048 mV, with every other row met as before. The planted fault tests/faults/kick_cap_on_en.patch, xcpk drawn onto en, reads 2.181 V at ff_hot.
 
 Versions tried on the way, each stress at three corners. The first three ran while the bench's load still took its bootstrap from hll_boot (next section), the others with the load's own copy:
 
@@ -74,6 +74,8 @@ Versions tried on the way, each stress at three corners. The first three ran whi
      - 2.043, 1.897, 1.899
      - met, with less margin at ff_hot than the plain nfet
 
+At ff, 1.98 V, -40 C, the crossing that the plan adds to ff_hot for this row, stress_peak reads 2.055 V (`make boot-crossings`): during the refresh of a held driver the pass gate rises at the turn-off and carries enb, which hll_bbm holds high only through its small pfet, 75 mV above vdda through xcpk. A larger xcpk lifts enb further (1.5 x 1.5 um read 2.052 V at ff_hot for the same reason) and a smaller one gives back part of en's kick at turn-on, so the next step is a stiffer enb or a kick-free turn-on of the pass gate; this change does not reach it.
+
 The bench's front end
 ---------------------
 
@@ -82,6 +84,6 @@ The sampling switch in benches/hll_load.sp, the front end that loads each output
 Turn-off, and why stress_junction_peak is still missed
 -------------------------------------------------------
 
-The junction that stress_junction_peak finds is the recharge pfet's: 0.382, 0.344 and 0.287 V at ff_hot, tt and ss_cold with the fix (0.336, 0.346 and 0.354 V before). Two more stand above 0.1 V behind it: the pass device's drain, the gate, above its n-well, the top plate, at a turn-off (0.110 V at tt and ss_cold), and xrelease's drain at tt (0.136 V), where a runt on enb of an idle driver at a code change (down to 0.22 V and back) kicks the pass gate through xcpk, xrelease pulls it back to vdda meanwhile, and enb's return lifts it above vdda.
+The junction that stress_junction_peak finds is the recharge pfet's: 0.329, 0.298 and 0.268 V at ff_hot, tt and ss_cold with the circuit taken (clean-clone CI run of 4503049; 0.336, 0.346 and 0.354 V before). Behind it stands the pass device's drain, the gate, above its n-well, the top plate, at a turn-off: 0.104 V at tt (0.084 and 0.063 V at ff_hot and ss_cold). In the versions run while the bench's load still took its bootstrap from hll_boot, a runt on enb of an idle driver at a code change (down to 0.22 V and back) also kicked the pass gate through xcpk, and enb's return lifted it 0.136 V above vdda on xrelease's drain; in the clean-clone run xrelease's drain stays within 0.012 V.
 
-The recharge pfet's junction is forward-biased by the circuit's own sequence, not by a race. At turn-on the capacitor gives part of its charge to the gate, so while the switch is on it holds the drive, not vdda: 1.48 V at ff_hot on the top bootstrapped tap (top plate 2.67 V, bottom plate 1.19 V). At turn-off the bottom plate falls to vss and takes the top plate down to the drive level, 1.60 V, and the pfet, with its source on vdda and its n-well on the top plate, is forward-biased by vdda less the drive until the refresh has recharged the capacitor. Draining less at turn-off or holding the plates better changes the drive by tens of millivolts, never by the 0.2 to 0.5 V that separate it from vdda. So no order or size of the turn-off reaches the 0.1 V row while the recharge device is a pfet with its n-well on the top plate. The recharge device has to change, as the plan for the device limits says, and the nfet recharge path of doc/failures/boot-nfet-recharge.rst remains the way; its doubler must then be kept up on a driver that stays idle for a long time, which a held doubler (under 1 mV/us of droop at ff_hot) does not do over milliseconds.
+The recharge pfet's junction is forward-biased by the circuit's own sequence, not by a race. At turn-on the capacitor gives part of its charge to the gate, so while the switch is on it holds the drive, not vdda: 1.56 V at ff_hot on the top bootstrapped tap (top plate 2.77 V, bottom plate 1.21 V, clean-clone run). At turn-off the bottom plate falls to vss and takes the top plate down to about the drive level, 1.66 V, and the pfet, with its source on vdda and its n-well on the top plate, is forward-biased by vdda less the drive until the refresh has recharged the capacitor. Draining less at turn-off or holding the plates better changes the drive by tens of millivolts, never by the 0.2 to 0.5 V that separate it from vdda. So no order or size of the turn-off reaches the 0.1 V row while the recharge device is a pfet with its n-well on the top plate. The recharge device has to change, as the plan for the device limits says, and the nfet recharge path of doc/failures/boot-nfet-recharge.rst remains the way; its doubler must then be kept up on a driver that stays idle for a long time, which a held doubler (under 1 mV/us of droop at ff_hot) does not do over milliseconds.

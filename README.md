@@ -25,93 +25,113 @@ hairlineladder is a 4-bit differential resistor-string DAC macro on SKY130 (sky1
 
 ## Results
 
-Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit c209217, which took 21.5 minutes on 8 cores (1040 s for the rows and 151 s for the planted faults). With the stress and wake benches now starting every boost capacitor empty, every figure of the datasheet's table is the same as in the clean-clone run of 7e4491a, and one row is added (the lowest top plate at a turn-off). Its verdict is SIGNOFF OPEN: the two rows it misses, stress_peak and stress_junction_peak, are listed in signoff/pending with nine recorded attempts (doc/failures/boot-turn-on-undershoot.rst and doc/failures/boot-nfet-recharge.rst). Every planted fault was caught (four in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
+Figures of the whole circuit in ngspice with the core (hll_core) drawn and extracted by Magic (wiring capacitance, no wire resistance), the control logic as routed by the stock OpenROAD flow (kit cells with their extracted wiring capacitance) and the other blocks on their schematics (kit transistors with junction areas), from the `signoff run` of signoff/hairlineladder.toml made by `.ci/run` in a clean clone of commit 4503049, which took 32.4 minutes on 8 cores (1457 s for the rows and 385 s for the planted faults), over the 30 minutes that CI is to stay within. signoff/hll_core.toml, which this change does not touch, took 159 s for its rows in that run against 116 to 121 s in the three clean-clone runs before it, so the machine ran about a third slower than then; the new planted fault adds a stress run at three corners on one thread (384 s), the longest of the faults. Its verdict is SIGNOFF OPEN: the one row it misses, stress_junction_peak, is listed in signoff/pending with ten recorded attempts (doc/failures/boot-turn-on-undershoot.rst, doc/failures/boot-nfet-recharge.rst and doc/failures/boot-turn-on-kicks.rst). stress_peak is met at its three corners since hll_boot's turn-on was changed; at the crossing of ff, 1.98 V and -40 C it still reads 2.055 V (doc/crossings.rst). Every planted fault was caught (five in that configuration, one in signoff/hll_core.toml). signoff/hll_core.toml passed in the same run (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its settle row on the extracted core). A dash is a corner that the row does not cover.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0028 | 0.104 | 0.0023 | met |
-| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.018 | 6.35 | 0.0047 | stretch, missed at ss_cold |
+| 1. settling, 4.0 ns | settle.err_mv | at most 0.25 mV | 0.0030 | 0.105 | 0.0026 | met |
+| settling, 3.0 ns (stretch) | settle.err3_mv | at most 0.25 mV | 0.018 | 6.36 | 0.0054 | stretch, missed at ss_cold |
 | 2. noise (estimate) | noise.vn_uv | at most 200 uV rms | 125.5 | 104.5 | 142.6 | met |
 | noise to 1 THz, the model's noise | noise.vn_full_uv | reported | 144.4 | 118.9 | 167.1 | reported |
-| 3. wake-up | wake.err_mv | at most 0.25 mV | 1.1e-7 | 2.1e-6 | 2.3e-7 | met |
-| 4. power-down current | pd.i_na | at most 500 nA | 2.17 | 1.59 | 73.3 | met |
+| 3. wake-up | wake.err_mv | at most 0.25 mV | 1.2e-6 | 2.1e-6 | 4.7e-7 | met |
+| 4. power-down current | pd.i_na | at most 500 nA | 2.27 | 1.65 | 77.1 | met |
 | register leakage | pd.ireg_na | reported | 2.54 | 1.19 | 17.4 | reported |
-| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.85 worst | - | - | met |
-| 6. active power | random.p_mw | at most 2.6 mW | 2.22 | - | - | met |
-| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0049 | 0.067 | 0.0059 | met |
-| model against transistors, 3.0 ns | model.err3_mv | at most 1.0 mV | 0.012 | 0.236 | 0.014 | met |
-| main function | random.spread_mv | at most 0.5 mV | 0.0029 | - | - | met |
-| levels in order | levels.dnl_lsb | at most 0.1 LSB | 7.2e-6 | 3.6e-5 | 1.4e-5 | met |
+| 5. INL, 30 mismatch samples | levels.inl_mv | at most 5 mV | 2.43 worst | - | - | met |
+| 6. active power | random.p_mw | at most 2.6 mW | 2.24 | - | - | met |
+| 7. model against transistors | model.err_mv | at most 0.3 mV | 0.0049 | 0.067 | 0.0061 | met |
+| model against transistors, 3.0 ns | model.err3_mv | at most 1.0 mV | 0.026 | 0.229 | 0.014 | met |
+| main function | random.spread_mv | at most 0.5 mV | 0.0030 | - | - | met |
+| levels in order | levels.dnl_lsb | at most 0.1 LSB | 6.5e-6 | 4.0e-5 | 2.0e-5 | met |
 | logic bench, reset test | logic.failures, logic.unknown_outputs | 0 | 0 and 0 | - | - | met (Icarus, RTL and synthesised netlist) |
 | routing | flow.route_violations | 0 | 0 | - | - | met |
 | setup slack, slow and fast Liberty, 5 % derate | flow.setup_slack_ns | at least 0 ns | 0.069 | - | - | met |
 | hold slack, slow and fast Liberty, 5 % derate | flow.hold_slack_ns | at least 0 ns | 0.118 | - | - | met |
-| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.878 | 1.402 | 0.727 | met |
-| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.584 | 1.455 | 1.709 | reported |
-| held code | hold.drift_mv | at most 0.25 mV | 1.6e-5 | 2.5e-4 | 1.0e-5 | met |
+| clock to switch | settle.t_on_ns | at most 1.45 ns | 0.887 | 1.412 | 0.736 | met |
+| drive at the top bootstrapped tap | settle.drive_top_v | reported | 1.598 | 1.464 | 1.723 | reported |
+| held code | hold.drift_mv | at most 0.25 mV | 4.7e-5 | 2.0e-4 | 4.9e-5 | met |
 | refreshes missed by a held code | hold.refresh_missed | 0 | 0 | 0 | 0 | met, and 0 at ff_hot with vdd at 1.62 V |
-| drive lost between refreshes | hold.droop_mv | reported | 6.15 | 7.72 | 7.76 | reported |
-| lowest drive of a held code | hold.drive_v | reported | 1.473 | 1.397 | 1.580 | reported |
+| drive lost between refreshes | hold.droop_mv | reported | 8.30 | 10.53 | 9.61 | reported |
+| lowest drive of a held code | hold.drive_v | reported | 1.449 | 1.385 | 1.537 | reported |
 | end switches | ron.ron_end_ohm | at most 170 ohm | 111 | 134 | 94 | met |
 | mid switches | ron.ron_mid_ohm | at most 250 ohm | 153 | 211 | 124 | met |
 | output pin capacitance | outcap.cap_ff | at most 220 fF | 202 | 208 | 195 | met |
 | dead time | bbm.dead_ps | at least 100 ps | 122 | 148 | 111 | met |
-| dead time, bootstrapped switch | bbm.dead_boost_ps | at least 100 ps | 141 | 215 | 141 | met |
+| dead time, bootstrapped switch | bbm.dead_boost_ps | at least 100 ps | 144 | 224 | 138 | met |
 | driver leakage | bbm.leak33_na | at most 250 nA | 0.66 | 0.28 | 21.9 | met |
-| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.724 | 1.980 | met |
+| device voltage, steady | stress.vmax_steady_v | at most 1.98 V | 1.800 | 1.780 | 1.980 | met |
 | junction forward bias, steady | stress.junction_fwd_v | at most 0 V | 0 | 0 | 0 | met |
-| device voltage, peak | stress.vpeak_v | at most 2.05 V | 2.046 | 1.913 | 2.180 | missed at ff_hot, pending (doc/failures/boot-turn-on-undershoot.rst, doc/failures/boot-nfet-recharge.rst) |
-| junction forward bias, peak | stress.junction_peak_v | at most 0.1 V | 0.346 | 0.354 | 0.336 | missed at every corner, pending |
-| time above 1.99 V in one period | stress.t_over_ps | reported | 5.9 | 0 | 87.5 | reported |
-| lowest top plate at a turn-off | stress.top_off_v | reported | 1.504 | 1.358 | 1.643 | reported |
+| device voltage, peak | stress.vpeak_v | at most 2.05 V | 1.895 | 1.866 | 2.041 | met |
+| junction forward bias, peak | stress.junction_peak_v | at most 0.1 V | 0.298 | 0.268 | 0.329 | missed at every corner, pending (doc/failures/boot-turn-on-kicks.rst) |
+| time above 1.99 V in one period | stress.t_over_ps | reported | 0 | 0 | 105.8 | reported |
+| lowest top plate at a turn-off | stress.top_off_v | reported | 1.501 | 1.353 | 1.650 | reported |
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0022 | 0.016 | 0.0019 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 
-`signoff run --release` was run on both configurations in the same clean clone of c209217, after its CI run. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, model_settling among them, and every fault caught: a release allows no open row, and the two stress rows above stop it (stress_peak, 2.180 V at ff_hot against 2.05 V, and stress_junction_peak, 0.336 to 0.354 V against 0.1 V). No release is cut. In that release run, which took 19.7 minutes, the slowest bench was the model bench, about 8 minutes a corner (479 s at ss_cold, from its run folder), ahead of random at tt (432 s).
+`signoff run --release` was run on both configurations in a second clean clone of 4503049, after its CI run, beside `make schematic` in the first. signoff/hll_core.toml ends SIGNOFF PASS. signoff/hairlineladder.toml ends SIGNOFF FAIL, with every other row met, stress_peak and model_settling among them, and every fault caught: a release allows no open row, and stress_junction_peak stops it (0.268 to 0.329 V against 0.1 V). No release is cut. In the CI run the slowest bench was the model bench, about 11 minutes a corner (659 s at tt, from its run folder), ahead of random at tt (605 s); on the same machine hll_core's rows took a third longer than in the three runs before, as the paragraph above says.
 
 The rows from the logic bench down are the design's own budgets, judged beside the specification's rows, except the logic and flow rows, which the specification asks for. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The flow bench printed sel_arrival_ns = 1.391 ns at the slow Liberty corner, where settle at ss_cold read the same path (t_sel_ns) in 0.780 ns on the transistors (0.482 ns at tt, 0.351 ns at ff_hot). The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
 ### Schematic against extracted core
 
-This comparison was last made with the clean-clone CI run of fa12b10, before the logic was routed and before the refresh pulse, hll_boot's recharge pfet and the noise deck's forcing resistors were changed, and `make schematic` has not been run since. That run printed each row on the schematic of the core (`make schematic`, which runs every bench that holds the core with `--schematic --samples 0`, beside the sign-off run) and on the extracted core (`signoff run`); this table was written by tools/core_table.py from the two runs' spec/values.csv. The schematic no longer carries the estimated wire loads that stood in for the layout. INL is judged over 30 mismatch samples, which run only on the extracted core in CI, so its row appears only in the note under the table.
+`make schematic` was run in the clean clone of 4503049 after its CI run. It runs every bench that holds the core with `--schematic --samples 0` and then writes this table with tools/core_table.py from that run's spec/values.csv and the CI run's (extracted core). Its `signoff sim` step exits with an error on the open stress_junction_peak row, so make stopped before the table, and tools/core_table.py was run by hand on the same two files. The schematic carries none of the wiring that the layout adds. Rows whose benches do not hold the core (model, logic, flow, bbm) read "not run" on the schematic. INL is judged over 30 mismatch samples, which run only on the extracted core in CI, so its row appears only in the note under the table.
 
 | Row | Limit | Unit | Corner | Schematic | Extracted | Difference | Over 10 % of limit |
 |---|---|---|---|---|---|---|---|
-| settle | at most 0.25 | mV | tt | 0.00243 | 0.002643 | 0.0002127 | no |
-| settle | at most 0.25 | mV | ss_cold | 0.02448 | 0.1101 | 0.0856 | yes |
-| settle | at most 0.25 | mV | ff_hot | 0.002102 | 0.002161 | 5.85e-05 | no |
-| settle_3ns | at most 0.25 | mV | tt | 0.006016 | 0.01723 | 0.01122 | no |
-| settle_3ns | at most 0.25 | mV | ss_cold | 1.857 | 6.429 | 4.572 | yes |
-| settle_3ns | at most 0.25 | mV | ff_hot | 0.004513 | 0.004154 | -0.0003591 | no |
-| noise | at most 200 | uV rms | tt | 127.6 | 125.5 | -2.119 | no |
-| noise | at most 200 | uV rms | ss_cold | 106.1 | 104.5 | -1.551 | no |
-| noise | at most 200 | uV rms | ff_hot | 145.5 | 142.7 | -2.822 | no |
-| wake | at most 0.25 | mV | tt | 1.514e-06 | 4.605e-06 | 3.091e-06 | no |
-| wake | at most 0.25 | mV | ss_cold | 6.245e-05 | 1.203e-05 | -5.042e-05 | no |
-| wake | at most 0.25 | mV | ff_hot | 1.399e-05 | 3.147e-05 | 1.747e-05 | no |
-| pd_current | at most 500 | nA | tt | 1.983 | 2.155 | 0.1716 | no |
-| pd_current | at most 500 | nA | ss_cold | 1.542 | 1.691 | 0.149 | no |
-| pd_current | at most 500 | nA | ff_hot | 73.1 | 73.28 | 0.1859 | no |
-| pd_register | reported | nA | tt | 3.469 | 3.506 | 0.03672 |  |
-| pd_register | reported | nA | ss_cold | 1.505 | 1.329 | -0.1754 |  |
-| pd_register | reported | nA | ff_hot | 14.56 | 14.57 | 0.0116 |  |
-| power | at most 2.6 | mW | tt | 2.139 | 2.151 | 0.01286 | no |
-| function_tt | at most 0.5 | mV | tt | 0.002745 | 0.002866 | 0.0001212 | no |
-| function | at most 0.1 | LSB | tt | 9.871e-06 | 7.474e-06 | -2.397e-06 | no |
-| function | at most 0.1 | LSB | ss_cold | 1.999e-05 | 3.198e-05 | 1.2e-05 | no |
-| function | at most 0.1 | LSB | ff_hot | 1.454e-05 | 1.514e-05 | 6.039e-07 | no |
-| switch_on | at most 1.45 | ns | tt | 0.8699 | 0.888 | 0.0181 | no |
-| switch_on | at most 1.45 | ns | ss_cold | 1.385 | 1.415 | 0.0298 | no |
-| switch_on | at most 1.45 | ns | ff_hot | 0.7031 | 0.7122 | 0.0091 | no |
-| hold | at most 0.25 | mV | tt | 5.687e-05 | 4.519e-05 | -1.168e-05 | no |
-| hold | at most 0.25 | mV | ss_cold | 0.0001941 | 0.0002229 | 2.88e-05 | no |
-| hold | at most 0.25 | mV | ff_hot | 1.681e-05 | 4.389e-06 | -1.242e-05 | no |
-| hold_drive | reported | V | tt | 1.608 | 1.6 | -0.00788 |  |
-| hold_drive | reported | V | ss_cold | 1.382 | 1.355 | -0.02708 |  |
-| hold_drive | reported | V | ff_hot | 1.734 | 1.714 | -0.02022 |  |
-| drive_top | reported | V | tt | 1.61 | 1.587 | -0.02287 |  |
-| drive_top | reported | V | ss_cold | 1.467 | 1.453 | -0.01436 |  |
-| drive_top | reported | V | ff_hot | 1.733 | 1.708 | -0.0246 |  |
+| settle | at most 0.25 | mV | tt | 0.003059 | 0.003005 | -5.433e-05 | no |
+| settle | at most 0.25 | mV | ss_cold | 0.02348 | 0.1048 | 0.08129 | yes |
+| settle | at most 0.25 | mV | ff_hot | 0.002339 | 0.00255 | 0.0002113 | no |
+| settle_3ns | at most 0.25 | mV | tt | 0.00656 | 0.01766 | 0.0111 | no |
+| settle_3ns | at most 0.25 | mV | ss_cold | 1.82 | 6.356 | 4.536 | yes |
+| settle_3ns | at most 0.25 | mV | ff_hot | 0.004717 | 0.005376 | 0.000659 | no |
+| noise | at most 200 | uV rms | tt | 127.6 | 125.5 | -2.107 | no |
+| noise | at most 200 | uV rms | ss_cold | 106 | 104.5 | -1.541 | no |
+| noise | at most 200 | uV rms | ff_hot | 145.4 | 142.6 | -2.807 | no |
+| wake | at most 0.25 | mV | tt | 1.117e-05 | 1.228e-06 | -9.94e-06 | no |
+| wake | at most 0.25 | mV | ss_cold | 6.489e-06 | 2.094e-06 | -4.395e-06 | no |
+| wake | at most 0.25 | mV | ff_hot | 8.726e-06 | 4.738e-07 | -8.252e-06 | no |
+| pd_current | at most 500 | nA | tt | 2.132 | 2.273 | 0.1408 | no |
+| pd_current | at most 500 | nA | ss_cold | 1.509 | 1.654 | 0.1453 | no |
+| pd_current | at most 500 | nA | ff_hot | 76.89 | 77.06 | 0.1687 | no |
+| pd_register | reported | nA | tt | 2.555 | 2.545 | -0.01069 |  |
+| pd_register | reported | nA | ss_cold | 1.19 | 1.189 | -0.00038 |  |
+| pd_register | reported | nA | ff_hot | 17.45 | 17.44 | -0.0011 |  |
+| power | at most 2.6 | mW | tt | 2.221 | 2.237 | 0.01609 | no |
+| model | at most 0.3 | mV | tt | not run | 0.004923 |  |  |
+| model | at most 0.3 | mV | ss_cold | not run | 0.06738 |  |  |
+| model | at most 0.3 | mV | ff_hot | not run | 0.006129 |  |  |
+| function_tt | at most 0.5 | mV | tt | 0.002771 | 0.003027 | 0.0002563 | no |
+| function | at most 0.1 | LSB | tt | 6.803e-06 | 6.493e-06 | -3.095e-07 | no |
+| function | at most 0.1 | LSB | ss_cold | 2.167e-05 | 4e-05 | 1.833e-05 | no |
+| function | at most 0.1 | LSB | ff_hot | 2.129e-05 | 2.037e-05 | -9.176e-07 | no |
+| logic_bench | at most 0 |  | tt | not run | 0 |  |  |
+| logic_reset | at most 0 |  | tt | not run | 0 |  |  |
+| flow_routing | at most 0 |  | tt | not run | 0 |  |  |
+| flow_setup | at least 0 | ns | tt | not run | 0.0693 |  |  |
+| flow_hold | at least 0 | ns | tt | not run | 0.1182 |  |  |
+| switch_on | at most 1.45 | ns | tt | 0.8849 | 0.887 | 0.0021 | no |
+| switch_on | at most 1.45 | ns | ss_cold | 1.397 | 1.412 | 0.0154 | no |
+| switch_on | at most 1.45 | ns | ff_hot | 0.7249 | 0.7359 | 0.011 | no |
+| hold | at most 0.25 | mV | tt | 1.918e-05 | 4.748e-05 | 2.83e-05 | no |
+| hold | at most 0.25 | mV | ss_cold | 0.0002183 | 0.0002044 | -1.389e-05 | no |
+| hold | at most 0.25 | mV | ff_hot | 0.000132 | 4.924e-05 | -8.272e-05 | no |
+| hold_drive | reported | V | tt | 1.488 | 1.449 | -0.03905 |  |
+| hold_drive | reported | V | ss_cold | 1.407 | 1.385 | -0.02165 |  |
+| hold_drive | reported | V | ff_hot | 1.553 | 1.537 | -0.01597 |  |
+| refresh | at most 0 |  | tt | 0 | 0 | 0 | no |
+| refresh | at most 0 |  | ss_cold | 0 | 0 | 0 | no |
+| refresh | at most 0 |  | ff_hot | 0 | 0 | 0 | no |
+| droop | reported | mV | tt | 6.603 | 8.3 | 1.697 |  |
+| droop | reported | mV | ss_cold | 11.92 | 10.53 | -1.393 |  |
+| droop | reported | mV | ff_hot | 7.527 | 9.607 | 2.08 |  |
+| model_settling | at most 1 | mV | tt | not run | 0.02553 |  |  |
+| model_settling | at most 1 | mV | ss_cold | not run | 0.229 |  |  |
+| model_settling | at most 1 | mV | ff_hot | not run | 0.0141 |  |  |
+| noise_full | reported | uV | tt | 144.5 | 144.4 | -0.052 |  |
+| noise_full | reported | uV | ss_cold | 118.9 | 118.9 | -0.014 |  |
+| noise_full | reported | uV | ff_hot | 167.2 | 167.1 | -0.097 |  |
+| drive_top | reported | V | tt | 1.612 | 1.598 | -0.01362 |  |
+| drive_top | reported | V | ss_cold | 1.476 | 1.464 | -0.01214 |  |
+| drive_top | reported | V | ff_hot | 1.737 | 1.723 | -0.01467 |  |
 | output_capacitance | at most 220 | fF | tt | 105.5 | 202.1 | 96.55 | yes |
 | output_capacitance | at most 220 | fF | ss_cold | 111.8 | 208.4 | 96.55 | yes |
 | output_capacitance | at most 220 | fF | ff_hot | 98.47 | 195 | 96.55 | yes |
@@ -119,37 +139,44 @@ This comparison was last made with the clean-clone CI run of fa12b10, before the
 | ron_end | at most 170 | ohm | ss_cold | 133.1 | 133.5 | 0.369 | no |
 | ron_end | at most 170 | ohm | ff_hot | 93.71 | 93.57 | -0.1429 | no |
 | ron_mid | at most 250 | ohm | tt | 152.5 | 152.5 | -0.023 | no |
-| ron_mid | at most 250 | ohm | ss_cold | 209.8 | 210.8 | 0.996 | no |
+| ron_mid | at most 250 | ohm | ss_cold | 209.8 | 210.8 | 0.997 | no |
 | ron_mid | at most 250 | ohm | ff_hot | 124.4 | 124.2 | -0.248 | no |
 | dead_time | at least 100 | ps | tt | not run | 121.6 |  |  |
 | dead_time | at least 100 | ps | ss_cold | not run | 148.1 |  |  |
 | dead_time | at least 100 | ps | ff_hot | not run | 110.9 |  |  |
-| dead_time_boosted | at least 100 | ps | tt | not run | 133.4 |  |  |
-| dead_time_boosted | at least 100 | ps | ss_cold | not run | 202.5 |  |  |
-| dead_time_boosted | at least 100 | ps | ff_hot | not run | 132.6 |  |  |
+| dead_time_boosted | at least 100 | ps | tt | not run | 143.6 |  |  |
+| dead_time_boosted | at least 100 | ps | ss_cold | not run | 223.8 |  |  |
+| dead_time_boosted | at least 100 | ps | ff_hot | not run | 137.7 |  |  |
 | driver_leakage | at most 250 | nA | tt | not run | 0.6566 |  |  |
 | driver_leakage | at most 250 | nA | ss_cold | not run | 0.2776 |  |  |
 | driver_leakage | at most 250 | nA | ff_hot | not run | 21.86 |  |  |
 | stress_steady | at most 1.98 | V | tt | 1.8 | 1.8 | 0 | no |
-| stress_steady | at most 1.98 | V | ss_cold | 1.735 | 1.717 | -0.018 | no |
+| stress_steady | at most 1.98 | V | ss_cold | 1.791 | 1.78 | -0.011 | no |
 | stress_steady | at most 1.98 | V | ff_hot | 1.98 | 1.98 | 0 | no |
 | stress_junction | at most 0 | V | tt | 0 | 0 | 0 | no |
 | stress_junction | at most 0 | V | ss_cold | 0 | 0 | 0 | no |
 | stress_junction | at most 0 | V | ff_hot | 0 | 0 | 0 | no |
-| stress_peak | reported | V | tt | 2.019 | 2.083 | 0.06416 |  |
-| stress_peak | reported | V | ss_cold | 1.917 | 1.951 | 0.03346 |  |
-| stress_peak | reported | V | ff_hot | 2.174 | 2.222 | 0.0474 |  |
-| stress_time_over | reported | ps | tt | 7.57 | 14.35 | 6.781 |  |
+| stress_peak | at most 2.05 | V | tt | 1.899 | 1.895 | -0.00389 | no |
+| stress_peak | at most 2.05 | V | ss_cold | 1.85 | 1.866 | 0.01579 | no |
+| stress_peak | at most 2.05 | V | ff_hot | 2.041 | 2.041 | -5e-05 | no |
+| stress_junction_peak | at most 0.1 | V | tt | 0.2939 | 0.2985 | 0.004553 | no |
+| stress_junction_peak | at most 0.1 | V | ss_cold | 0.2466 | 0.2676 | 0.02101 | yes |
+| stress_junction_peak | at most 0.1 | V | ff_hot | 0.3218 | 0.3293 | 0.007483 | no |
+| stress_time_over | reported | ps | tt | 0 | 0 | 0 |  |
 | stress_time_over | reported | ps | ss_cold | 0 | 0 | 0 |  |
-| stress_time_over | reported | ps | ff_hot | 1631 | 1736 | 105 |  |
+| stress_time_over | reported | ps | ff_hot | 120.4 | 105.8 | -14.61 |  |
+| stress_top_turn_off | reported | V | tt | 1.506 | 1.501 | -0.00463 |  |
+| stress_top_turn_off | reported | V | ss_cold | 1.374 | 1.353 | -0.02093 |  |
+| stress_top_turn_off | reported | V | ff_hot | 1.658 | 1.65 | -0.00736 |  |
 
-inl: worst of 30 mismatch samples on the extracted core 2.028 mV (tt sample 23)
+inl: worst of 30 mismatch samples on the extracted core 2.431 mV (tt sample 5)
 
-Three rows move by more than 10 % of their limit:
+Four rows move by more than 10 % of their limit:
 
-- output_capacitance rises by 97 fF on each output at every corner. This is the drawn wiring of the core: the output bus, 290 um of second metal across the 17 columns, coupled to the substrate (17 fF) and to the n-well (9 fF), and the coupling between the drain and source strips inside each multi-finger switch, which grows with the switch's width (9 to 12 fF each for the wide pfets on taps 14 to 16, about 2 fF for each 8 um bootstrapped switch). The schematic had carried 30 fF for all of it. 208 fF at ss_cold is within the 220 fF budget (doc/failures/core-output-wiring.rst).
-- settle at ss_cold rises from 0.024 to 0.110 mV, still within 0.25 mV. The worst steps are not the full-scale ones but those into codes 14 and 2, where one output lands on tap 14 through a 48 um pfet and the other on tap 2 through a 10 um nfet, both plain switches of 144 to 211 ohm at ss_cold, and on different taps, so the string does not cancel the two outputs' charge. Their settling time constant, read from the 3 ns and 4 ns errors of the code-14 step in the same two runs, goes from 0.231 to 0.246 ns with the extracted capacitance. At tt and ff_hot the errors stay below 0.003 mV. Before taps t3 and t4 were bootstrapped, the steps into codes 3, 4, 12 and 13 were slower still, and settle missed its row at ss, 1.62 V, 85 C (doc/failures/plain-switches-on-taps-3-and-4.rst).
-- settle_3ns (stretch) at ss_cold, from 1.9 to 6.4 mV, for the same reason; it was already missed on the schematic.
+- output_capacitance rises by 97 fF on each output at every corner. This is the drawn wiring of the core: the output bus, 290 um of second metal across the 17 columns, coupled to the substrate (17 fF) and to the n-well (9 fF), and the coupling between the drain and source strips inside each multi-finger switch, which grows with the switch's width (9 to 12 fF each for the wide pfets on taps 14 to 16, about 2 fF for each 8 um bootstrapped switch). 208 fF at ss_cold is within the 220 fF budget (doc/failures/core-output-wiring.rst).
+- settle at ss_cold rises from 0.023 to 0.105 mV, still within 0.25 mV. The worst steps are not the full-scale ones but those into codes 14 and 2, where one output lands on tap 14 through a 48 um pfet and the other on tap 2 through a 10 um nfet, both plain switches of 144 to 211 ohm at ss_cold, and on different taps, so the string does not cancel the two outputs' charge, and the extracted capacitance slows them. At tt and ff_hot the errors stay below 0.004 mV. Before taps t3 and t4 were bootstrapped, the steps into codes 3, 4, 12 and 13 were slower still, and settle missed its row at ss, 1.62 V, 85 C (doc/failures/plain-switches-on-taps-3-and-4.rst).
+- settle_3ns (stretch) at ss_cold, from 1.8 to 6.4 mV, for the same reason; it is already missed on the schematic.
+- stress_junction_peak at ss_cold, from 0.247 to 0.268 V; the row is missed on both (signoff/pending).
 
 ## Getting started
 
@@ -189,7 +216,7 @@ Run the tests (the sampling-instant measurement, the device-voltage measurement,
 | hll_analog | blocks/hll_analog.sp | hll_core, 33 hll_bbm and 22 hll_boot |
 | hll_ctrl | rtl/hll_ctrl.sv | reset bridge, code register, one-hot decode before 16 flops, power-down and wake-up sequencing, ready, clamp interlock |
 | hairlineladder | blocks/hairlineladder.sp | hll_analog, the synthesised hll_ctrl, the refresh pulse and the foot switch buffer |
-| hll_load | benches/hll_load.sp | the next stage per output: a bootstrapped 8 um sampling switch with its own hll_boot, and 300 fF of cap_mim_m3_1 |
+| hll_load | benches/hll_load.sp | the next stage per output: a bootstrapped 8 um sampling switch with its own bootstrap (hll_load_boot, the circuit hll_boot had before its turn-on was changed), and 300 fF of cap_mim_m3_1 |
 
 ### Switches
 
@@ -218,7 +245,7 @@ With the core extracted the ron rows move by at most 1 ohm against the schematic
 
 ### Bootstrapped gate
 
-hll_boot holds a 12 x 12 um cap_mim_m3_1 of about 295 fF, ten times the load of the gate node it drives. While its switch is off, the bottom plate sits on vss and a pfet_01v8_hvt charges the top plate to vdda. When en rises, an nfet pulls the gate of the pass pfet down to the bottom plate, the pass pfet joins the top plate to the switch gate, and the gate lifts the bottom plate onto the tap through an nfet_01v8_lvt, so the switch gate rides about 0.9 vdda above its tap. When en falls, a pfet pulls the pass gate to vdda at once, the bottom plate returns to vss and a cascoded pair takes the switch gate to vss with no device above vdda. Both pfets that touch the boosted node have their n-well on it, so no junction is forward-biased in steady state (stress bench). During each turn-on and turn-off some nodes of hll_boot still leave the rails, which doc/failures/boot-turn-on-undershoot.rst describes.
+hll_boot holds a 14.5 x 14.5 um cap_mim_m3_1 of about 440 fF. While its switch is off, the bottom plate sits on vss and a pfet_01v8_hvt charges the top plate to vdda. When en rises, an nfet pulls the gate of the pass pfet down to the bottom plate, the pass pfet joins the top plate to the switch gate, and the gate lifts the bottom plate onto the tap through an nfet_01v8_lvt, so the switch gate rides about 0.9 vdda above its tap. Four parts hold nodes that would otherwise float past a rail at that moment: an nfet gated by en feeds the bottom plate from its tap, an nfet gated by en with a cascode lifts the switch gate from vdda so that the boost shares less charge, about 2 fF from the pass gate to enb cancels the kick of en's edge, and about 8 fF holds the cascode's middle node against enb's edge. When en falls, a pfet pulls the pass gate to vdda at once, the bottom plate returns to vss and a cascoded pair takes the switch gate to vss with no device above vdda. Both pfets that touch the boosted node have their n-well on it, so no junction is forward-biased in steady state (stress bench). At each turn-off, though, the bottom plate's fall brings the top plate down to the drive level, below vdda, and the recharge pfet's source junction is forward-biased until the refresh has recharged the capacitor (doc/failures/boot-turn-on-kicks.rst).
 
 Leakage would drain a held boost, so every bootstrapped switch is reopened and reclosed at every updating edge. hll_bbm's input is the NAND of sel and keep, so the selected bootstrapped switch opens at once when keep falls and closes again after the driver's delay, with its capacitor recharged in between. The drivers of plain switches have keep tied to vdda. keep is a pulse made from clk by a clkdlybuf4s15_1 and a clkinv_2, and each bank has its own nand2_8 into the keep inputs of its 11 drivers, so both banks see the same edge. The table gives keepp as measured at the half swing in the hold runs hold_tt_f, hold_ss_cold_f and hold_ff_hot_f (`signoff sim`, extracted core, other blocks on their schematics), with the boost capacitor's top plate at the instant the switch starts to reclose. The N bank's pulse comes from an identical gate into an identical load and was not probed.
 
@@ -285,7 +312,7 @@ In the noise deck each bootstrapped gate that is on is set through 30 Mohm from 
 
 stress judges every MOSFET of the 22 hll_boot drivers and of both banks, which tools/stress.py finds by flattening the macro's netlist. At every read instant from the edge that first connects a code, vmax_steady_v is the largest |Vgs|, |Vgd| or |Vds|, with |Vgb| counted only while the channel is off (Vgs and Vgd both below a fixed 0.3 V in the sense of the device's type). junction_fwd_v is the largest forward bias of a source or drain junction, 0 when all are reverse-biased. Both are rounded to 1 mV, about what ngspice's default tolerance resolves, so the microvolts across the source junction of a pfet that is still recharging a bootstrap capacitor at the read instant do not count. At ff_hot vmax_steady_v is vdda itself, 1.98 V, across the off devices of hll_boot. vpeak_v, junction_peak_v (the largest forward bias of a source or drain junction, 0 when none) and t_over_ps cover the whole transient after release. t_over_ps is the longest time that one terminal pair of one device spends above 1.99 V within one period, from an updating edge to the next, so that the millivolts of supply ringing on an idle driver at ff_hot do not count and repeated short excursions in one switch event add up. top_off_v is the lowest top plate of any hll_boot from one of its turn-offs (enb rising through half of vdda) to its next turn-on or 1 ns later, which shows how much of the boost the pull-down drains at a turn-off. Both stress and wake start with both plates of every boost capacitor at 0 V (benches/empty_boot.sp, written by tools/netlists.py), as after a power-down long enough to drain them, so the pd interval before release charges only what the recharge path reaches.
 
-Five planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Two are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches, and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The third is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fourth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches. The fifth puts back the refresh pulse as it was first built, one nand2_4 after a clkdlybuf4s25_1 and a clkinv_1 into all 22 driver inputs, which the refresh row catches (20 of 20 held edges missed at ff_hot in hold_ff_hot_fault, where keep stops at 0.69 V).
+Six planted faults run in every `signoff run`, each a patch applied to a copy of the project (tests/faults/). Three are in circuits: the boost capacitor's bottom plate drawn onto vss, which the ron_mid row catches; hll_boot's 2 fF pass-gate capacitor drawn onto en instead of enb, which stress_peak catches (2.181 V at ff_hot in a `signoff sim` of the patched copy); and one string unit 12.3 um long for 20.3 um, which the function row (levels.dnl_lsb, 0.175 LSB) catches. The layout script draws each unit at its schematic size, so the fault rebuilds the layout and reaches the extracted core (doc/failures/string-fault-behind-layout.rst). A unit only 15 % short moves dnl_lsb by 0.065 LSB, under the row's 0.1 LSB, because the differential step averages one unit of each bank's tap pair. The fourth is in the layout, in signoff/hll_core.toml: the low dummy's bottom head drawn like every other unit's, reaching left to a tap line that is not there, so the dummy is no longer shorted, which LVS refuses. The fifth is in the logic: ready taken from the 7th edge of the wake-up chain instead of the 8th, which the logic bench catches. The sixth puts back the refresh pulse as it was first built, one nand2_4 after a clkdlybuf4s25_1 and a clkinv_1 into all 22 driver inputs, which the refresh row catches (20 of 20 held edges missed at ff_hot in hold_ff_hot_fault, where keep stops at 0.69 V).
 
 The model bench takes the model's parameters from block runs of the transistors at its corner, not from a table. The 16 levels of each output and the clamped level come from operating points of the extracted core with the references through 20 ohm and each code's switches on in turn. The shape of a step into each code, for each pin and direction, comes from two chains of steps through the routed logic, the drivers, the core and both loads that enter every code from code 0 and from code 15, which ngspice runs side by side with the whole macro's run: a delay from the clk pin and two poles, fitted by weighted least squares over each pin's tail (model/hairlineladder_model.sv gives the equation). The noise comes from .noise at code 8 on the core and both loads, integrated to 1 THz. The comparison runs the model with its noise off, since ngspice's devices are silent in a transient, and both transistor runs bound the time step at 20 ps, since at 100 ps the readings 3.0 ns after a slow step moved by 1.5 mV. left3_ppm is the largest share of a step that the fitted shapes leave 3.0 ns after the edge, at left3_code.
 
