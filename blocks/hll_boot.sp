@@ -33,7 +33,9 @@ xstart pgate en bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.
 
 * the gate's first rise from vdda rather than from the boost capacitor, so less charge is shared and
 * the bottom plate is kicked less; the cascode keeps en's device within vdda while the gate is boosted
-* 3 um each brings the gate to about a threshold below vdda while the pass device opens
+* the pair feeds the gate beside the pass device until the gate passes about a threshold below vdda
+* 3 um each made the turn-on about 70 ps faster at ss_cold in a run of one driver, which keeps switch_on
+* within 1.45 ns with the bottom-plate feed
 xpre vdda en premid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 xprec gate vdda premid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 xtrack pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the pass gate on the bottom plate
