@@ -190,7 +190,7 @@ Each updating edge opens the switch of the old code before the switch of the new
 Power-down and wake-up
 ----------------------
 
-While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. The supply and reference current is then the leakage of the analog macro (row pd_current), and the register leaks as given in row pd_register.
+While pd is high every flop is reset, the string's foot switch is open, every bank switch is open, every boosted gate sits at vss and both outputs are tied to vmid. With clk stopped, the supply and reference current is then the leakage of the analog macro (row pd_current), and the register leaks as given in row pd_register. A clock left running in power-down draws switching current from vddd for the clock root, the flops and the refresh pulse.
 
 pd is released through two synchroniser flops. The string turns on at the 2nd rising edge after the release, the clamps open and the registered code reaches the switches at the 3rd, and ready rises at the 8th. That leaves five periods for the output to settle before ready, and the output is within 0.25 mV of its settled level when ready rises (row wake). With pd released 2.0 to 4.0 ns after a rising edge, ready comes 37 to 40 ns after the release.
 
@@ -226,7 +226,7 @@ Wake-up from the release of pd at each corner, with ready's rise.
 
 Output noise density at code 8, sampling switch closed.
 
-Row noise integrates the differential output noise at the sampling nodes from 1 kHz to 10 GHz, the band of the specification. The noise bench integrates the same density to 1 THz as well and prints it as vn_full_uv (row noise_full, a stretch row beside it), where the integral has stopped growing: at tt it reads 143.9 uV to 300 GHz and 144.6 uV to 1 THz (signoff sim of noise at tt, the core extracted). The two differ because the sampled node's noise extends past 10 GHz: the load's sampling switch, about 100 ohm at tt, and the DAC's path into the 300 fF sampling capacitor put the noise's corner near 4 GHz, so about a quarter of the noise power lies above 10 GHz (125.5 against 144.4 uV at tt in the same run). A sampled value holds all of it, so the model's noise_uv is the 1 THz figure. Both stay below sqrt(2kT/C) of a 300 fF capacitor on each side (166 uV at 27 C) because the kit's lvt nfet in triode has less channel noise than the thermal noise of its on-resistance: in a scratch run at tt, 27 C, one 8 um lvt nfet into an ideal 300 fF capacitor gives 102.3 uV rms where an ideal or poly resistor gives 117.5 uV, which is sqrt(kT/C).
+Row noise integrates the differential output noise at the sampling nodes from 1 kHz to 10 GHz, the band of the specification. The noise bench integrates the same density to 1 THz as well and prints it as vn_full_uv (row noise_full, a stretch row beside it), where the integral has stopped growing: at tt it reads 143.9 uV to 300 GHz and 144.6 uV to 1 THz (signoff sim of noise at tt, the core extracted). The two differ because the sampled node's noise extends past 10 GHz: the load's sampling switch, about 100 ohm at tt, and the DAC's path into the 300 fF sampling capacitor put the noise's corner near 4 GHz, so about a quarter of the noise power lies above 10 GHz (125.5 against 144.4 uV at tt in the same run). A sampled value holds all of it, so the model's noise_uv is the 1 THz figure. Both stay below sqrt(2kT/C) of a 300 fF capacitor on each side (166 uV at 27 C) because the kit's noise model gives the lvt nfet in triode less noise than its on-resistance. A sampled value can carry up to sqrt(2kT/C), so these figures, and the model's noise_uv taken from them, are estimates on the low side.
 
 .. image:: plots/hold.png
 
@@ -316,5 +316,5 @@ Limitations
 The open items of the sign-off are listed in signoff/pending, which CI prints. The known limitations are these:
 
 * The drivers, hll_boot and the control logic are not drawn into the macro.
-* At each turn-off of a bootstrapped switch the top plate of hll_boot's capacitor comes down to the drive level, below vdda, and the source junction of the recharge pfet, whose n-well is the top plate, is forward-biased by up to 0.33 V until the refresh has recharged it (row stress_junction_peak, open, clean-clone CI run of 4503049). An nfet recharge path that removes that junction was built in five versions and not taken, because none kept the clock-to-switch delay within 1.45 ns at ss_cold, and its doubler must stay up on a driver that is idle for a long time (doc/failures/boot-nfet-recharge.rst, doc/failures/boot-turn-on-kicks.rst).
+* At each turn-off of a bootstrapped switch the top plate of hll_boot's capacitor comes down to the drive level, below vdda, and the source junction of the recharge pfet, whose n-well is the top plate, is forward-biased by up to 0.33 V until the refresh has recharged it (row stress_junction_peak, open, clean-clone CI run of 4503049). At power-up, until the recharge pfet conducts, that junction alone charges the boost capacitor and is forward-biased further. An nfet recharge path that removes that junction was built in five versions and not taken, because none kept the clock-to-switch delay within 1.45 ns at ss_cold, and its doubler must stay up on a driver that is idle for a long time (doc/failures/boot-nfet-recharge.rst, doc/failures/boot-turn-on-kicks.rst).
 * The model's step shapes are fitted on the nominal circuit at each corner: it shows no mismatch, neither the kick of the refresh pulse nor that of the load's sampling switch, and no supply current. Its noise is white on each pin at the 1 THz figure of the noise bench, with no spectrum of its own.
