@@ -1,8 +1,21 @@
-.PHONY: all logic flow stimulus layout logic-test test tt schematic review crossings boot-crossings mismatch plots model-record clean
+.PHONY: all logic flow stimulus layout kit-cells logic-test test tt schematic review crossings boot-crossings mismatch plots model-record clean
 
 BENCHES = settle levels random wake pd hold noise ron bbm outcap stress model
 
-all: logic flow stimulus layout
+all: logic flow stimulus layout kit-cells
+
+# the kit's standard cells that the benches run, as Magic extracts them from the kit's layout, for the model
+# bench's own decks (signoff supplies them to the other benches through signoff/kit_cells.toml)
+KIT_CELLS = $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/kit_cells.toml)
+
+kit-cells: build/kit_cells/stamp
+
+build/kit_cells/stamp: signoff/kit_cells.toml
+	rm -rf build/kit_cells
+	signoff extract signoff/hairlineladder.toml $(KIT_CELLS)
+	mkdir -p build/kit_cells
+	for cell in $(KIT_CELLS); do cp build/extracted/$$cell.spice build/kit_cells/; done
+	touch $@
 
 # layout: the drawn core, written by a KLayout script (PYTHON_EXE is a Python with the klayout module)
 PYTHON_EXE ?= python3

@@ -22,7 +22,8 @@ import sampling  # noqa: E402
 import stimulus  # noqa: E402
 
 CELLS = ("hll_core", "hll_bbm", "hll_boot")
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# the kit's standard cells as Magic extracts them from the kit's layout (make kit-cells), as every bench runs them
+KIT_CELLS = Path("build/kit_cells")
 MODEL_SOURCES = ["model/hairlineladder_replay.sv", "model/hairlineladder_model.sv", "rtl/hll_ctrl.sv"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open|^Undefined parameter|no such command|Too (few|many) parameters", re.M)
@@ -91,7 +92,7 @@ class Runner:
         self.netlist = env["SIGNOFF_NETLIST"]
         self.vdd = float(env["SIGNOFF_VDD"])
         self.skip = {Path(f"blocks/{cell}.sp").resolve() for cell in CELLS}
-        self.kit = subcircuits(Path(os.environ["PDK_ROOT"]) / KIT_CELLS)
+        self.kit = {name: text for path in sorted(KIT_CELLS.glob("*.spice")) for name, text in subcircuits(path).items()}
         self.ports = {name: text.split("\n")[0].split()[2:] for name, text in subcircuits(self.netlist).items()}
         if set(CELLS) - set(self.ports):
             raise BenchError(f"{self.netlist} lacks {sorted(set(CELLS) - set(self.ports))}")
@@ -104,7 +105,7 @@ class Runner:
         used = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body))))
         missing = [cell for cell in used if cell not in self.kit]
         if missing:
-            raise BenchError(f"{name}: not cells of the kit: {missing}")
+            raise BenchError(f"{name}: no extracted netlist in {KIT_CELLS} for {missing} (make kit-cells)")
         deck = [title, f".include {self.header}", f".include {self.netlist}"]
         deck += [self.kit[cell] for cell in used] + body + [".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(deck) + "\n")

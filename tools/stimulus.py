@@ -127,6 +127,9 @@ def main():
     steps += [(15, 3)]
     for target in range(1, 8):
         steps += [(target, 3)] + ([(15, 1)] if target < 7 else [])
+    # the slowest steps short of full scale land on tap 14 in one bank and tap 2 in the other,
+    # from code 0 (above) and from code 14
+    steps += [(14, 1), (2, 3)]
     schedule, starts = held(steps, first)
     edges = first + sum(hold for _, hold in steps) + 1
     boosted = starts[steps.index((13, 3))]
