@@ -4,7 +4,7 @@ hairlineladder switch on-resistance at every code
 
 .param code = 0
 
-* string taps, 0.4 v plus 62.5 mv a tap, each forced from outside: t3 to t13 and vrefh on the core's
+* string taps, 0.4 v plus 62.5 mv a tap, each forced from outside: t3 to t14 and vrefh on the core's
 * ports, the others on its inner nets; the string's foot is open, so no tap draws current from another
 vt0 xcore.t0 0 0.4
 vt1 xcore.t1 0 0.4625
@@ -20,7 +20,7 @@ vt10 t10 0 1.025
 vt11 t11 0 1.0875
 vt12 t12 0 1.15
 vt13 t13 0 1.2125
-vt14 xcore.t14 0 1.275
+vt14 t14 0 1.275
 vt15 xcore.t15 0 1.3375
 vt16 t16 0 1.4
 vvdda vdda 0 {vdd}
@@ -62,11 +62,11 @@ venb15 enb15 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd*min(abs(code - 15), 1)})
 
 * the core, as drawn when its layout is listed: both banks share the gate lines, as the drivers of one
 * code switch together, the string's foot and both clamps are off, and vrefl sits at tap 0
-xcore t16 t0x vmid outp outn 0 en0 en1 en2 pboost3 pboost4 pboost5 pboost6 pboost7 pboost8 pboost9 pboost10 pboost11 pboost12 pboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 en0 en1 en2 nboost3 nboost4 nboost5 nboost6 nboost7 nboost8 nboost9 nboost10 nboost11 nboost12 nboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 0 vdda t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 vdda 0 hll_core
+xcore t16 t0x vmid outp outn 0 en0 en1 en2 pboost3 pboost4 pboost5 pboost6 pboost7 pboost8 pboost9 pboost10 pboost11 pboost12 pboost13 pboost14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 en0 en1 nboost2 nboost3 nboost4 nboost5 nboost6 nboost7 nboost8 nboost9 nboost10 nboost11 nboost12 nboost13 en14 en15 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 0 vdda t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdda 0 hll_core
 vvrefl t0x 0 0.4
 vvmid vmid 0 0.9
 
-* bootstrapped gates of taps t3 to t13
+* bootstrapped gates of taps t3 to t14
 xbootp3 en3 enb3 t3 pboost3 vdda 0 hll_boot
 xbootp4 en4 enb4 t4 pboost4 vdda 0 hll_boot
 xbootp5 en5 enb5 t5 pboost5 vdda 0 hll_boot
@@ -78,6 +78,8 @@ xbootp10 en10 enb10 t10 pboost10 vdda 0 hll_boot
 xbootp11 en11 enb11 t11 pboost11 vdda 0 hll_boot
 xbootp12 en12 enb12 t12 pboost12 vdda 0 hll_boot
 xbootp13 en13 enb13 t13 pboost13 vdda 0 hll_boot
+xbootp14 en14 enb14 t14 pboost14 vdda 0 hll_boot
+xbootn2 en2 enb2 t14 nboost2 vdda 0 hll_boot
 xbootn3 en3 enb3 t13 nboost3 vdda 0 hll_boot
 xbootn4 en4 enb4 t12 nboost4 vdda 0 hll_boot
 xbootn5 en5 enb5 t11 nboost5 vdda 0 hll_boot

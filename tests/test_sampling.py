@@ -421,6 +421,133 @@ def test_wake_missing_load_gate_column_fails(tmp_path, load):
         sampling.measure("wake", tmp_path)
 
 
+# switches
+
+SWITCH_EDGE = 50e-12
+# switches driven by their nfet alone, by their pfet alone, and the rest by both
+NFET_ONLY = {"0", "1", "2"}
+PFET_ONLY = {"14", "15"}
+STEP_CODES = (0, 15, 9)
+
+
+def switch_ramps(time, start):
+    return np.clip((time - start) / SWITCH_EDGE + 0.5, 0.0, 1.0)
+
+
+def switch_case(folder, timeline, codes=STEP_CODES, until=None, drive=VDD):
+    """switches.dat and its schedule, each (bank, switch, on, off) of the timeline closed from on to off with
+    50 ps edges that cross half the swing at the given instants."""
+    time = np.round(np.arange(round(60e-9 / GRID) + 1) * GRID, 15)
+    rises = FIRST_EDGE + PERIOD * np.arange(11)
+    columns = {"v(clk)": VDD * (ramps(time, rises) - ramps(time, rises + PERIOD / 2))}
+    for bank in "pn":
+        for switch in sampling.SWITCHES:
+            on = sum((switch_ramps(time, start) - switch_ramps(time, end)
+                      for name_bank, name, start, end in timeline if (name_bank, name) == (bank, switch)),
+                     np.zeros(time.shape))
+            columns[f"{bank}{switch}_n"] = on * drive * (switch not in PFET_ONLY)
+            columns[f"{bank}{switch}_p"] = VDD - on * VDD * (switch not in NFET_ONLY)
+    keep = time <= (time[-1] if until is None else until)
+    data = np.column_stack([time] + list(columns.values()))[keep]
+    np.savetxt(folder / "switches.dat", data, fmt="% .12e", header=" ".join(("time",) + tuple(columns)),
+               comments="")
+    write_codes(folder / "switches.codes", FIRST_EDGE, codes)
+
+
+def steps_timeline(p_dead=120e-12, n_dead=150e-12):
+    """Clamp until the wake, codes 0, 15 and 9, and the clamp again at power-down, each bank with its dead time."""
+    timeline = []
+    for bank, dead in (("p", p_dead), ("n", n_dead)):
+        opens = [12e-9, 26e-9, 36e-9, 50e-9]
+        timeline += [(bank, "clamp", -1e-9, opens[0]), (bank, "0", opens[0] + dead, opens[1]),
+                     (bank, "15", opens[1] + dead, opens[2]), (bank, "9", opens[2] + dead, opens[3]),
+                     (bank, "clamp", opens[3] + dead, 61e-9)]
+    return timeline
+
+
+def test_switches_known_dead_time(tmp_path):
+    switch_case(tmp_path, steps_timeline(120e-12, 150e-12))
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(120, abs=1)
+
+
+@pytest.mark.parametrize("p_dead, n_dead", [(80e-12, 300e-12), (300e-12, 80e-12)])
+def test_switches_worse_bank(tmp_path, p_dead, n_dead):
+    switch_case(tmp_path, steps_timeline(p_dead, n_dead))
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(80, abs=1)
+
+
+def test_switches_overlap_is_negative(tmp_path):
+    timeline = [item if item[:2] != ("n", "15") else ("n", "15", 26e-9 - 180e-12, 36e-9)
+                for item in steps_timeline()]
+    switch_case(tmp_path, timeline)
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(-180, abs=1)
+
+
+def test_switches_refresh_of_a_held_switch_is_no_change(tmp_path):
+    timeline = [item for item in steps_timeline(500e-12, 500e-12) if item[1] != "9"]
+    # code 9 reopened for 300 ps at each of two later edges
+    for bank in "pn":
+        timeline += [(bank, "9", 36.5e-9, 40.2e-9), (bank, "9", 40.5e-9, 45.2e-9), (bank, "9", 45.5e-9, 50e-9)]
+    switch_case(tmp_path, timeline)
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(500, abs=1)
+
+
+@pytest.mark.parametrize("reclose", [(35.8e-9, 36.6e-9), (36.7e-9, 36.9e-9)], ids=["before", "after"])
+def test_switches_outgoing_switch_reclosing_is_an_overlap(tmp_path, reclose):
+    # code 15 opened by the refresh, then closed again before or after code 9 closes at 36.5 ns
+    timeline = steps_timeline(500e-12, 500e-12)
+    timeline = [item if item[:2] != ("p", "15") else ("p", "15", 26.5e-9, 35.2e-9) for item in timeline]
+    timeline.append(("p", "15", *reclose))
+    switch_case(tmp_path, timeline)
+    overlap = min(reclose[1], 50e-9) - max(reclose[0], 36.5e-9)
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(-overlap * 1e12, abs=1)
+
+
+def test_switches_clamp_behind_the_banks(tmp_path):
+    timeline = [item for item in steps_timeline(500e-12, 500e-12) if item[1] != "clamp" or item[2] < 0]
+    timeline += [("p", "clamp", 50.07e-9, 61e-9), ("n", "clamp", 50.2e-9, 61e-9)]
+    switch_case(tmp_path, timeline)
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(70, abs=1)
+
+
+def test_switches_drive_below_half_swing_is_off(tmp_path):
+    # code 0 conducts by its nfet alone, so with its drive under half the swing it never closes
+    switch_case(tmp_path, steps_timeline(), drive=0.45 * VDD)
+    with pytest.raises(MeasurementError, match="changes switch 3 times"):
+        sampling.measure("switches", tmp_path)
+    switch_case(tmp_path, steps_timeline(), drive=0.55 * VDD)
+    assert sampling.measure("switches", tmp_path)["dead_ps"] == pytest.approx(120, abs=5)
+
+
+def test_switches_without_a_change_fail(tmp_path):
+    switch_case(tmp_path, [(bank, "clamp", -1e-9, 61e-9) for bank in "pn"])
+    with pytest.raises(MeasurementError, match="changes switch 0 times"):
+        sampling.measure("switches", tmp_path)
+
+
+def test_switches_cut_before_the_last_change_fails(tmp_path):
+    switch_case(tmp_path, steps_timeline(), until=45e-9)
+    with pytest.raises(MeasurementError, match="changes switch 3 times.*needs 4"):
+        sampling.measure("switches", tmp_path)
+
+
+def test_switches_missing_column_fails(tmp_path):
+    switch_case(tmp_path, steps_timeline())
+    path = tmp_path / "switches.dat"
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index("n15_p")
+    path.write_text("\n".join(" ".join(field for number, field in enumerate(line.split()) if number != index)
+                              for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="no column n15_p"):
+        sampling.measure("switches", tmp_path)
+
+
+def test_switches_missing_file_fails(tmp_path):
+    write_codes(tmp_path / "switches.codes", FIRST_EDGE, STEP_CODES)
+    with pytest.raises(MeasurementError, match="can't read"):
+        sampling.measure("switches", tmp_path)
+
+
 # cut and garbled input
 
 def test_settle_cut_before_last_read_fails(tmp_path):

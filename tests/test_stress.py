@@ -472,8 +472,8 @@ def test_macro_netlist_holds_every_bootstrapped_driver():
     netlists = [PROJECT / name for name in stress.NETLISTS]
     judged = stress.devices(netlists)
     boot = {device.path.rsplit(".", 1)[0] for device in judged if device.cell == "hll_boot"}
-    expected = {f"xdut.xanalog.xbootp{code}" for code in range(3, 14)}
-    expected |= {f"xdut.xanalog.xbootn{code}" for code in range(3, 14)}
+    expected = {f"xdut.xanalog.xbootp{code}" for code in range(3, 15)}
+    expected |= {f"xdut.xanalog.xbootn{code}" for code in range(2, 14)}
     assert boot == expected
     assert sum(device.cell == "hll_bank_p" for device in judged) == 32
     assert sum(device.cell == "hll_bank_n" for device in judged) == 32

@@ -10,10 +10,10 @@ import stress
 
 CODES = range(16)
 
-# codes whose nfet gate comes from hll_boot, taps t3 to t13 in both banks
-BOOSTED_P = range(3, 14)
-BOOSTED_N = range(3, 14)
-BOOSTED_TAPS = range(3, 14)
+# codes whose nfet gate comes from hll_boot, taps t3 to t14 in both banks
+BOOSTED_P = range(3, 15)
+BOOSTED_N = range(2, 14)
+BOOSTED_TAPS = range(3, 15)
 
 # delay resistor of the drivers of bootstrapped switches, in um (hll_bbm)
 BOOSTED_RESISTOR = 12
@@ -101,7 +101,7 @@ REFRESH_DELAY = "sky130_fd_sc_hd__clkdlybuf4s15_1"
 REFRESH_INVERTER = "sky130_fd_sc_hd__clkinv_2"
 REFRESH_GATE = "sky130_fd_sc_hd__nand2_8"
 REFRESH_COMMENT = [
-    "* refresh pulse, keep low from each rising clk edge, one nand2_8 per bank into its 11 driver inputs",
+    "* refresh pulse, keep low from each rising clk edge, one nand2_8 per bank into its 12 driver inputs",
     "* measured on keepp in the hold runs hold_tt_f, hold_ss_cold_f and hold_ff_hot_f (extracted core): low at",
     "* 0.04 V or below and 0.30 ns wide at tt, 0.53 ns at ss_cold, 0.23 ns at ff_hot and 0.29 ns at ff 1.62 V 85 C",
     "* at ss_cold it ends 0.69 ns after the clk pin, ahead of the select lines (0.78 ns in settle_ss_cold_f), so a",

@@ -3,8 +3,8 @@
 
 Usage: sampling.py BENCH [SCHEDULE]
 
-BENCH is settle, levels, random, hold, wake or noise. The waveform (BENCH.dat) and the
-noise files are read from $SIGNOFF_DIR, or the current folder. SCHEDULE is the
+BENCH is settle, switches, levels, random, hold, wake or noise. The waveform (BENCH.dat) and
+the noise files are read from $SIGNOFF_DIR, or the current folder. SCHEDULE is the
 code list of settle, levels, random and hold (default $SIGNOFF_DIR/BENCH.codes): a
 start_ns line, then one code a line. In settle a code followed by "pass" is held for one
 period and not measured, a step that only takes the output back to an end.
@@ -36,6 +36,8 @@ FORCING_LIMIT = 0.01
 LEVELS_HOLD = 1
 SETTLE_HOLD = 3
 RANDOM_SKIP = 2
+# every switch of a bank, the clamp of its output among them, as its nfet's drive (_n) and its pfet's gate (_p)
+SWITCHES = [str(code) for code in range(16)] + ["clamp"]
 
 
 class MeasurementError(Exception):
@@ -292,6 +294,60 @@ def random_figures(wave, start, codes):
     return {"spread_mv": mv(max(spreads))}
 
 
+# switches
+
+def on_intervals(wave, bank, switch, threshold):
+    """Intervals in which a switch conducts: its nfet's drive above the threshold or its pfet's gate below it.
+    A switch on at the first or last sample is taken as on from the start or to the end."""
+    drive = wave.trace(f"{bank}{switch}_n")
+    gate = wave.trace(f"{bank}{switch}_p")
+    events = np.concatenate([crossings(wave.time, drive, threshold, rising) for rising in (True, False)]
+                            + [crossings(wave.time, gate, threshold, rising) for rising in (True, False)])
+    bounds = np.unique(np.concatenate([wave.time[:1], events, wave.time[-1:]]))
+    middles = (bounds[:-1] + bounds[1:]) / 2
+    on = (np.interp(middles, wave.time, drive) > threshold) | (np.interp(middles, wave.time, gate) < threshold)
+    intervals, start = [], None
+    for begin, end, conducting in zip(bounds[:-1], bounds[1:], on):
+        if conducting and start is None:
+            start = begin
+        elif not conducting and start is not None:
+            intervals.append((start, begin))
+            start = None
+    if start is not None:
+        intervals.append((start, bounds[-1]))
+    return intervals
+
+
+def switch_figures(wave, codes):
+    """Dead time of every change of switch in each bank, the clamp included: from the last opening of every
+    other switch to the closing of the new one, and where the two conduct together, the time they overlap,
+    negative. A switch reopened and
+    reclosed by its refresh, with no other switch between, is no change. The codes of the schedule, entered
+    from the clamp and left to it at power-down, give the changes that each bank must show."""
+    low, high = clock_rails(wave)
+    threshold = (low + high) / 2
+    expected = 2 + sum(code != previous for previous, code in zip(codes, codes[1:]))
+    gaps = []
+    for bank in ("p", "n"):
+        intervals = sorted((start, end, switch) for switch in SWITCHES
+                           for start, end in on_intervals(wave, bank, switch, threshold))
+        changes = 0
+        for index, (start, stop, switch) in enumerate(intervals):
+            if not index or max(intervals[:index], key=lambda item: item[1])[2] == switch:
+                continue
+            changes += 1
+            end, other = max((end, other) for _, end, other in intervals[:index] if other != switch)
+            # where the two conduct together, the overlap ends with whichever opens first
+            gaps.append((start - min(end, stop), bank, other, switch, start))
+        if changes < expected:
+            raise MeasurementError(f"the {bank.upper()} bank changes switch {changes} times, and the schedule, "
+                                   f"entered from the clamp and left to it, needs {expected}")
+    for gap, bank, other, switch, start in gaps:
+        print(f"{bank.upper()} bank, {other} to {switch}, closing at {start * 1e9:.3f} ns: "
+              f"dead time {gap * 1e12:.1f} ps", file=sys.stderr)
+    return {"dead_ps": min(gaps)[0] * 1e12}
+
+
 # hold
 
 def supply(wave):
@@ -496,6 +552,8 @@ def measure(bench, folder, schedule=None):
     if bench == "wake":
         return wake_figures(wave)
     start, codes, passes = read_schedule(schedule or folder / f"{bench}.codes")
+    if bench == "switches":
+        return switch_figures(wave, codes)
     if bench == "settle":
         return settle_figures(wave, start, codes, passes)
     if passes:
@@ -504,7 +562,7 @@ def measure(bench, folder, schedule=None):
 
 
 def main(argv):
-    benches = ("settle", "levels", "random", "hold", "wake", "noise")
+    benches = ("settle", "switches", "levels", "random", "hold", "wake", "noise")
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(f"usage: sampling.py {{{','.join(benches)}}} [SCHEDULE]", file=sys.stderr)
         return 2

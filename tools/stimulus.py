@@ -132,10 +132,12 @@ def main():
     steps += [(14, 1), (2, 3)]
     schedule, starts = held(steps, first)
     edges = first + sum(hold for _, hold in steps) + 1
-    boosted = starts[steps.index((13, 3))]
-    write(outdir, "settle", bench_sources(edges, release, schedule),
-          edge(edges) + 1, [f"{code}" if hold == 3 else f"{code} pass" for code, hold in steps], edge(first) - 1,
-          params={"t_full_scale": edge(first + 3) - 1, "t_boosted": edge(boosted) - 1})
+    boosted = starts[steps.index((14, 3))]
+    # then into power-down after the last read, so that the clamps close behind the banks
+    power_down = [(edge(edges - 1) + PERIOD / 2, 1)]
+    write(outdir, "settle", bench_sources(edges, release + power_down, schedule),
+          edge(edges) + PERIOD / 2 + 1, [f"{code}" if hold == 3 else f"{code} pass" for code, hold in steps],
+          edge(first) - 1, params={"t_full_scale": edge(first + 3) - 1, "t_boosted": edge(boosted) - 1})
 
     # settle of the core alone: the full-scale steps both ways
     steps = [0, 15, 0]
@@ -146,7 +148,7 @@ def main():
     # stress: into the top bootstrapped tap from the far end of each bank, and full scale both ways
     # code 0 is on the inputs from the start, so it reaches the banks at the 3rd edge after release, one
     # period ahead of the first step, and the code list names the code of every edge from there
-    steps = [0, 13, 15, 3, 0, 15, 0]
+    steps = [0, 14, 15, 2, 0, 15, 0]
     schedule = sequence(steps, 3, first)
     edges = first + 3 * len(steps) + 1
     per_edge = [0] + [schedule[n] for n in sorted(schedule)] + [steps[-1]]
