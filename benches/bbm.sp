@@ -12,9 +12,9 @@ vbench vbench 0 {vdd}
 vin in_src 0 pwl(0 0 1n 0 1.1n {vdd} 21n {vdd} 21.1n 0)
 xbufin in_src 0 0 vbench vbench in sky130_fd_sc_hd__buf_2
 
-* driver under test and its twin on the same select line
-xdut in vdda en enb vdda 0 hll_bbm
-xtwin in vother en2 enb2 vother 0 hll_bbm
+* driver under test and its twin on the same select line, sized as the macro's drivers of its wide pfets
+xdut in vdda en enb vdda 0 hll_bbm resistor_length=26 pull_width=10
+xtwin in vother en2 enb2 vother 0 hll_bbm resistor_length=26 pull_width=10
 
 * bank switches with their gate wiring
 vtap tap 0 0.9
@@ -28,7 +28,7 @@ xswp2 tap enb2 out2 vbench sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 p
 cout2 out2 0 300f
 
 * driver of a bootstrapped switch on the same select line, with its hll_boot on the top bootstrapped tap
-xboostdrive in vboost en3 enb3 vboost 0 hll_bbm resistor_length=12
+xboostdrive in vboost en3 enb3 vboost 0 hll_bbm resistor_length=22
 xboost en3 enb3 tap3 gate3 vboost 0 hll_boot
 vtap3 tap3 0 1.2125
 xswn3 tap3 gate3 out3 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

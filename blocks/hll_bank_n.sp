@@ -9,9 +9,10 @@
 xn0 out en0 t16 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp0 out enb0 t16 vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* code 1, pfet for about 200 ohm at ss_cold
+* code 1, pfet as wide as code 15's of hll_bank_p on the same tap
+* 40 um (197 ohm at ss_cold) made the step from code 15 to 1 the slowest, its outn 6.3 mv short at 3.0 ns
 xn1 out en1 t15 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp1 out enb1 t15 vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xp1 out enb1 t15 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 
 * codes 2 to 13, bootstrapped nfet, sized as in hll_bank_p
 xn2 out boost2 t14 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -25,10 +25,10 @@ abc -liberty $lib -D 400 -constr $out/abc.constr {*}$excluded
 opt_clean -purge
 
 # select flops
-# dfrtp_4 brings each select line into its two drivers about 60 ps sooner than dfrtp_1 at ss_cold
+# dfrtp_1, whose output falls about as soon as it rises: the falling output of dfrtp_4 lagged its rising one
+# by 0.22 ns at ss_cold with the kit's cells as drawn, so the old switch opened after the new one closed
 select -set select_flops w:sel %ci1 t:sky130_fd_sc_hd__dfrtp_1 %i
 select -assert-count 16 @select_flops
-chtype -set sky130_fd_sc_hd__dfrtp_4 @select_flops
 
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

@@ -12,7 +12,6 @@ module hll_ctrl (
   logic        sync1;
   logic        rst_n;
   logic [8:3]  wake;
-  logic        clamp_set;
   logic [15:0] sel_reg;
   (* keep *) logic [3:0] code_low;
   (* keep *) logic [3:0] code_high;
@@ -44,13 +43,6 @@ module hll_ctrl (
     else
       wake <= {wake[7:3], rst_n};
 
-  // clamp flop, set in power-down and cleared at the 3rd edge
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      clamp_set <= 1'b1;
-    else
-      clamp_set <= ~rst_n;
-
   // code decoded before the flops, in two halves
   // each code pin then drives a few gates only, so its edge reaches the flops within the 1.0 ns setup
   // window at the slow corner; the kept halves stop synthesis from merging them into one level of nor4
@@ -69,10 +61,12 @@ module hll_ctrl (
       sel_reg <= sel_next;
 
   // outputs
-  // a select flop still high when the clamp flop sets keeps the clamp open until the line drops
+  // the clamps open with the string at the 2nd edge, a period ahead of the first code, because a clamp
+  // released at the 3rd edge behind the select lines still conducted when the first switch closed
+  // a select line still high in power-down keeps the clamp open until the line drops
   assign sel    = sel_reg;
   assign str_en = rst_n;
-  assign clamp  = clamp_set & ~|sel;
+  assign clamp  = ~rst_n & ~|sel;
   assign ready  = wake[8];
 
 endmodule

@@ -95,7 +95,7 @@ task automatic check_wake(input string label, input int edges = 10);
     #1.0 code = $urandom_range(15);
     #(SAMPLE - 1.0);
     check(str_en === (n >= 2), $sformatf("%s str_en after edge %0d", label, n));
-    check(clamp === (n < 3), $sformatf("%s clamp after edge %0d", label, n));
+    check(clamp === (n < 2), $sformatf("%s clamp after edge %0d", label, n));
     check(sel === (n >= 3 ? 16'b1 << applied : 16'b0), $sformatf("%s sel after edge %0d", label, n));
     check(ready === (n >= 8), $sformatf("%s ready after edge %0d", label, n));
   end

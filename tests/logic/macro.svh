@@ -98,7 +98,8 @@ task automatic power_cycle(input logic [3:0] from, input real phase, input int p
   #(phase) pd = 1'b0;
 endtask
 
-// wake-up after release: clamped for two periods, the code of each edge from the 3rd, ready from the 8th
+// wake-up after release: clamped until the 2nd edge and held at the clamped level until the code of the 3rd,
+// ready from the 8th
 task automatic wake(input string label, input int edges = 10);
   logic [3:0] applied;
   for (int n = 1; n <= edges; n++) begin
@@ -106,7 +107,7 @@ task automatic wake(input string label, input int edges = 10);
     applied = code;
     #SAMPLE;
     check(str_en === (n >= 2), $sformatf("%s str_en after edge %0d", label, n));
-    check(clamp === (n < 3), $sformatf("%s clamp after edge %0d", label, n));
+    check(clamp === (n < 2), $sformatf("%s clamp after edge %0d", label, n));
     check(sel === (n >= 3 ? 16'b1 << applied : 16'b0), $sformatf("%s sel after edge %0d", label, n));
     check(ready === (n >= 8), $sformatf("%s ready after edge %0d", label, n));
     #(READ - SAMPLE);
