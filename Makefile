@@ -1,4 +1,4 @@
-.PHONY: all logic flow stimulus layout kit-cells logic-test test tt schematic review crossings boot-crossings mismatch plots model-record clean
+.PHONY: all logic flow stimulus layout kit-cells logic-test test tt schematic review crossings settle-crossings boot-crossings mismatch plots model-record clean
 
 BENCHES = settle levels random wake pd hold noise ron bbm outcap stress model
 
@@ -150,6 +150,16 @@ crossings: all
 	status=0; for bench in ron bbm noise hold settle; do \
 	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/signoff/crossings_$$bench \
 	    > build/crossings/$$bench.txt 2>&1 || status=1; grep '^row' build/crossings/$$bench.txt; done; exit $$status
+
+# settle, with its switch timing, at every other corner of the grid of process, supply and temperature,
+# recorded in doc/crossings.rst
+SETTLE_CROSSINGS = ss_hot,ff_low_supply,ss_cold_passives_low,ff_hot_passives_high,ff_cold,tt_cold_low_supply
+SETTLE_CROSSINGS := $(SETTLE_CROSSINGS),tt_hot_low_supply,tt_cold_high_supply,tt_hot_high_supply,ss_cold_high_supply,ss_hot_high_supply,ff_cold_low_supply
+
+settle-crossings: all
+	mkdir -p build/crossings
+	$(CROSSINGS) settle --corner $(SETTLE_CROSSINGS) -j 6 --out build/signoff/crossings_settle_grid \
+	  > build/crossings/settle_grid.txt 2>&1; status=$$?; grep '^row' build/crossings/settle_grid.txt; exit $$status
 
 # the bootstrap's own crossings, recorded in doc/crossings.rst: stress at ff, 1.98 V, -40 C and hold at ss, 1.62 V, 85 C
 boot-crossings: all

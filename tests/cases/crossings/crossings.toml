@@ -43,3 +43,52 @@ vdd = 1.98
 temp = -40
 res = "low"
 cap = "low"
+
+# the rest of the grid of process, supply and temperature, for the settle bench's steps and switch timing
+[[corner]]
+name = "tt_cold_low_supply"
+process = "tt"
+vdd = 1.62
+temp = -40
+
+[[corner]]
+name = "tt_hot_low_supply"
+process = "tt"
+vdd = 1.62
+temp = 85
+
+[[corner]]
+name = "tt_cold_high_supply"
+process = "tt"
+vdd = 1.98
+temp = -40
+
+[[corner]]
+name = "tt_hot_high_supply"
+process = "tt"
+vdd = 1.98
+temp = 85
+
+[[corner]]
+name = "ss_cold_high_supply"
+process = "ss"
+vdd = 1.98
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_hot_high_supply"
+process = "ss"
+vdd = 1.98
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_cold_low_supply"
+process = "ff"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
