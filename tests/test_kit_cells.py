@@ -4,8 +4,8 @@ from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parents[1]
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
-# the routed logic is built by `make flow`, the rest is committed
-NETLISTS = ["build/logic/hll_ctrl.sp", "blocks/*.sp", "benches/*.sp", "tests/cases/**/*.sp"]
+# the routed logic is built by `make flow`, the rest is committed; a planted fault's patch counts by its added lines
+NETLISTS = ["build/logic/hll_ctrl.sp", "blocks/*.sp", "benches/*.sp", "tests/cases/**/*.sp", "tests/faults/*.patch"]
 
 
 def used_cells():
@@ -14,7 +14,10 @@ def used_cells():
     cells = set()
     for pattern in NETLISTS:
         for path in PROJECT.glob(pattern):
-            text = "\n".join(line for line in path.read_text().splitlines() if not line.lstrip().startswith("*"))
+            lines = path.read_text().splitlines()
+            if path.suffix == ".patch":
+                lines = [line[1:] for line in lines if line.startswith("+") and not line.startswith("+++")]
+            text = "\n".join(line for line in lines if not line.lstrip().startswith("*"))
             cells |= set(KIT_CELL.findall(text))
     return cells
 
