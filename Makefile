@@ -5,12 +5,12 @@ BENCHES = settle levels random wake pd hold noise ron bbm outcap stress model
 all: logic flow stimulus layout kit-cells
 
 # the kit's standard cells that the benches run, as Magic extracts them from the kit's layout, for the model
-# bench's own decks (signoff supplies them to the other benches through signoff/kit_cells.toml)
-KIT_CELLS = $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/kit_cells.toml)
+# bench's own decks (signoff supplies them to the other benches through signoff/include/kit_cells.toml)
+KIT_CELLS = $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/include/kit_cells.toml)
 
 kit-cells: build/kit_cells/stamp
 
-build/kit_cells/stamp: signoff/kit_cells.toml
+build/kit_cells/stamp: signoff/include/kit_cells.toml
 	rm -rf build/kit_cells
 	signoff extract signoff/hairlineladder.toml $(KIT_CELLS)
 	mkdir -p build/kit_cells

@@ -23,7 +23,7 @@ def used_cells():
 
 
 def listed_cells():
-    config = tomllib.loads((PROJECT / "signoff/kit_cells.toml").read_text())
+    config = tomllib.loads((PROJECT / "signoff/include/kit_cells.toml").read_text())
     for cell in config["cell"]:
         assert cell.get("parasitics") == "c", f"{cell['name']} is not simulated as extracted"
     return {cell["name"] for cell in config["cell"]}
@@ -42,4 +42,4 @@ def test_no_kit_cell_is_listed_unused():
 def test_both_configurations_take_the_list():
     for name in ("hairlineladder", "hll_core"):
         config = tomllib.loads((PROJECT / f"signoff/{name}.toml").read_text())
-        assert "signoff/kit_cells.toml" in config["include"], name
+        assert "signoff/include/kit_cells.toml" in config["include"], name

@@ -48,6 +48,19 @@ def test_fitted_shape_follows_the_step_where_the_comparison_reads(tmp_path, shap
             assert model_bench.left_at(fitted, after) == pytest.approx(float(shape(np.array(after))), abs=2e-5)
 
 
+def test_load_kick_at_the_edge_does_not_set_the_old_level(tmp_path):
+    # the load's switch closes at the edge and pulls outp 0.1 V down for a few 100 ps, so that at the edge it
+    # sits near its final level; the fit must follow the step from the old level all the same
+    edge = EDGE + 0.1e-9
+    def kicked(t):
+        return single_pole(t) - 0.1 / (1.3375 - 0.4) * np.clip(1 - np.abs(t - 0.1e-9) / 0.1e-9, 0, 1)
+    wave = write_step(tmp_path / "step.dat", kicked)
+    begin, tau1, tau2, a = model_bench.fit_step(wave, "v(outp)", edge)
+    fitted = (begin - edge, tau1, tau2, a)
+    for after in (0.5e-9, 1.0e-9, 1.5e-9):
+        assert model_bench.left_at(fitted, after) == pytest.approx(float(single_pole(np.array(after + 0.1e-9))), rel=0.02)
+
+
 def test_step_that_never_arrives_fails(tmp_path):
     wave = write_step(tmp_path / "step.dat", lambda t: single_pole(t, start=30e-9))
     with pytest.raises(model_bench.BenchError):

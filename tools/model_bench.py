@@ -38,6 +38,9 @@ STEP_RUNS = 2
 # edge, each point weighted by 1 / (|r| + FIT_FLOOR), on a grid of time constants
 FINAL_AT = 4.2e-9
 FIT_END = 4.1e-9
+# the old level is read at the previous period's FINAL_AT, since the load's sampling switch closes at the edge
+# and kicks each pin by up to 0.1 V, so that the pin's value at the edge is not its old level
+OLD_BEFORE = stimulus.PERIOD * 1e-9 - FINAL_AT
 # a pin that still moves by this share of its step in the 0.5 ns before FINAL_AT has no final level
 SETTLED = 1e-3
 FIT_FROM = 0.3
@@ -249,14 +252,15 @@ def first_after(time, values, level, after, rising=True):
 def fit_step(wave, pin, edge):
     """Shape of one pin's step after the updating edge at `edge`, as the model follows it.
 
-    With r(t) = (v(t) - final) / (v(edge) - final), the final level read FINAL_AT after the edge,
+    With r(t) = (v(t) - final) / (old - final), the old level read OLD_BEFORE ahead of the edge and the final
+    level FINAL_AT after it,
 
         r(t) = a exp(-(t - t0) / tau1) + (1 - a) exp(-(t - t0) / tau2),   tau1 < tau2,
 
     fitted over the tail (see FIT_FROM), and t0 the last instant before it at which the fitted r is 1, where
     the pin leaves its old level. Returns t0, tau1, tau2 and a.
     """
-    before, late, final = wave.at(pin, [edge, edge + FINAL_AT - 0.5e-9, edge + FINAL_AT])
+    before, late, final = wave.at(pin, [edge - OLD_BEFORE, edge + FINAL_AT - 0.5e-9, edge + FINAL_AT])
     if before == final:
         raise BenchError(f"{pin} does not move after the edge at {edge * 1e9:.2f} ns")
     if abs(final - late) > SETTLED * abs(final - before):
