@@ -129,12 +129,101 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 1.407
      - 1.763
 
-Every row is met at every crossing, and no held edge misses its refresh. Before taps t3 and t4 were bootstrapped, the same run with the extracted core gave 0.301 mV of settle at ss, 1.62 V, 85 C with the passives high, over the 0.25 mV row; the steps into codes 3, 4, 12 and 13 through the plain nfets on those taps were the slowest (doc/failures/plain-switches-on-taps-3-and-4.rst). ss, 1.62 V, 85 C with the passives high is still the worst case for settling (0.105 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. The clock-to-switch delay is longest at ss, 1.62 V, -40 C with the passives low (1.380 ns against 1.45 ns).
+This record was made before tap 14 was bootstrapped, before the drivers' turn-off and the select flops were changed, and with the kit's standard cells from their plain netlist; it was not repeated for these benches since. Its settle, settle_3ns and switch_on rows are superseded by the grid below. Every row was met at every crossing, and no held edge missed its refresh. Before taps t3 and t4 were bootstrapped, the same run with the extracted core gave 0.301 mV of settle at ss, 1.62 V, 85 C with the passives high, over the 0.25 mV row; the steps into codes 3, 4, 12 and 13 through the plain nfets on those taps were the slowest (doc/failures/plain-switches-on-taps-3-and-4.rst). ss, 1.62 V, 85 C with the passives high is still the worst case for settling (0.105 mV), because the string's resistance rises by about 12 % while the switches are at their slowest. The clock-to-switch delay is longest at ss, 1.62 V, -40 C with the passives low (1.380 ns against 1.45 ns).
+
+Settle and switch timing over the grid
+--------------------------------------
+
+settle, with its steps near full scale and its timing of every change of switch, was run at every corner of tt, ss and ff by 1.62 and 1.98 V by -40 and 85 C that the three sign-off corners leave out, with `make settle-crossings` (tests/cases/crossings/crossings.toml), on the circuit of this revision: tap 14 bootstrapped, the dfrtp_1 select flops, the clamps opening with the string and the present hll_bbm, hll_core extracted by Magic, the kit's standard cells as Magic extracts them, the drivers and hll_boot on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conditions
+     - settle (mV, at most 0.25)
+     - settle_3ns (mV, stretch)
+     - break_before_make (ps, at least 0)
+     - switch_on (ns, at most 1.45)
+   * - ss_hot
+     - ss, 1.62 V, 85 C, passives high
+     - 0.185
+     - not read
+     - 76.6
+     - 1.806
+   * - ff_low_supply
+     - ff, 1.62 V, 85 C, passives low
+     - 0.0055
+     - 0.029
+     - 84.8
+     - 1.277
+   * - ss_cold_passives_low
+     - ss, 1.62 V, -40 C, passives low
+     - 0.0144
+     - 0.52
+     - 19.5
+     - 1.870
+   * - ff_hot_passives_high
+     - ff, 1.98 V, 85 C, passives high
+     - 0.0055
+     - 0.03
+     - 102
+     - 0.957
+   * - ff_cold
+     - ff, 1.98 V, -40 C, passives low
+     - 0.002
+     - 0.0038
+     - 56.6
+     - 0.897
+   * - tt_cold_low_supply
+     - tt, 1.62 V, -40 C, passives nominal
+     - 0.0103
+     - 0.065
+     - 38.3
+     - 1.492
+   * - tt_hot_low_supply
+     - tt, 1.62 V, 85 C, passives nominal
+     - 0.0099
+     - 0.36
+     - 61.8
+     - 1.430
+   * - tt_cold_high_supply
+     - tt, 1.98 V, -40 C, passives nominal
+     - 0.0027
+     - 0.0057
+     - 42.1
+     - 0.961
+   * - tt_hot_high_supply
+     - tt, 1.98 V, 85 C, passives nominal
+     - 0.0046
+     - 0.019
+     - 60.5
+     - 1.020
+   * - ss_cold_high_supply
+     - ss, 1.98 V, -40 C, passives high
+     - 0.004
+     - 0.104
+     - 49.6
+     - 1.152
+   * - ss_hot_high_supply
+     - ss, 1.98 V, 85 C, passives high
+     - 0.0094
+     - 0.299
+     - 60.9
+     - 1.228
+   * - ff_cold_low_supply
+     - ff, 1.62 V, -40 C, passives low
+     - 0.0034
+     - 0.015
+     - 84.6
+     - 1.351
+
+settle and break_before_make are met at every corner of the grid. The slowest settling is at ss, 1.62 V, 85 C with the passives high, where the bootstrapped steps from 0 to 13 and 0 to 12 are the slowest; there the stretch reading was left out because the 2nd and 3rd held periods of a step differ by more than 0.02 mV 3.0 ns after the edge, and the step from 0 to 13 is 11.6 mV short at 3.0 ns. The least dead time is at ss, 1.62 V, -40 C with the passives low, where the low-resistance poly shortens every driver's delay, and it falls between the wide pfet of code 1 in the N bank opening and the nfet of code 15 closing. switch_on misses at ss, 1.62 V, 85 C, at ss, 1.62 V, -40 C with the passives low and at tt, 1.62 V, -40 C, as it does at ss_cold (signoff/pending).
 
 Bootstrap crossings
 -------------------
 
-hll_boot's device voltages are highest with the fastest devices at the high supply, and its refresh is slowest with the slowest devices at the low supply and hot, so stress was run once at ff, 1.98 V, -40 C with the passives low (corner ff_cold) and hold at ss, 1.62 V, 85 C with the passives high (ss_hot), with `make boot-crossings`. Both runs used the present hll_boot, with the turn-on fixes of doc/failures/boot-turn-on-kicks.rst, its 14.5 x 14.5 um capacitor and 12.5 um recharge pfet, and every boost capacitor empty at the start of the stress bench: hll_core extracted by Magic, every other block on its schematic (signoff sim in the clean clone of commit 4503049).
+hll_boot's device voltages are highest with the fastest devices at the high supply, and its refresh is slowest with the slowest devices at the low supply and hot, so stress was run once at ff, 1.98 V, -40 C with the passives low (corner ff_cold) and hold at ss, 1.62 V, 85 C with the passives high (ss_hot), with `make boot-crossings`. Both runs used the circuit of this revision, with tap 14 bootstrapped and the present hll_bbm, and every boost capacitor empty at the start of the stress bench: hll_core extracted by Magic, the kit's standard cells as Magic extracts them, every other block on its schematic (signoff sim of the two benches at those corners, runs crossings_stress and crossings_hold).
 
 .. list-table::
    :header-rows: 1
@@ -154,19 +243,19 @@ hll_boot's device voltages are highest with the fastest devices at the high supp
    * - stress_peak (V)
      - at most 2.05
      - ff_cold
-     - 2.055, missed
+     - 2.035
    * - stress_junction_peak (V)
      - at most 0.1
      - ff_cold
-     - 0.333, missed
+     - 0.263, missed
    * - stress_top_turn_off (V, reported)
      - none
      - ff_cold
-     - 1.647
+     - 1.717
    * - hold (mV)
      - at most 0.25
      - ss_hot
-     - 0.0011
+     - 0.0014
    * - refresh (held edges missed)
      - 0
      - ss_hot
@@ -174,9 +263,9 @@ hll_boot's device voltages are highest with the fastest devices at the high supp
    * - hold_drive (V, reported)
      - none
      - ss_hot
-     - 1.323
+     - 1.412
 
-stress_junction_peak misses at ff, 1.98 V, -40 C as it does at every corner, on the recharge pfet. stress_peak, met at its three corners (2.041 V at ff_hot), misses at this crossing by 5 mV: during the refresh of a held driver the pass gate rises at the turn-off and carries enb, which hll_bbm holds high only through its small pfet, 75 mV above vdda through the 2 fF capacitor xcpk, which puts 2.055 V from gate to source on xbottom and xoff. It is not fixed in this change (doc/failures/boot-turn-on-kicks.rst). The doubler's output, which the plan bounds at ss, 1.62 V, 85 C, was not recorded, because the doubler is not built (doc/failures/boot-nfet-recharge.rst).
+stress_junction_peak misses at ff, 1.98 V, -40 C as it does at every corner, on the recharge pfet. stress_peak is met there. Before the drivers' turn-off was changed it read 2.055 V at this crossing, where the pass gate's rise at the turn-off of a held driver carried enb 75 mV above vdda; which part of that change lowered it was not traced. The doubler's output, which the plan bounds at ss, 1.62 V, 85 C, was not recorded, because the doubler is not built (doc/failures/boot-nfet-recharge.rst).
 
 Mismatch
 --------
@@ -222,4 +311,4 @@ The bootstrap capacitors, the small mid-tap switches and the drivers that the re
      - 1.566 (lowest)
      - 1.566 to 1.588
 
-Every sample meets every row, and every held edge of every sample reopened and recharged both selected switches. With the refresh pulse first built, one nand2_4 into all 22 driver inputs, the same record at tt had spread the lowest held drive from 0.895 to 1.597 V and let the level drift by up to 0.052 mV, because under mismatch some drivers passed the pulse's runt and others half passed it (doc/failures/refresh-pulse-runt.rst). The specification's own mismatch row, INL over 30 samples, runs in CI.
+This record was made before tap 14 was bootstrapped and the drivers were changed, with the kit's standard cells from their plain netlist, and was not repeated since. Every sample met every row, and every held edge of every sample reopened and recharged both selected switches. With the refresh pulse first built, one nand2_4 into all 22 driver inputs, the same record at tt had spread the lowest held drive from 0.895 to 1.597 V and let the level drift by up to 0.052 mV, because under mismatch some drivers passed the pulse's runt and others half passed it (doc/failures/refresh-pulse-runt.rst). The specification's own mismatch row, INL over 30 samples, runs in CI.

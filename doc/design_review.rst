@@ -224,7 +224,7 @@ A reader of the stress run at ff_hot and of the plan for a new recharge path fou
      - keep ends before the selects move, so an outgoing switch recloses for about 50 ps next to the incoming one.
      - breaks the dead-time budget, adds a stress event
      - keep to end from a replica of the select flops.
-     - Not yet covered: part of the 3.0 ns work.
+     - The replica is not built. Row break_before_make counts an outgoing switch that recloses beside the incoming one as an overlap, and none does (DR29).
    * - DR24
      - t_on of 1.0 ns and a time constant of 0.22 ns still leave 0.56 mV at 3.0 ns, and 150 fF of pin capacitance is out of reach.
      - the 3.0 ns stretch would be missed with every budget met
@@ -260,6 +260,36 @@ A reader of the stress and settle runs of the changed turn-on found DR27.
      - makes the settling rows judge a different load after every driver change
      - The load keeps its own copy of the bootstrap as it was before the change (hll_load_boot in benches/hll_load.sp).
      - settle at ss_cold reads 0.1048 mV and switch_on 1.4123 ns with the changed hll_boot (clean-clone CI run of 4503049).
+
+Sixth round: the kit cells as drawn
+-----------------------------------
+
+A reader of the whole macro with the kit's standard cells simulated as Magic extracts them found DR28 and DR29; a reader of the documents found DR30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR28
+     - Drawn kit cells delay the select lines 0.39 ns at ss_cold, so steps onto tap 14's pfet miss settle.
+     - breaks row 1
+     - Tap 14 bootstrapped, tap 2's nfet widened, extracted kit cells.
+     - settle steps 0 to 14, 14 to 2.
+   * - DR29
+     - In the macro the new switch closed first, by up to 391 ps at ss_cold.
+     - breaks break-before-make
+     - dfrtp_1 select flops, clamps open at the 2nd edge, faster driver turn-off.
+     - Row break_before_make in settle.
+   * - DR30
+     - Three datasheet statements claimed more than they held.
+     - misleads users
+     - Power-up junction bias, power-down clock current and the noise estimate restated.
+     - None; documents only.
 
 Layout of the core
 ------------------
