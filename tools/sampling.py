@@ -321,9 +321,9 @@ def on_intervals(wave, bank, switch, threshold):
 def switch_figures(wave, codes):
     """Dead time of every change of switch in each bank, the clamp included: from the last opening of every
     other switch to the closing of the new one, and where the two conduct together, the time they overlap,
-    negative. A switch reopened and
-    reclosed by its refresh, with no other switch between, is no change. The codes of the schedule, entered
-    from the clamp and left to it at power-down, give the changes that each bank must show."""
+    negative. A switch reopened and reclosed by its refresh, with no other switch between, is no change. The
+    codes of the schedule, entered from the clamp and left to it at power-down, give the changes that each
+    bank must show."""
     low, high = clock_rails(wave)
     threshold = (low + high) / 2
     expected = 2 + sum(code != previous for previous, code in zip(codes, codes[1:]))
