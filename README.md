@@ -68,116 +68,120 @@ Figures of the whole circuit in ngspice with the core (hll_core) drawn and extra
 | core alone: full-scale settling, extracted | settle.err_mv (hll_core.toml) | at most 0.25 mV | 0.0024 | 0.018 | 0.0019 | met |
 | core area | hll_core.area_um2 | reported | 21,613 um2 | | | reported |
 
-`signoff run --release` was not run on this commit: a release allows no open row, and switch_on and stress_junction_peak stand open. In the CI run the slowest bench was the model bench, about 10.5 minutes a corner (633 s at ff_hot, from its run folder), ahead of random at tt (532 s).
+`signoff run --release` was not run on this commit: a release allows no open row, and switch_on and stress_junction_peak stand open. In the CI run the slowest bench was the model bench, about 10.5 minutes a corner (633 s at ff_hot, from its run folder), ahead of random at tt (532 s). The clean-clone CI run of 714c840, which changes no circuit, bench or limit, gave the same figures in every row of doc/characteristics.rst and the same verdicts, and took 38.1 minutes, over the 30 minutes that CI is to stay within: its model bench took 810 to 820 s a corner and random 753 s, 28 to 42 % longer than in the run of 0947f8f on the same decks, so the machine ran slower then.
 
 The rows from the logic bench down are the design's own budgets, judged beside the specification's rows, except the logic and flow rows, which the specification asks for. The bbm rows come from a bench of one driver and its switch, which holds no part of the core. The flow bench printed sel_arrival_ns = 1.381 ns at the slow Liberty corner, and settle read the same path (t_sel_ns) on the transistors in 1.142 ns at ss_cold, 0.663 ns at tt and 0.489 ns at ff_hot. The full list of rows not yet met, with their reasons and best figures, is signoff/pending, which CI prints.
 
 ### Schematic against extracted core
 
-`make schematic` was run in the clean clone of 4503049 after its CI run. It runs every bench that holds the core with `--schematic --samples 0` and then writes this table with tools/core_table.py from that run's spec/values.csv and the CI run's (extracted core). Its `signoff sim` step exits with an error on the open stress_junction_peak row, so make stopped before the table, and tools/core_table.py was run by hand on the same two files. The schematic carries none of the wiring that the layout adds. Rows whose benches do not hold the core (model, logic, flow, bbm) read "not run" on the schematic. INL is judged over 30 mismatch samples, which run only on the extracted core in CI, so its row appears only in the note under the table.
+`make schematic` was run in a clean clone of 0947f8f, whose circuits are those of this revision. It runs every bench that holds the core with `--schematic --samples 0` and then writes this table with tools/core_table.py from that run's spec/values.csv and the CI run's. Its `signoff sim` step exits with an error on the rows that stand open on the schematic too (switch_on, 1.528 ns at ss_cold, and stress_junction_peak), so make stopped before the table, and tools/core_table.py was run by hand on that run's file and on the spec/values.csv of the clean-clone CI run of 714c840, which gave the same figures as that of 0947f8f. With `--schematic`, signoff simulates the core on its schematic and the kit's standard cells from their plain SPICE netlists, so the schematic column carries neither the core's wiring nor the cells' junction areas and wiring: the select line rose 0.777 ns after the clk pin at ss_cold there (t_sel_ns), against 1.142 ns in the extracted column. Rows whose benches do not hold the core (model, logic, flow, bbm) read "not run" on the schematic. INL is judged over 30 mismatch samples, which run only on the extracted core in CI, so its row appears only in the note under the table.
 
 | Row | Limit | Unit | Corner | Schematic | Extracted | Difference | Over 10 % of limit |
 |---|---|---|---|---|---|---|---|
-| settle | at most 0.25 | mV | tt | 0.003059 | 0.003005 | -5.433e-05 | no |
-| settle | at most 0.25 | mV | ss_cold | 0.02348 | 0.1048 | 0.08129 | yes |
-| settle | at most 0.25 | mV | ff_hot | 0.002339 | 0.00255 | 0.0002113 | no |
-| settle_3ns | at most 0.25 | mV | tt | 0.00656 | 0.01766 | 0.0111 | no |
-| settle_3ns | at most 0.25 | mV | ss_cold | 1.82 | 6.356 | 4.536 | yes |
-| settle_3ns | at most 0.25 | mV | ff_hot | 0.004717 | 0.005376 | 0.000659 | no |
-| noise | at most 200 | uV rms | tt | 127.6 | 125.5 | -2.107 | no |
-| noise | at most 200 | uV rms | ss_cold | 106 | 104.5 | -1.541 | no |
-| noise | at most 200 | uV rms | ff_hot | 145.4 | 142.6 | -2.807 | no |
-| wake | at most 0.25 | mV | tt | 1.117e-05 | 1.228e-06 | -9.94e-06 | no |
-| wake | at most 0.25 | mV | ss_cold | 6.489e-06 | 2.094e-06 | -4.395e-06 | no |
-| wake | at most 0.25 | mV | ff_hot | 8.726e-06 | 4.738e-07 | -8.252e-06 | no |
-| pd_current | at most 500 | nA | tt | 2.132 | 2.273 | 0.1408 | no |
-| pd_current | at most 500 | nA | ss_cold | 1.509 | 1.654 | 0.1453 | no |
-| pd_current | at most 500 | nA | ff_hot | 76.89 | 77.06 | 0.1687 | no |
-| pd_register | reported | nA | tt | 2.555 | 2.545 | -0.01069 |  |
-| pd_register | reported | nA | ss_cold | 1.19 | 1.189 | -0.00038 |  |
-| pd_register | reported | nA | ff_hot | 17.45 | 17.44 | -0.0011 |  |
-| power | at most 2.6 | mW | tt | 2.221 | 2.237 | 0.01609 | no |
-| model | at most 0.3 | mV | tt | not run | 0.004923 |  |  |
-| model | at most 0.3 | mV | ss_cold | not run | 0.06738 |  |  |
-| model | at most 0.3 | mV | ff_hot | not run | 0.006129 |  |  |
-| function_tt | at most 0.5 | mV | tt | 0.002771 | 0.003027 | 0.0002563 | no |
-| function | at most 0.1 | LSB | tt | 6.803e-06 | 6.493e-06 | -3.095e-07 | no |
-| function | at most 0.1 | LSB | ss_cold | 2.167e-05 | 4e-05 | 1.833e-05 | no |
-| function | at most 0.1 | LSB | ff_hot | 2.129e-05 | 2.037e-05 | -9.176e-07 | no |
+| settle | at most 0.25 | mV | tt | 0.00343 | 0.004461 | 0.001031 | no |
+| settle | at most 0.25 | mV | ss_cold | 0.008943 | 0.03726 | 0.02832 | yes |
+| settle | at most 0.25 | mV | ff_hot | 0.002911 | 0.003566 | 0.0006548 | no |
+| settle_3ns | at most 0.25 | mV | tt | 0.006806 | 0.02292 | 0.01611 | no |
+| settle_3ns | at most 0.25 | mV | ss_cold | 0.1799 | 4.7 | 4.52 | yes |
+| settle_3ns | at most 0.25 | mV | ff_hot | 0.005037 | 0.006592 | 0.001555 | no |
+| noise | at most 200 | uV rms | tt | 127.7 | 125.7 | -2.064 | no |
+| noise | at most 200 | uV rms | ss_cold | 106.2 | 104.7 | -1.512 | no |
+| noise | at most 200 | uV rms | ff_hot | 145.6 | 142.9 | -2.743 | no |
+| wake | at most 0.25 | mV | tt | 1.359e-07 | 3.437e-06 | 3.302e-06 | no |
+| wake | at most 0.25 | mV | ss_cold | 1.057e-05 | 6.41e-06 | -4.162e-06 | no |
+| wake | at most 0.25 | mV | ff_hot | 7.41e-07 | 1.632e-06 | 8.907e-07 | no |
+| pd_current | at most 500 | nA | tt | 2.32 | 2.471 | 0.1518 | no |
+| pd_current | at most 500 | nA | ss_cold | 1.636 | 1.791 | 0.1556 | no |
+| pd_current | at most 500 | nA | ff_hot | 81.83 | 81.98 | 0.147 | no |
+| pd_register | reported | nA | tt | 2.164 | 3.68 | 1.516 |  |
+| pd_register | reported | nA | ss_cold | 0.992 | 1.765 | 0.7726 |  |
+| pd_register | reported | nA | ff_hot | 13.54 | 15.45 | 1.917 |  |
+| power | at most 2.6 | mW | tt | 2.273 | 2.473 | 0.2 | no |
+| model | at most 0.3 | mV | tt | not run | 0.02569 |  |  |
+| model | at most 0.3 | mV | ss_cold | not run | 0.05854 |  |  |
+| model | at most 0.3 | mV | ff_hot | not run | 0.02493 |  |  |
+| function_tt | at most 0.5 | mV | tt | 0.003077 | 0.003994 | 0.0009171 | no |
+| function | at most 0.1 | LSB | tt | 0.0001918 | 0.0002085 | 1.667e-05 | no |
+| function | at most 0.1 | LSB | ss_cold | 0.0002479 | 0.0003164 | 6.849e-05 | no |
+| function | at most 0.1 | LSB | ff_hot | 0.0001746 | 0.0001847 | 1.008e-05 | no |
 | logic_bench | at most 0 |  | tt | not run | 0 |  |  |
 | logic_reset | at most 0 |  | tt | not run | 0 |  |  |
 | flow_routing | at most 0 |  | tt | not run | 0 |  |  |
-| flow_setup | at least 0 | ns | tt | not run | 0.0693 |  |  |
-| flow_hold | at least 0 | ns | tt | not run | 0.1182 |  |  |
-| switch_on | at most 1.45 | ns | tt | 0.8849 | 0.887 | 0.0021 | no |
-| switch_on | at most 1.45 | ns | ss_cold | 1.397 | 1.412 | 0.0154 | no |
-| switch_on | at most 1.45 | ns | ff_hot | 0.7249 | 0.7359 | 0.011 | no |
-| hold | at most 0.25 | mV | tt | 1.918e-05 | 4.748e-05 | 2.83e-05 | no |
-| hold | at most 0.25 | mV | ss_cold | 0.0002183 | 0.0002044 | -1.389e-05 | no |
-| hold | at most 0.25 | mV | ff_hot | 0.000132 | 4.924e-05 | -8.272e-05 | no |
-| hold_drive | reported | V | tt | 1.488 | 1.449 | -0.03905 |  |
-| hold_drive | reported | V | ss_cold | 1.407 | 1.385 | -0.02165 |  |
-| hold_drive | reported | V | ff_hot | 1.553 | 1.537 | -0.01597 |  |
+| flow_setup | at least 0 | ns | tt | not run | 0.0794 |  |  |
+| flow_hold | at least 0 | ns | tt | not run | 0.1193 |  |  |
+| switch_on | at most 1.45 | ns | tt | 0.9685 | 1.167 | 0.1989 | yes |
+| switch_on | at most 1.45 | ns | ss_cold | 1.528 | 1.88 | 0.3523 | yes |
+| switch_on | at most 1.45 | ns | ff_hot | 0.7905 | 0.9383 | 0.1478 | yes |
+| break_before_make | at least 0 | ps | tt | 88.15 | 48.61 | -39.54 | yes |
+| break_before_make | at least 0 | ps | ss_cold | 81.95 | 42.17 | -39.78 | yes |
+| break_before_make | at least 0 | ps | ff_hot | 80.32 | 79.84 | -0.481 | yes |
+| hold | at most 0.25 | mV | tt | 9.828e-06 | 5.586e-05 | 4.603e-05 | no |
+| hold | at most 0.25 | mV | ss_cold | 0.0007665 | 0.00058 | -0.0001866 | no |
+| hold | at most 0.25 | mV | ff_hot | 0.0003718 | 1.216e-05 | -0.0003596 | no |
+| hold_drive | reported | V | tt | 1.528 | 1.547 | 0.0185 |  |
+| hold_drive | reported | V | ss_cold | 1.424 | 1.441 | 0.01736 |  |
+| hold_drive | reported | V | ff_hot | 1.604 | 1.648 | 0.04412 |  |
 | refresh | at most 0 |  | tt | 0 | 0 | 0 | no |
 | refresh | at most 0 |  | ss_cold | 0 | 0 | 0 | no |
 | refresh | at most 0 |  | ff_hot | 0 | 0 | 0 | no |
-| droop | reported | mV | tt | 6.603 | 8.3 | 1.697 |  |
-| droop | reported | mV | ss_cold | 11.92 | 10.53 | -1.393 |  |
-| droop | reported | mV | ff_hot | 7.527 | 9.607 | 2.08 |  |
-| model_settling | at most 1 | mV | tt | not run | 0.02553 |  |  |
-| model_settling | at most 1 | mV | ss_cold | not run | 0.229 |  |  |
-| model_settling | at most 1 | mV | ff_hot | not run | 0.0141 |  |  |
-| noise_full | reported | uV | tt | 144.5 | 144.4 | -0.052 |  |
-| noise_full | reported | uV | ss_cold | 118.9 | 118.9 | -0.014 |  |
-| noise_full | reported | uV | ff_hot | 167.2 | 167.1 | -0.097 |  |
-| drive_top | reported | V | tt | 1.612 | 1.598 | -0.01362 |  |
-| drive_top | reported | V | ss_cold | 1.476 | 1.464 | -0.01214 |  |
-| drive_top | reported | V | ff_hot | 1.737 | 1.723 | -0.01467 |  |
-| output_capacitance | at most 220 | fF | tt | 105.5 | 202.1 | 96.55 | yes |
-| output_capacitance | at most 220 | fF | ss_cold | 111.8 | 208.4 | 96.55 | yes |
-| output_capacitance | at most 220 | fF | ff_hot | 98.47 | 195 | 96.55 | yes |
+| droop | reported | mV | tt | 6.218 | 4.914 | -1.304 |  |
+| droop | reported | mV | ss_cold | 11.95 | 8.153 | -3.799 |  |
+| droop | reported | mV | ff_hot | 7.18 | 8.208 | 1.028 |  |
+| model_settling | at most 1 | mV | tt | not run | 0.04255 |  |  |
+| model_settling | at most 1 | mV | ss_cold | not run | 0.4376 |  |  |
+| model_settling | at most 1 | mV | ff_hot | not run | 0.0483 |  |  |
+| noise_full | reported | uV | tt | 144.4 | 144.4 | -0.045 |  |
+| noise_full | reported | uV | ss_cold | 118.9 | 118.9 | -0.008 |  |
+| noise_full | reported | uV | ff_hot | 167.2 | 167.1 | -0.089 |  |
+| drive_top | reported | V | tt | 1.61 | 1.594 | -0.01603 |  |
+| drive_top | reported | V | ss_cold | 1.472 | 1.458 | -0.01403 |  |
+| drive_top | reported | V | ff_hot | 1.737 | 1.719 | -0.01812 |  |
+| output_capacitance | at most 220 | fF | tt | 102.5 | 196 | 93.41 | yes |
+| output_capacitance | at most 220 | fF | ss_cold | 108.4 | 201.8 | 93.4 | yes |
+| output_capacitance | at most 220 | fF | ff_hot | 95.91 | 189.3 | 93.41 | yes |
 | ron_end | at most 170 | ohm | tt | 110.6 | 110.6 | -0.016 | no |
 | ron_end | at most 170 | ohm | ss_cold | 133.1 | 133.5 | 0.369 | no |
-| ron_end | at most 170 | ohm | ff_hot | 93.71 | 93.57 | -0.1429 | no |
-| ron_mid | at most 250 | ohm | tt | 152.5 | 152.5 | -0.023 | no |
-| ron_mid | at most 250 | ohm | ss_cold | 209.8 | 210.8 | 0.997 | no |
-| ron_mid | at most 250 | ohm | ff_hot | 124.4 | 124.2 | -0.248 | no |
-| dead_time | at least 100 | ps | tt | not run | 121.6 |  |  |
-| dead_time | at least 100 | ps | ss_cold | not run | 148.1 |  |  |
-| dead_time | at least 100 | ps | ff_hot | not run | 110.9 |  |  |
-| dead_time_boosted | at least 100 | ps | tt | not run | 143.6 |  |  |
-| dead_time_boosted | at least 100 | ps | ss_cold | not run | 223.8 |  |  |
-| dead_time_boosted | at least 100 | ps | ff_hot | not run | 137.7 |  |  |
-| driver_leakage | at most 250 | nA | tt | not run | 0.6566 |  |  |
-| driver_leakage | at most 250 | nA | ss_cold | not run | 0.2776 |  |  |
-| driver_leakage | at most 250 | nA | ff_hot | not run | 21.86 |  |  |
+| ron_end | at most 170 | ohm | ff_hot | 93.71 | 93.57 | -0.143 | no |
+| ron_mid | at most 250 | ohm | tt | 107.2 | 108.1 | 0.978 | no |
+| ron_mid | at most 250 | ohm | ss_cold | 129.7 | 130.1 | 0.469 | no |
+| ron_mid | at most 250 | ohm | ff_hot | 104.4 | 105.1 | 0.641 | no |
+| dead_time | at least 100 | ps | tt | not run | 142.8 |  |  |
+| dead_time | at least 100 | ps | ss_cold | not run | 184.6 |  |  |
+| dead_time | at least 100 | ps | ff_hot | not run | 128.1 |  |  |
+| dead_time_boosted | at least 100 | ps | tt | not run | 201.8 |  |  |
+| dead_time_boosted | at least 100 | ps | ss_cold | not run | 271.3 |  |  |
+| dead_time_boosted | at least 100 | ps | ff_hot | not run | 179.3 |  |  |
+| driver_leakage | at most 250 | nA | tt | not run | 1.174 |  |  |
+| driver_leakage | at most 250 | nA | ss_cold | not run | 0.3846 |  |  |
+| driver_leakage | at most 250 | nA | ff_hot | not run | 53.2 |  |  |
 | stress_steady | at most 1.98 | V | tt | 1.8 | 1.8 | 0 | no |
-| stress_steady | at most 1.98 | V | ss_cold | 1.791 | 1.78 | -0.011 | no |
+| stress_steady | at most 1.98 | V | ss_cold | 1.846 | 1.841 | -0.005 | no |
 | stress_steady | at most 1.98 | V | ff_hot | 1.98 | 1.98 | 0 | no |
 | stress_junction | at most 0 | V | tt | 0 | 0 | 0 | no |
 | stress_junction | at most 0 | V | ss_cold | 0 | 0 | 0 | no |
 | stress_junction | at most 0 | V | ff_hot | 0 | 0 | 0 | no |
-| stress_peak | at most 2.05 | V | tt | 1.899 | 1.895 | -0.00389 | no |
-| stress_peak | at most 2.05 | V | ss_cold | 1.85 | 1.866 | 0.01579 | no |
-| stress_peak | at most 2.05 | V | ff_hot | 2.041 | 2.041 | -5e-05 | no |
-| stress_junction_peak | at most 0.1 | V | tt | 0.2939 | 0.2985 | 0.004553 | no |
-| stress_junction_peak | at most 0.1 | V | ss_cold | 0.2466 | 0.2676 | 0.02101 | yes |
-| stress_junction_peak | at most 0.1 | V | ff_hot | 0.3218 | 0.3293 | 0.007483 | no |
+| stress_peak | at most 2.05 | V | tt | 1.879 | 1.849 | -0.03087 | no |
+| stress_peak | at most 2.05 | V | ss_cold | 1.96 | 1.939 | -0.02019 | no |
+| stress_peak | at most 2.05 | V | ff_hot | 2.024 | 2.03 | 0.00632 | no |
+| stress_junction_peak | at most 0.1 | V | tt | 0.2302 | 0.2192 | -0.01096 | yes |
+| stress_junction_peak | at most 0.1 | V | ss_cold | 0.2103 | 0.2199 | 0.009633 | no |
+| stress_junction_peak | at most 0.1 | V | ff_hot | 0.2891 | 0.2463 | -0.0428 | yes |
 | stress_time_over | reported | ps | tt | 0 | 0 | 0 |  |
 | stress_time_over | reported | ps | ss_cold | 0 | 0 | 0 |  |
-| stress_time_over | reported | ps | ff_hot | 120.4 | 105.8 | -14.61 |  |
-| stress_top_turn_off | reported | V | tt | 1.506 | 1.501 | -0.00463 |  |
-| stress_top_turn_off | reported | V | ss_cold | 1.374 | 1.353 | -0.02093 |  |
-| stress_top_turn_off | reported | V | ff_hot | 1.658 | 1.65 | -0.00736 |  |
+| stress_time_over | reported | ps | ff_hot | 78.02 | 124.7 | 46.73 |  |
+| stress_top_turn_off | reported | V | tt | 1.57 | 1.581 | 0.01093 |  |
+| stress_top_turn_off | reported | V | ss_cold | 1.41 | 1.4 | -0.0099 |  |
+| stress_top_turn_off | reported | V | ff_hot | 1.691 | 1.734 | 0.04272 |  |
 
-inl: worst of 30 mismatch samples on the extracted core 2.431 mV (tt sample 5)
+inl: worst of 30 mismatch samples on the extracted core 2.301 mV (tt sample 6)
 
-Four rows move by more than 10 % of their limit:
+These rows move by more than 10 % of their limit:
 
-- output_capacitance rises by 97 fF on each output at every corner. This is the drawn wiring of the core: the output bus, 290 um of second metal across the 17 columns, coupled to the substrate (17 fF) and to the n-well (9 fF), and the coupling between the drain and source strips inside each multi-finger switch, which grows with the switch's width (9 to 12 fF each for the wide pfets on taps 14 to 16, about 2 fF for each 8 um bootstrapped switch). 208 fF at ss_cold is within the 220 fF budget (doc/failures/core-output-wiring.rst).
-- settle at ss_cold rises from 0.023 to 0.105 mV, still within 0.25 mV. The worst steps are not the full-scale ones but those into codes 14 and 2, where one output lands on tap 14 through a 48 um pfet and the other on tap 2 through a 10 um nfet, both plain switches of 144 to 211 ohm at ss_cold, and on different taps, so the string does not cancel the two outputs' charge, and the extracted capacitance slows them. At tt and ff_hot the errors stay below 0.004 mV. Before taps t3 and t4 were bootstrapped, the steps into codes 3, 4, 12 and 13 were slower still, and settle missed its row at ss, 1.62 V, 85 C (doc/failures/plain-switches-on-taps-3-and-4.rst).
-- settle_3ns (stretch) at ss_cold, from 1.8 to 6.4 mV, for the same reason; it is already missed on the schematic.
-- stress_junction_peak at ss_cold, from 0.247 to 0.268 V; the row is missed on both (signoff/pending).
+- switch_on rises by 0.15 to 0.35 ns, and settle at ss_cold from 0.009 to 0.037 mV, still within 0.25 mV. Most of it is the kit cells as drawn: the select line rises 0.37 ns later at ss_cold, and the slowest steps, 15 to 1 and the bootstrapped ones, keep less of the period to settle.
+- settle_3ns (stretch) at ss_cold rises from 0.18 to 4.7 mV for the same reason. The schematic meets the stretch's 0.25 mV; the extracted macro does not.
+- break_before_make falls from 88 and 82 ps to 49 and 42 ps at tt and ss_cold, still above 0 ps; which edge moves with the cells as drawn was not traced. At ff_hot it moves by 0.5 ps, which counts as over 10 % only because the row's limit is 0.
+- output_capacitance rises by 93 fF on each output at every corner. This is the drawn wiring of the core: the output bus, 290 um of second metal across the 17 columns, coupled to the substrate and to the n-well, and the coupling between the drain and source strips inside each multi-finger switch, which grows with the switch's width. 202 fF at ss_cold is within the 220 fF budget (doc/failures/core-output-wiring.rst).
+- stress_junction_peak is lower on the extracted macro, by 0.011 V at tt and 0.043 V at ff_hot; the row is missed on both (signoff/pending). The cause of the difference was not traced.
 
 ## Getting started
 
