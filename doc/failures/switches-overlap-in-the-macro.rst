@@ -17,3 +17,5 @@ Attempts, each a signoff sim at ss_cold unless named otherwise:
 6. A sizing sweep of the nand and the slow node alone gained about 30 ps of turn-off in the bbm bench.
 
 The circuit taken keeps the dfrtp_1 select flops and the clamps opening with the string, and gives hll_bbm two fast turn-off paths straight from its nand: an nfet that pulls en down and an nfet that lifts enb to a threshold below vdda, which already turns off a pfet on the taps near vrefh. The slow node's pull-down is 5 um and the sb pull-up 3 um, so that node falls sooner. Each kind of driver has its own delay resistor, 22 um for bootstrapped switches, 38 um for the plain nfets and 26 um for the wide pfets, whose enb pull-up is 10 um (with 30 um for the plain nfets the dead time at ss, 1.62 V, -40 C with the passives low was 0.6 ps, run grid). The pfet of code 1 in the N bank is 60 um like that of code 15 in the P bank on the same tap, because with 40 um the step from 15 to 1 was the slowest at 3.0 ns and the longer turn-on would have pushed settle_3ns past a tenth over its figure. With all of it, break_before_make read 42, 49 and 80 ps at ss_cold, tt and ff_hot, 77 ps at ss, 1.62 V, 85 C with the passives high and 19 ps at ss, 1.62 V, -40 C with the passives low, settle_3ns 4.70 mV at ss_cold, and settle 0.037 mV at ss_cold and 0.185 mV at ss, 1.62 V, 85 C (runs f_ss_cold, f_tt, f_ff_hot and f_x). stress_peak read 2.030 V at ff_hot with the plain nfets' resistor at 30 um (run d_stress_ff), against 2.052 V before the driver change, when en undershot vss by 69 mV at the turn-off of code 2 of the N bank. The 3.0 ns figure rose at tt, from 0.014 to 0.023 mV, and at ss, 1.62 V, 85 C, where the bootstrapped steps are the slowest, from 7.7 to 11.6 mV (run d_ss_hot).
+
+The ramp through the bootstrapped codes, where the outgoing switch had closed again after its refresh, is not in the settle schedule. It was run once on a copy whose settle and stress stimulus end with a ramp from code 2 through 3, 4, ... 13, one period each (signoff sim, core extracted, kit cells as drawn, runs ramp_settle_tt, ramp_settle_ss_cold, ramp_settle_ss_hot and ramp_stress_ff_hot). No switch closed again: the least dead time over the ramp was 75 ps at tt and 68 ps at ss_cold, both on the step from 2 to 3, and every step between two bootstrapped codes kept 870 to 960 ps at ss, 1.62 V, 85 C with the passives high, because the refresh pulse opens the old switch at the edge. The rows' figures over the whole schedule were those of the bench as it stands (break_before_make 48.6, 42.2 and 76.6 ps). stress at ff_hot with the ramp read stress_peak 2.036 V, against 2.030 V without it.
